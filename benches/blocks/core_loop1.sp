@@ -1,0 +1,79 @@
+* core loop 1 open-loop gain, Tian probe at VA
+.include /work/scratch/models_tt.inc
+.include /work/main/spice/pass_fvf.sp
+.include /work/main/spice/ffvf_buf.sp
+.include /work/main/spice/rc_net.sp
+.include /work/main/spice/core.sp
+
+.param vin=1.8 iload=0 inb=2u ipb=2u vset=0.6
+VIN vin 0 {vin}
+VSET vset 0 {vset}
+INB vin nb {inb}
+IPB pb 0 {ipb}
+XC vin vout vset va_p va_b nb pb vin 0 core
+COUT vout 0 100p
+ILOAD vout 0 {iload}
+
+* Tian probe, series voltage then shunt current
+VT va_b va_p dc 0 ac 0
+IT 0 va_b dc 0 ac 0
+
+.option reltol=1e-4
+.control
+set names = ( fast_0ma fast_1ma fast_10ma eco_0ma eco_1ma )
+set loads = ( 0 1m 10m 0 1m )
+set nbs = ( 2u 2u 2u 0.33u 0.33u )
+set pbs = ( 2u 2u 2u 0.16u 0.16u )
+let i = 1
+while i le 5
+  set k = "$&i"
+  set case = $names[$k]
+  echo "running $case"
+  alterparam iload = $loads[$k]
+  alterparam inb = $nbs[$k]
+  alterparam ipb = $pbs[$k]
+  alterparam vset = 0.6
+  reset
+
+  * find VSET for VOUT = 1.2 V
+  dc vset 0.2 0.9 0.005
+  meas dc vsetx find v(vset) when v(vout)=1.2
+  alterparam vset = $&vsetx
+  reset
+  op
+  echo "vset_{$case}_v = $&v(vset)"
+  echo "vg_{$case}_v = $&v(xc.vg)"
+  echo "va_{$case}_v = $&v(va_p)"
+  echo "vd_{$case}_v = $&v(xc.vd)"
+  let im8 = -i(vt)*1e6
+  echo "im8_{$case}_ua = $&im8"
+
+  * probe runs
+  alter vt acmag=1
+  alter it acmag=0
+  ac dec 40 1e4 1e10
+  set voltplot = $curplot
+  alter vt acmag=0
+  alter it acmag=1
+  ac dec 40 1e4 1e10
+  let tv = -{$voltplot}.v(va_p)/{$voltplot}.v(va_b)
+  let ti = i(vt)/(1-i(vt))
+  let tt = (tv*ti-1)/(tv+ti+2)
+  let tdb = db(tt)
+
+  * reference the phase to its low-frequency branch
+  let tph0 = 180/pi*cph(tt)
+  let tph = tph0 - 360*(tph0[0] gt 0)
+  meas ac dcgain find tdb at=1e4
+  meas ac fc when tdb=0 fall=last
+  meas ac phc find tph at=fc
+  let fcm = fc/1e6
+  let pm = 180+phc
+  echo "loop1_dc_{$case}_db = $&dcgain"
+  echo "loop1_fc_{$case}_mhz = $&fcm"
+  echo "loop1_pm_{$case}_deg = $&pm"
+  destroy all
+  let i = i + 1
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+* sigrail ea1 and vset dc levels
+.include /work/scratch/models_tt.inc
+.include ../../spice/ea1.sp
+.include ../../spice/vset.sp
+
+.param vin=1.8 inb=1u ipb=1u isink=24u temp_c=27
+.temp {temp_c}
+
+* supplies and bias lines
+VEA1 VIN_EA1 0 {vin}
+VVSET VIN_VSET 0 {vin}
+VVB VB 0 1.2
+INB VIN_EA1 NB {inb}
+IPB PB 0 {ipb}
+
+X1 VIN_EA1 VB VMIR VOUT EAO NB 0 ea1
+X2 VIN_VSET EAO VMIR VSET PB 0 vset
+
+* FVF stand-in
+* Four M8 units drain into a fixed VA, and an ideal integrator moves VOUT until they carry isink.
+XM8A VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+XM8B VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+XM8C VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+XM8D VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+VSENSE VA VAQ 0
+VAQ VAQ 0 0.6
+ISET 0 LOOP1 {isink}
+FLOOP1 LOOP1 0 VSENSE 1
+CLOOP1 LOOP1 0 1p
+RLOOP1 LOOP1 0 1e12
+EOUT VOUT 0 LOOP1 0 1
+
+.control
+let modes = 2
+let m = 0
+while m < modes
+  if m = 0
+    alterparam inb=1u
+    alterparam ipb=1u
+    alterparam isink=24u
+    echo "mode = fast"
+  else
+    alterparam inb=0.19u
+    alterparam ipb=0.17u
+    alterparam isink=4u
+    echo "mode = eco"
+  end
+  reset
+  op
+  let offset = v(vmir)/4 + 3*v(vout)/4 - v(vb)
+  let vout_err_mv = 1000*(v(vout) - v(vb))
+  let offset_mv = 1000*offset
+  let iq_ea1_ua = -1e6*i(vea1)
+  let iq_vset_ua = 1e6*(-i(vvset))
+  let m8_ua = 1e6*i(vsense)
+  let m6_margin_mv = 1000*(v(vset) - @n.x2.xm6.nsg13_hv_nmos[vdss])
+  let m1_margin_mv = 1000*(v(x1.sidea) - v(x1.tail) - @n.x1.xm1.nsg13_hv_nmos[vdss])
+  print v(vout) v(vset) v(vmir) v(eao) v(x1.tail) v(x1.sidea) v(x1.sideb)
+  print vout_err_mv offset_mv m6_margin_mv m1_margin_mv iq_ea1_ua iq_vset_ua m8_ua
+  let m = m + 1
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+* sigrail function from enable, fast mode, loads 0, 1 and 10 mA
+.include "../spice/sigrail.sp"
+.include "fixture.sp"
+
+vin vin 0 {vdd}
+vao vdd_ao 0 {vdd_ao}
+vdrv vdd_drive 0 {vdd_ao}
+vrefs vref_source 0 1.2
+rref vref_source vref 10k
+
+* enable at 1 us, fast mode throughout
+ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd_ao})
+vmode mode_drive 0 {vdd_ao}
+xen en_drive en_mid vdd_drive 0 logic_driver
+xen2 en_mid en vdd_drive 0 logic_driver
+xmode mode_drive mode_mid vdd_drive 0 logic_driver
+xmode2 mode_mid mode vdd_drive 0 logic_driver
+
+xdut vin vout 0 vref vdd_ao en mode sigrail
+
+* load: 1 mA from 15 us, 10 mA from 25 us, 100 ns gate edges
+xref1 gate_1ma 0 load_reference current=1m
+xref10 gate_10ma 0 load_reference current=10m
+bgate gate 0 v = v(gate_1ma)*min(max((time-15u)/100n,0),1)*(1-min(max((time-25u)/100n,0),1)) + v(gate_10ma)*min(max((time-25u)/100n,0),1)
+xload vout gate 0 load_sink
+
+.save v(vout) v(en) i(vin)
+.control
+tran 2n 35u
+let vmax0 = 99
+let vmin0 = -99
+let vmax1 = 99
+let vmin1 = -99
+let vmax10 = 99
+let vmin10 = -99
+meas tran vmax0 max v(vout) from=12u to=15u
+meas tran vmin0 min v(vout) from=12u to=15u
+meas tran vmax1 max v(vout) from=22u to=25u
+meas tran vmin1 min v(vout) from=22u to=25u
+meas tran vmax10 max v(vout) from=32u to=35u
+meas tran vmin10 min v(vout) from=32u to=35u
+let err0 = 1000*max(abs(vmax0-1.2), abs(vmin0-1.2))
+let err1 = 1000*max(abs(vmax1-1.2), abs(vmin1-1.2))
+let err10 = 1000*max(abs(vmax10-1.2), abs(vmin10-1.2))
+let vout_err_mv = max(max(err0, err1), err10)
+print err0 err1 err10 vout_err_mv
+.endc
+.end

@@ -1,0 +1,37 @@
+* sigrail quiescent current at zero load, fast then economy mode
+.include "../spice/sigrail.sp"
+.include "fixture.sp"
+
+vin vin 0 {vdd}
+vao vdd_ao 0 {vdd_ao}
+vdrv vdd_drive 0 {vdd_ao}
+vrefs vref_source 0 1.2
+rref vref_source vref 10k
+
+* enable at 0.5 us, economy mode from 15 us
+ven en_drive 0 pwl(0 0 0.5u 0 0.501u {vdd_ao})
+vmode mode_drive 0 pwl(0 {vdd_ao} 15u {vdd_ao} 15.001u 0)
+xen en_drive en_mid vdd_drive 0 logic_driver
+xen2 en_mid en vdd_drive 0 logic_driver
+xmode mode_drive mode_mid vdd_drive 0 logic_driver
+xmode2 mode_mid mode vdd_drive 0 logic_driver
+
+xdut vin vout 0 vref vdd_ao en mode sigrail
+
+.save v(vout) i(vin) i(vao) i(vrefs)
+.control
+tran 5n 35u
+let supply = -(i(vin)+i(vao))
+let iq_fast_ua = 1e9
+let iq_eco_ua = 1e9
+let vout_fast = 99
+let vout_eco = 99
+meas tran iq_fast_ua avg supply from=10u to=15u
+meas tran iq_eco_ua avg supply from=30u to=35u
+meas tran vout_fast avg v(vout) from=10u to=15u
+meas tran vout_eco avg v(vout) from=30u to=35u
+let iq_fast_ua = 1e6*iq_fast_ua
+let iq_eco_ua = 1e6*iq_eco_ua
+print iq_fast_ua iq_eco_ua vout_fast vout_eco
+.endc
+.end

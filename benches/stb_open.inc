@@ -1,0 +1,44 @@
+* sigrail top level opened at the stability probes
+
+.include "../spice/lvl.sp"
+.include "../spice/bias.sp"
+.include "../spice/pass_fvf.sp"
+.include "../spice/ffvf_buf.sp"
+.include "../spice/rc_net.sp"
+.include "../spice/ea1.sp"
+.include "../spice/vset.sp"
+.include "../spice/ea2.sp"
+.include "../spice/cout.sp"
+
+* Each probe is a series source with its plus side on the driven block and a shunt current source into
+* that side; both stay at zero except in the probe's own runs, so the operating point is the closed loop.
+.subckt sigrail_open VIN VOUT VSS VREF VDD_AO EN MODE
+
+xlvl_en VIN VDD_AO EN enr_h enr_hb VSS lvl
+xlvl_mode VIN VDD_AO MODE fastr_h fastr_hb VSS lvl
+xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 VSS bias
+
+* core, loop 1 opened at VA and the buffer loop at VD
+xpass VIN VOUT vset va_pass vg irep en_h VSS pass_fvf
+xbuf VIN probe_loop1 vg vd_out probe_buffer irep nb_core pb_core VSS ffvf_buf
+xzc probe_buffer VIN rc_net
+vprobe_loop1 probe_loop1 va_pass dc 0 ac 0
+iprobe_loop1 0 probe_loop1 dc 0 ac 0
+vprobe_buffer probe_buffer vd_out dc 0 ac 0
+iprobe_buffer 0 probe_buffer dc 0 ac 0
+
+* ea1 opened at VMIR (loop 2), VOUTS (loop 3), VB (loop 4) and EAO (ea1 loop)
+xea1 VIN probe_loop4 probe_loop2 probe_loop3 eao_out nb_ea1 VSS ea1
+xvset VIN probe_ea1 vmir vset pb_vset VSS vset
+xea2 VIN VREF VOUT vb nb_ea2 en_h en_hb VSS ea2
+vprobe_loop2 probe_loop2 vmir dc 0 ac 0
+iprobe_loop2 0 probe_loop2 dc 0 ac 0
+vprobe_loop3 probe_loop3 VOUT dc 0 ac 0
+iprobe_loop3 0 probe_loop3 dc 0 ac 0
+vprobe_loop4 probe_loop4 vb dc 0 ac 0
+iprobe_loop4 0 probe_loop4 dc 0 ac 0
+vprobe_ea1 probe_ea1 eao_out dc 0 ac 0
+iprobe_ea1 0 probe_ea1 dc 0 ac 0
+
+xcout VOUT VSS cout
+.ends sigrail_open

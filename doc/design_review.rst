@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only
+the requirements and the plan. They worked concrete cases through it by hand and reported only faults
+that they could show. A second reading of the plan and the specification added cases C1 to C4. Nothing
+in either review was simulated at the time. The table gives each finding, the fix taken into the plan,
+and the test or run that covers it now. "Open" means that the test or run is not built yet, and the
+item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - R1
+     - VA stays between 0.15 V and VOUT - VDSsat, but VG must reach 0.25 V at ss_cold, 1.62 V, 10 mA
+       and about 1.55 V at ff_hot, 1.98 V, 0 mA. A follower with one fixed shift cannot do both.
+     - high
+     - M8's current enters ffvf_buf at a low-impedance input and is folded into a VIN-referred node,
+       which drives VG through a class-AB output over 0.25 V to VIN - 0.3 V.
+     - dc prints VG, VA and the saturation margins of M8 and the fold; run by hand at ss_cold and
+       ff_hot in both modes (figures in the design notes)
+     - R1_STATUS
+   * - R2
+     - Loop 1 rings at 10 mA in economy mode, or during a MODE change under load, because the internal
+       poles follow the bias.
+     - high
+     - The sink and the buffer take a share of the MP replica current on top of their fixed bias.
+     - stb_eco at 3 and 10 mA, MODE transients under load (mode bench)
+     - open
+   * - R3
+     - Loop 4 winds up during an overload and VOUT overshoots on release; nothing limits the current into
+       a short.
+     - high
+     - VB is clamped to about VREF +- 150 mV; the replica sets a current limit near 25 mA.
+     - clamp: ea2 block bench; overload bench with the limit
+     - R3_STATUS
+   * - R4
+     - With VIN up and VDD_AO at 0 the level shifter is undefined, so EN_H and EN_HB can both be high.
+     - medium
+     - A VDD_AO-good detector in bias forces the disabled state below about 0.8 V.
+     - bias block bench with VDD_AO and VIN ramps; supplies bench
+     - R4_STATUS
+   * - R5
+     - A loop whose gain never reaches 0 dB reports 180 degrees, so a dead loop passes the margin rows.
+     - medium
+     - Each probe prints its DC return ratio and every crossover; loop 1 and loop 4 DC gains are rows;
+       the margin is the worst over all crossings.
+     - tests/test_loopgain.py (two-pole loop, flat -10 dB loop, two crossings in both orders, missing
+       and garbled files, a probe in ngspice); rows loop1_dc_gain and loop4_dc_gain
+     - yes
+   * - R6
+     - The buffer output is inductive, so VG resonates with the pass gate near 113 to 130 MHz, too low
+       for a 150 MHz loop 1.
+     - high
+     - 75 uA in the buffer, lv devices on VD behind hv cascodes (C_D of 12 fF or less), MP at 0.40 um
+       (C_G of 1.9 pF or less).
+     - buffer_zg bench (VG impedance peak, both modes); stb_fast loop 1 and buffer rows at 10 mA
+     - R6_STATUS
+   * - R7
+     - In economy mode the same buffer at 5 uA resonates near 28 MHz, about 8 degrees of margin.
+     - high
+     - The lv pull-down of R6 with 6 uA moves the resonance near 75 MHz.
+     - buffer_zg in economy mode; stb_eco loop 1 and buffer rows at 1 mA
+     - R7_STATUS
+   * - R8
+     - 150 MHz at 90 pF gives exactly 120 mV, so 150 MHz is the limit and not an 80 mV aim.
+     - medium
+     - Loop 1 crosses at 150 MHz or more at 10 mA at every corner and aims at 200 MHz at typical.
+     - step_fast undershoot beside the stb_fast loop 1 crossover, compared with I / (2 pi f_c C) in the
+       design notes
+     - R8_STATUS
+   * - R9
+     - Core pins joined above the core add about 11 fF on VD.
+     - medium
+     - VD is joined inside the core; the buffer loop is measured on the schematic blocks only.
+     - extracted VA and VD capacitance; stb_fast on the extracted core
+     - open
+   * - R10
+     - Loops 2 and 3 act as one loop, with a DC return ratio near 3, and cross above loop 2.
+     - high
+     - ea1 and vset are separate blocks, and the ea1 loop (2, 3 and 4 at once) is probed on the EAO wire
+       with 60 degrees of its own, at one third of loop 1's slowest crossover or less.
+     - ea1 probe in stb_fast and stb_eco (rows pm_ea1_fast and pm_ea1_eco); rr_loop3 printed
+     - R10_STATUS
+   * - R11
+     - At light load loop 1 falls below the ea1 loop.
+     - high
+     - The replica bias raises loop 1 at light load; the loop order is set against loop 1 at 0 mA.
+     - stb_fast and stb_eco at 0 mA print every crossover; pole-zero table in the design notes
+     - R11_STATUS
+   * - R12
+     - A fixed zero cannot follow loop 1's crossover across load.
+     - high
+     - The replica bias narrows the crossover's spread, and R_C and C_C are placed for it.
+     - loop 1 rows at 0 and 10 mA, the 50 degree stretch row printed
+     - R12_STATUS
+   * - R13
+     - The CI estimate was low (about 232 runs).
+     - low
+     - The budget is 232 runs within 30 minutes.
+     - .ci/run prints its duration; the duration of each recorded run is kept in the design notes
+     - yes
+   * - C1
+     - VDD_AO is lost under load in fast mode. The level shifter latch keeps EN_H high, the detector
+       in bias cannot reach pass_fvf, so VG floats low and VOUT can rise to VIN.
+     - high
+     - bias takes the raw level-shifted enable, combines it with the detector and drives the EN_H and
+       EN_HB that every block uses, the VG pull-up included.
+     - C1_TEST
+     - C1_STATUS
+   * - C2
+     - A second 10 mA burst soon after the first meets VB integrated low during the overshoot, and the
+       undershoot exceeds 120 mV.
+     - high
+     - A pull-down on VOUT during overshoot, and VB held while it acts (not built yet).
+     - repeated-burst bench with gaps of 0.1 to 2 us, held to the undershoot limits
+     - C2_STATUS
+   * - C3
+     - After an overload or short the VB clamp still asks for VOUT above 1.30 V, and ea1 drives VMIR and
+       VSET high, so VOUT overshoots on release.
+     - high
+     - Clamp VMIR or VSET as well as VB, at levels that keep VOUT below 1.30 V with offsets
+       (not built yet).
+     - overload bench: peak VOUT after release at both supply ends
+     - open
+   * - C4
+     - An integrator that connects VDD_AO to VOUT never starts, because the detector holds the
+       regulator off while VOUT is 0.
+     - medium
+     - VDD_AO must come from a separate supply that is valid before EN and must never be connected to
+       VOUT; the pin table says so, the datasheet and model will too, and the model will flag it.
+     - README pin table; model check (not built yet)
+     - open

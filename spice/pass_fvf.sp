@@ -1,0 +1,28 @@
+* sigrail pass device and FVF stage
+.subckt pass_fvf VIN VOUT VSET VA VG IREP EN_H VSS
+
+* pass array
+* 1000 um: 16.7 mA at 420 mV with VG 0.25 V, ss cold, VIN 1.62 V
+XMP VOUT VG VIN VIN sg13_hv_pmos w=1000u l=0.4u ng=100
+
+* replica, 1:1000
+* one 1 um finger matches an MP finger edge to edge at the same L
+XMREP IREP VG VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+
+* FVF control device
+XM8A VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+XM8B VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+XM8C VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+XM8D VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
+
+* feedforward capacitor C_B
+* C_B adds a zero at gm8/C_B to the transadmittance of M8, near 55 MHz at 10 mA.
+* It counts as VA load beyond the 0.1 pF of C_A on purpose, because the lead holds the 10 mA and eco 1 mA margins.
+XCB VOUT VA cap_cmim w=20u l=20u m=1 $ 0.6 pF
+
+* gate pull-up while disabled
+XMOFF VG EN_H VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+Cw_vg VG VSS 20f $ estimated wire load
+Cw_va VA VSS 5f $ estimated wire load
+.ends pass_fvf

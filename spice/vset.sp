@@ -1,0 +1,21 @@
+* sigrail vset generator
+.subckt vset VIN EAO VMIR VSET PB VSS
+
+* M15 source, 6:1 from the PB line
+XMPB PB PB VIN VIN sg13_hv_pmos w=4u l=2u ng=1
+XM15 VMIR PB VIN VIN sg13_hv_pmos w=24u l=2u ng=6
+
+* M7 replica of one M8 unit
+XM7 VSET VSET VMIR VMIR sg13_hv_pmos w=2u l=0.4u ng=1
+
+* M6 held in weak inversion for VSET headroom at ss cold
+XM6 VSET EAO VSS VSS sg13_hv_nmos w=24u l=2u ng=12
+
+* Miller compensation
+* RZ of about 16 kOhm, above 1/gm6 in fast mode, moves M6's RHP zero clear of both crossovers.
+XRZ EAO ZC VSS rppd w=1u l=60u b=0 m=1
+XCC ZC VSET cap_cmim w=14u l=14u m=1
+
+* estimated wire load
+Cw_ZC ZC VSS 2f
+.ends vset
