@@ -2,78 +2,94 @@
 .include "../spice/sigrail.sp"
 .include "fixture.sp"
 
-vin vin 0 {vdd}
+* supplies ramp from zero, because the operating point of the whole circuit does not converge reliably
+vin vin 0 dc {vdd} pwl(0 0 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
 rref vref_source vref 10k
 
+* fast mode until 28 us, then economy mode
 ven en_drive 0 {vdd_ao}
-vmode mode_drive 0 {vdd_ao}
+vmode mode_drive 0 pwl(0 {vdd_ao} 28u {vdd_ao} 28.01u 0)
 xen en_drive en_mid vdd_drive 0 logic_driver
 xen2 en_mid en vdd_drive 0 logic_driver
 xmode mode_drive mode_mid vdd_drive 0 logic_driver
 xmode2 mode_mid mode vdd_drive 0 logic_driver
-vhigh mode_high 0 {vdd_ao}
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
-xref gate 0 load_reference current=0
+* load plateaus: 0, 1 and 10 mA in fast mode, then 0 and 1 mA in economy mode, 100 ns gate edges
+xref1 gate_1ma 0 load_reference current=1m
+xref10 gate_10ma 0 load_reference current=10m
+bgate gate 0 v = v(gate_1ma)*(min(max((time-12u)/100n,0),1)-min(max((time-20u)/100n,0),1)+min(max((time-40u)/100n,0),1)) + v(gate_10ma)*(min(max((time-20u)/100n,0),1)-min(max((time-28u)/100n,0),1))
 xload vout gate 0 load_sink
 
+.save v(vout) v(xdut.xcore.vg) v(xdut.va) @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat] @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
 .control
-op
-let high = v(mode_high)
+tran 5n 50u uic
+let m8_margin = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
+let fold_margin = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
 
 * fast 0
-alter vmode dc = $&high
-alter i.xref.iset dc = 0
-op
-let vout_fast_0 = v(vout)
-let vg_fast_0 = v(xdut.xcore.vg)
-let va_fast_0 = v(xdut.va)
-let m8_margin_fast_0 = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
-let fold_margin_fast_0 = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
+let vout_fast_0 = 99
+meas tran vout_fast_0 avg v(vout) from=10u to=12u
+let vg_fast_0 = 99
+meas tran vg_fast_0 avg v(xdut.xcore.vg) from=10u to=12u
+let va_fast_0 = 99
+meas tran va_fast_0 avg v(xdut.va) from=10u to=12u
+let m8_margin_fast_0 = -99
+meas tran m8_margin_fast_0 min m8_margin from=10u to=12u
+let fold_margin_fast_0 = -99
+meas tran fold_margin_fast_0 min fold_margin from=10u to=12u
 
 * fast 1m
-alter vmode dc = $&high
-alter i.xref.iset dc = 1m
-op
-let vout_fast_1m = v(vout)
-let vg_fast_1m = v(xdut.xcore.vg)
-let va_fast_1m = v(xdut.va)
-let m8_margin_fast_1m = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
-let fold_margin_fast_1m = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
+let vout_fast_1m = 99
+meas tran vout_fast_1m avg v(vout) from=18u to=20u
+let vg_fast_1m = 99
+meas tran vg_fast_1m avg v(xdut.xcore.vg) from=18u to=20u
+let va_fast_1m = 99
+meas tran va_fast_1m avg v(xdut.va) from=18u to=20u
+let m8_margin_fast_1m = -99
+meas tran m8_margin_fast_1m min m8_margin from=18u to=20u
+let fold_margin_fast_1m = -99
+meas tran fold_margin_fast_1m min fold_margin from=18u to=20u
 
 * fast 10m
-alter vmode dc = $&high
-alter i.xref.iset dc = 10m
-op
-let vout_fast_10m = v(vout)
-let vg_fast_10m = v(xdut.xcore.vg)
-let va_fast_10m = v(xdut.va)
-let m8_margin_fast_10m = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
-let fold_margin_fast_10m = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
+let vout_fast_10m = 99
+meas tran vout_fast_10m avg v(vout) from=26u to=28u
+let vg_fast_10m = 99
+meas tran vg_fast_10m avg v(xdut.xcore.vg) from=26u to=28u
+let va_fast_10m = 99
+meas tran va_fast_10m avg v(xdut.va) from=26u to=28u
+let m8_margin_fast_10m = -99
+meas tran m8_margin_fast_10m min m8_margin from=26u to=28u
+let fold_margin_fast_10m = -99
+meas tran fold_margin_fast_10m min fold_margin from=26u to=28u
 
 * eco 0
-alter vmode dc = 0
-alter i.xref.iset dc = 0
-op
-let vout_eco_0 = v(vout)
-let vg_eco_0 = v(xdut.xcore.vg)
-let va_eco_0 = v(xdut.va)
-let m8_margin_eco_0 = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
-let fold_margin_eco_0 = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
+let vout_eco_0 = 99
+meas tran vout_eco_0 avg v(vout) from=37u to=40u
+let vg_eco_0 = 99
+meas tran vg_eco_0 avg v(xdut.xcore.vg) from=37u to=40u
+let va_eco_0 = 99
+meas tran va_eco_0 avg v(xdut.va) from=37u to=40u
+let m8_margin_eco_0 = -99
+meas tran m8_margin_eco_0 min m8_margin from=37u to=40u
+let fold_margin_eco_0 = -99
+meas tran fold_margin_eco_0 min fold_margin from=37u to=40u
 
 * eco 1m
-alter vmode dc = 0
-alter i.xref.iset dc = 1m
-op
-let vout_eco_1m = v(vout)
-let vg_eco_1m = v(xdut.xcore.vg)
-let va_eco_1m = v(xdut.va)
-let m8_margin_eco_1m = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
-let fold_margin_eco_1m = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
+let vout_eco_1m = 99
+meas tran vout_eco_1m avg v(vout) from=47u to=50u
+let vg_eco_1m = 99
+meas tran vg_eco_1m avg v(xdut.xcore.vg) from=47u to=50u
+let va_eco_1m = 99
+meas tran va_eco_1m avg v(xdut.va) from=47u to=50u
+let m8_margin_eco_1m = -99
+meas tran m8_margin_eco_1m min m8_margin from=47u to=50u
+let fold_margin_eco_1m = -99
+meas tran fold_margin_eco_1m min fold_margin from=47u to=50u
 
 * figures
 let vout_err_mv = 1000*max(max(max(max(abs(vout_fast_0-1.2), abs(vout_fast_1m-1.2)), abs(vout_fast_10m-1.2)), abs(vout_eco_0-1.2)), abs(vout_eco_1m-1.2))
@@ -83,8 +99,6 @@ let fold_margin_min_v = min(min(min(min(fold_margin_fast_0, fold_margin_fast_1m)
 print vout_fast_0 vout_fast_1m vout_fast_10m vout_eco_0 vout_eco_1m
 print vg_fast_0 vg_fast_1m vg_fast_10m vg_eco_0 vg_eco_1m
 print va_fast_0 va_fast_1m va_fast_10m va_eco_0 va_eco_1m
-print m8_margin_fast_0 m8_margin_fast_1m m8_margin_fast_10m m8_margin_eco_0 m8_margin_eco_1m
-print fold_margin_fast_0 fold_margin_fast_1m fold_margin_fast_10m fold_margin_eco_0 fold_margin_eco_1m
 print m8_margin_min_v fold_margin_min_v
 print vout_err_mv loadreg_mv_per_ma
 .endc

@@ -2,7 +2,8 @@
 .include "../spice/sigrail.sp"
 .include "fixture.sp"
 
-vin vin 0 {vdd}
+* supplies ramp from zero, because the operating point of the whole circuit does not converge reliably
+vin vin 0 dc {vdd} pwl(0 0 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
@@ -26,7 +27,7 @@ xload vout gate 0 load_sink
 
 .save v(vout) v(en) i(vin)
 .control
-tran 2n 35u
+tran 2n 35u uic
 let vmax0 = 99
 let vmin0 = -99
 let vmax1 = 99

@@ -2,7 +2,8 @@
 .include "../spice/sigrail.sp"
 .include "fixture.sp"
 
-vin vin 0 {vdd}
+* supplies ramp from zero, because the operating point of the whole circuit does not converge reliably
+vin vin 0 dc {vdd} pwl(0 0 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
@@ -20,18 +21,18 @@ xdut vin vout 0 vref vdd_ao en mode sigrail
 
 .save v(vout) i(vin) i(vao) i(vrefs)
 .control
-tran 5n 35u
+tran 5n 35u uic
 let supply = -(i(vin)+i(vao))
-let iq_fast_ua = 1e9
-let iq_eco_ua = 1e9
+let iq_fast = 1
+let iq_eco = 1
 let vout_fast = 99
 let vout_eco = 99
-meas tran iq_fast_ua avg supply from=10u to=15u
-meas tran iq_eco_ua avg supply from=30u to=35u
+meas tran iq_fast avg supply from=10u to=15u
+meas tran iq_eco avg supply from=30u to=35u
 meas tran vout_fast avg v(vout) from=10u to=15u
 meas tran vout_eco avg v(vout) from=30u to=35u
-let iq_fast_ua = 1e6*iq_fast_ua
-let iq_eco_ua = 1e6*iq_eco_ua
+let iq_fast_ua = 1e6*iq_fast
+let iq_eco_ua = 1e6*iq_eco
 print iq_fast_ua iq_eco_ua vout_fast vout_eco
 .endc
 .end

@@ -3,7 +3,7 @@
 .include "fixture.sp"
 
 .param iload=0
-vin vin 0 dc {vdd} ac 1
+vin vin 0 dc {vdd} ac 1 pwl(0 0 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2

@@ -3,7 +3,8 @@
 .include "fixture.sp"
 
 .param iload=0
-vin vin 0 {vdd}
+* supplies ramp from zero, because the operating point of the whole circuit does not converge reliably
+vin vin 0 dc {vdd} pwl(0 0 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
@@ -25,7 +26,7 @@ xload vout gate 0 load_sink
 
 .include "lv_stress.inc"
 .control
-tran 1n 11u
+tran 1n 11u uic
 let t_enable = 99
 let t_low = 99
 let t_high = 0

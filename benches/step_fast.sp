@@ -2,7 +2,8 @@
 .include "../spice/sigrail.sp"
 .include "fixture.sp"
 
-vin vin 0 {vdd}
+* supplies ramp from zero, because the operating point of the whole circuit does not converge reliably
+vin vin 0 dc {vdd} pwl(0 0 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
@@ -17,23 +18,23 @@ xmode2 mode_mid mode vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
-* gate swings from the 1 uA level to the 10 mA level in 10 ns, at 2 us, and back at 6 us
+* gate swings from the 1 uA level to the 10 mA level in 10 ns, at 8 us, and back at 12 us
 xrefoff gate_off 0 load_reference current=1u
 xrefon gate_on 0 load_reference current=10m
-bgate gate 0 v = v(gate_off) + (v(gate_on)-v(gate_off))*min(max((time-2u)/10n,0),1)*(1-min(max((time-6u)/10n,0),1))
+bgate gate 0 v = v(gate_off) + (v(gate_on)-v(gate_off))*min(max((time-8u)/10n,0),1)*(1-min(max((time-12u)/10n,0),1))
 xload vout gate 0 load_sink
 
 .save v(vout) v(gate)
 .control
-tran 0.1n 9u
+tran 0.1n 15u uic
 let vstart = 99
 let vlow = 99
 let vheld = -99
 let vhigh = -99
-meas tran vstart avg v(vout) from=1.5u to=2u
-meas tran vlow min v(vout) from=2u to=4u
-meas tran vheld avg v(vout) from=5.5u to=6u
-meas tran vhigh max v(vout) from=6u to=9u
+meas tran vstart avg v(vout) from=7.5u to=8u
+meas tran vlow min v(vout) from=8u to=10u
+meas tran vheld avg v(vout) from=11.5u to=12u
+meas tran vhigh max v(vout) from=12u to=15u
 let undershoot_mv = 1000*(vstart-vlow)
 let overshoot_mv = 1000*(vhigh-vheld)
 let held_drop_mv = 1000*(vstart-vheld)

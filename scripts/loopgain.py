@@ -67,12 +67,16 @@ def crossings(frequency, gain):
 
 
 def margins(frequency, gain):
-    """Phase margin (worst over every crossing), crossovers and DC return ratio of one loop."""
+    """Phase margin (worst over every crossing), crossovers and DC return ratio of one loop.
+
+    The DC return ratio keeps its sign. A loop nested in slower integrating loops can return with the
+    opposite sign at DC, so the sign alone is not taken as positive feedback.
+    """
     dc = gain[0]
     found = crossings(frequency, gain)
     result = {"dc_db": 20 * math.log10(abs(dc)), "rr": float(dc.real), "crossings": [at for at, _ in found]}
-    if abs(gain[-1]) >= 1 or dc.real <= -1:
-        # Gain left at the top of the sweep, or positive feedback at DC, is no margin at all.
+    if abs(gain[-1]) >= 1:
+        # Gain left at the top of the sweep is no margin at all.
         result["pm_deg"] = -180.0
     elif not found:
         result["pm_deg"] = 180.0

@@ -84,7 +84,7 @@ Cw_nb_ea1_fast nb_ea1_fast VSS 2f  $ estimated wire load
 Cw_nb_ea2_fast nb_ea2_fast VSS 2f  $ estimated wire load
 
 * PB lines, economy leg plus switched fast leg
-XMP1 PB_CORE ngate VSS VSS sg13_hv_nmos w=0.41u l=2u ng=1  $ 0.16 uA
+XMP1 PB_CORE ngate VSS VSS sg13_hv_nmos w=0.82u l=2u ng=2  $ 0.32 uA, economy buffer bias doubled for loop 1 at 1 mA
 XMP2 pb_core_fast ngate VSS VSS sg13_hv_nmos w=4.785u l=2u ng=11  $ 1.84 uA
 XMP3 PB_CORE FASTR_H pb_core_fast VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP4 PB_VSET ngate VSS VSS sg13_hv_nmos w=0.43u l=2u ng=1  $ 0.17 uA

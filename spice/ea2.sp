@@ -15,7 +15,7 @@ XMLOAD MIRROR MIRROR VIN VIN sg13_hv_pmos w=8u l=4u ng=4
 XMOUT VB MIRROR VIN VIN sg13_hv_pmos w=8u l=4u ng=4
 
 * integrating capacitor
-XCR VB VSS cap_cmim w=24u l=24u m=1
+XCR VB VSS cap_cmim w=42u l=42u m=1 $ 2.6 pF, loop 4 at a third of the ea1 loop
 
 * shifted copy of VREF for both clamps, no current drawn from VREF
 XMFOLLOW VIN VREF SHIFT VSS sg13_hv_nmos w=2u l=2u ng=1

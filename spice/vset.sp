@@ -14,7 +14,11 @@ XM6 VSET EAO VSS VSS sg13_hv_nmos w=24u l=2u ng=12
 * Miller compensation
 * RZ of about 16 kOhm, above 1/gm6 in fast mode, moves M6's RHP zero clear of both crossovers.
 XRZ EAO ZC VSS rppd w=1u l=60u b=0 m=1
-XCC ZC VSET cap_cmim w=14u l=14u m=1
+XCC ZC VSET cap_cmim w=24u l=24u m=1 $ 0.87 pF, ea1 loop at a third of loop 1 at 0 mA
+
+* VSET bypass
+* Holds M8's gate still at loop 1's crossover, so that VOUT does not drag VSET through M8's gate capacitance.
+XCSET VSET VSS cap_cmim w=36u l=36u m=1 $ 1.9 pF
 
 * estimated wire load
 Cw_ZC ZC VSS 2f

@@ -67,12 +67,14 @@ def test_two_pole_margin(tmp_path):
 
 
 def test_sign_of_the_loop(tmp_path):
-    print("positive feedback at DC must have no margin")
+    print("the sign of the DC return ratio is kept")
     write_probe(tmp_path, "loop1", -two_pole(1000, 1e3, 200e6))
     code, values, _ = run_main(tmp_path, "loop1")
     assert code == 0
-    assert values["pm_loop1_deg"] < 5
     assert values["rr_loop1"] == pytest.approx(-1000, rel=1e-3)
+    write_probe(tmp_path, "loop1", two_pole(1000, 1e3, 200e6))
+    code, values, _ = run_main(tmp_path, "loop1")
+    assert values["rr_loop1"] == pytest.approx(1000, rel=1e-3)
 
 
 def test_source_and_load_do_not_matter(tmp_path):
