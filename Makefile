@@ -27,8 +27,22 @@ pending:
 lvnodes:
 	$(PYTHON) scripts/lvnodes.py
 
-blocks:
-	$(SIGNOFF) sim signoff/sigrail.toml buffer_zg --corner tt
+build/models/tt.inc:
+	mkdir -p build/models
+	printf '%s\n' \
+	  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
+	  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt' \
+	  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ' \
+	  '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' > $@
+
+# Block benches at typical, run by hand while designing; sign-off does not run them.
+blocks: build/models/tt.inc
+	mkdir -p build/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	@for deck in benches/blocks/*.sp; do \
+	  echo "ngspice $$deck"; \
+	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || echo "  failed, see build/blocks"; \
+	done
 
 clean:
 	rm -rf build

@@ -24,9 +24,9 @@ item stands in signoff/pending.
      - high
      - M8's current enters ffvf_buf at a low-impedance input and is folded into a VIN-referred node,
        which drives VG through a class-AB output over 0.25 V to VIN - 0.3 V.
-     - dc prints VG, VA and the saturation margins of M8 and the fold; run by hand at ss_cold and
-       ff_hot in both modes (figures in the design notes)
-     - R1_STATUS
+     - dc prints VG, VA and the saturation margins of M8 and the fold; sign-off runs it at ss_cold and
+       ff_hot (figures in the design notes)
+     - yes
    * - R2
      - Loop 1 rings at 10 mA in economy mode, or during a MODE change under load, because the internal
        poles follow the bias.
@@ -39,14 +39,14 @@ item stands in signoff/pending.
        a short.
      - high
      - VB is clamped to about VREF +- 150 mV; the replica sets a current limit near 25 mA.
-     - clamp: ea2 block bench; overload bench with the limit
-     - R3_STATUS
+     - block bench ea2_clamp; overload bench with the limit
+     - clamp yes; limit and overload bench open
    * - R4
      - With VIN up and VDD_AO at 0 the level shifter is undefined, so EN_H and EN_HB can both be high.
      - medium
      - A VDD_AO-good detector in bias forces the disabled state below about 0.8 V.
      - bias block bench with VDD_AO and VIN ramps; supplies bench
-     - R4_STATUS
+     - block bench yes; supplies bench open
    * - R5
      - A loop whose gain never reaches 0 dB reports 180 degrees, so a dead loop passes the margin rows.
      - medium
@@ -61,21 +61,21 @@ item stands in signoff/pending.
      - high
      - 75 uA in the buffer, lv devices on VD behind hv cascodes (C_D of 12 fF or less), MP at 0.40 um
        (C_G of 1.9 pF or less).
-     - buffer_zg bench (VG impedance peak, both modes); stb_fast loop 1 and buffer rows at 10 mA
-     - R6_STATUS
+     - block bench ffvf_zg (VG impedance peak, both modes); stb_fast loop 1 and buffer rows at 10 mA
+     - yes
    * - R7
      - In economy mode the same buffer at 5 uA resonates near 28 MHz, about 8 degrees of margin.
      - high
      - The lv pull-down of R6 with 6 uA moves the resonance near 75 MHz.
-     - buffer_zg in economy mode; stb_eco loop 1 and buffer rows at 1 mA
-     - R7_STATUS
+     - block bench ffvf_zg in economy mode; stb_eco loop 1 and buffer rows at 1 mA
+     - yes
    * - R8
      - 150 MHz at 90 pF gives exactly 120 mV, so 150 MHz is the limit and not an 80 mV aim.
      - medium
      - Loop 1 crosses at 150 MHz or more at 10 mA at every corner and aims at 200 MHz at typical.
      - step_fast undershoot beside the stb_fast loop 1 crossover, compared with I / (2 pi f_c C) in the
        design notes
-     - R8_STATUS
+     - yes (they disagree; see the design notes)
    * - R9
      - Core pins joined above the core add about 11 fF on VD.
      - medium
@@ -88,19 +88,19 @@ item stands in signoff/pending.
      - ea1 and vset are separate blocks, and the ea1 loop (2, 3 and 4 at once) is probed on the EAO wire
        with 60 degrees of its own, at one third of loop 1's slowest crossover or less.
      - ea1 probe in stb_fast and stb_eco (rows pm_ea1_fast and pm_ea1_eco); rr_loop3 printed
-     - R10_STATUS
+     - yes (loop 3's DC return ratio is near zero with loop 4 closed, not 3; see the design notes)
    * - R11
      - At light load loop 1 falls below the ea1 loop.
      - high
      - The replica bias raises loop 1 at light load; the loop order is set against loop 1 at 0 mA.
      - stb_fast and stb_eco at 0 mA print every crossover; pole-zero table in the design notes
-     - R11_STATUS
+     - yes
    * - R12
      - A fixed zero cannot follow loop 1's crossover across load.
      - high
      - The replica bias narrows the crossover's spread, and R_C and C_C are placed for it.
      - loop 1 rows at 0 and 10 mA, the 50 degree stretch row printed
-     - R12_STATUS
+     - yes
    * - R13
      - The CI estimate was low (about 232 runs).
      - low
@@ -113,15 +113,15 @@ item stands in signoff/pending.
      - high
      - bias takes the raw level-shifted enable, combines it with the detector and drives the EN_H and
        EN_HB that every block uses, the VG pull-up included.
-     - C1_TEST
-     - C1_STATUS
+     - vddao_loss bench (rows vddao_loss_peak and vddao_loss_vg)
+     - yes
    * - C2
      - A second 10 mA burst soon after the first meets VB integrated low during the overshoot, and the
        undershoot exceeds 120 mV.
      - high
      - A pull-down on VOUT during overshoot, and VB held while it acts (not built yet).
      - repeated-burst bench with gaps of 0.1 to 2 us, held to the undershoot limits
-     - C2_STATUS
+     - open
    * - C3
      - After an overload or short the VB clamp still asks for VOUT above 1.30 V, and ea1 drives VMIR and
        VSET high, so VOUT overshoots on release.

@@ -1,7 +1,7 @@
 * bias line currents, start-up and mode change
-.include /work/scratch/models_tt.inc
-.include /work/main/spice/lvl.sp
-.include /work/main/spice/bias.sp
+.include ../../build/models/tt.inc
+.include ../../spice/lvl.sp
+.include ../../spice/bias.sp
 .temp 27
 .param vin_v=1.8 vddao_v=1.2
 .option reltol=1e-4 method=gear

@@ -1,7 +1,7 @@
 * bias VDD_AO detector and supply ramps
-.include /work/scratch/models_tt.inc
-.include /work/main/spice/lvl.sp
-.include /work/main/spice/bias.sp
+.include ../../build/models/tt.inc
+.include ../../spice/lvl.sp
+.include ../../spice/bias.sp
 .temp 27
 .param vin_v=1.98 vddao_v=1.32
 .param vin_ramp=1u ao_start=5u ao_ramp=200u ao_hold=4u

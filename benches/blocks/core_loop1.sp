@@ -1,9 +1,9 @@
 * core loop 1 open-loop gain, Tian probe at VA
-.include /work/scratch/models_tt.inc
-.include /work/main/spice/pass_fvf.sp
-.include /work/main/spice/ffvf_buf.sp
-.include /work/main/spice/rc_net.sp
-.include /work/main/spice/core.sp
+.include ../../build/models/tt.inc
+.include ../../spice/pass_fvf.sp
+.include ../../spice/ffvf_buf.sp
+.include ../../spice/rc_net.sp
+.include ../../spice/core.sp
 
 .param vin=1.8 iload=0 inb=2u ipb=2u vset=0.6
 VIN vin 0 {vin}

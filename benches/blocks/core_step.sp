@@ -1,9 +1,9 @@
 * core loop 1 load step, VSET held
-.include /work/scratch/models_tt.inc
-.include /work/main/spice/pass_fvf.sp
-.include /work/main/spice/ffvf_buf.sp
-.include /work/main/spice/rc_net.sp
-.include /work/main/spice/core.sp
+.include ../../build/models/tt.inc
+.include ../../spice/pass_fvf.sp
+.include ../../spice/ffvf_buf.sp
+.include ../../spice/rc_net.sp
+.include ../../spice/core.sp
 
 .param vset=0.6
 VIN vin 0 1.8

@@ -1,5 +1,5 @@
 * sigrail ea2 clamp and reset levels
-.include /work/scratch/models_tt.inc
+.include ../../build/models/tt.inc
 .include ../../spice/ea2.sp
 
 .param vin=1.8 inb=1u vouts=1.2 en=1 follow=0

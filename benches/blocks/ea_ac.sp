@@ -1,5 +1,5 @@
 * sigrail ea1 loop and loop 4 gains
-.include /work/scratch/models_tt.inc
+.include ../../build/models/tt.inc
 .include ../../spice/ea1.sp
 .include ../../spice/vset.sp
 .include ../../spice/ea2.sp

@@ -1,8 +1,8 @@
 * ffvf_buf local loop gain, Tian probe at VD
-.include /work/scratch/models_tt.inc
-.include /work/main/spice/pass_fvf.sp
-.include /work/main/spice/ffvf_buf.sp
-.include /work/main/spice/rc_net.sp
+.include ../../build/models/tt.inc
+.include ../../spice/pass_fvf.sp
+.include ../../spice/ffvf_buf.sp
+.include ../../spice/rc_net.sp
 
 .param vin=1.8 iload=0 inb=2u ipb=2u vset=0.6
 VIN vin 0 {vin}

@@ -1,6 +1,6 @@
 * lvl switching and static current
-.include /work/scratch/models_tt.inc
-.include /work/main/spice/lvl.sp
+.include ../../build/models/tt.inc
+.include ../../spice/lvl.sp
 .temp 27
 .param vin_v=1.8 vddao_v=1.2
 .option reltol=1e-4 method=gear
