@@ -2,8 +2,9 @@
 .subckt lvl VIN VDD_AO A Y YB VSS
 
 * input inverter on VDD_AO
-XMI1 ab A VDD_AO VDD_AO sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 2x NMOS width for a symmetric edge
-XMI2 ab A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* hv devices, because VDD_AO reaches 1.32 V and the pair's drain couples ab above it at ff hot.
+XMI1 ab A VDD_AO VDD_AO sg13_hv_pmos w=1u l=0.4u ng=1  $ 2x NMOS width for a symmetric edge
+XMI2 ab A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 Cw_ab ab VSS 2f  $ estimated wire load
 
 * current limits

@@ -13,7 +13,7 @@ typical with `make blocks`, with ideal bias currents and, for loop 1, VSET held 
 |---|---|---|
 | pass_fvf | hv PMOS pass array MP, 1:1000 replica, control device M8 (4 units of 2/0.4 um, body on VOUT), C_B from VOUT to VA, VG pull-up released through an RC | MP 1000/0.4 um in 100 fingers; C_B 0.6 pF; pull-up RC 0.54 MOhm and 0.6 pF |
 | ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. | C_S 1 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um |
-| rc_net | R_C (rppd) in series with C_C (cap_cmim), from VD to VSS | 26 kOhm, 0.94 pF, zero near 6.5 MHz |
+| rc_net | R_C (rppd) in series with C_C (cap_cmim), from VD to VSS | 26 kOhm, 1.9 pF, zero near 3 MHz |
 | ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output | input units 1/4 um, tail 5 uA fast |
 | vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VSET, VSET bypass to VSS | C_C 0.87 pF, R_Z 16 kOhm, bypass 1.9 pF |
 | ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower, VB reset to VREF while disabled | pair 8/5 um (40 um2), C_R 2.6 pF |
@@ -39,13 +39,19 @@ Because the sense current carries 8 IREP, gm_S grows with load and narrows the c
 The R_C C_C zero sits below the lightest-load crossover, and C_S adds the zero gm_S / C_S. The VG
 impedance peak is the buffer's resonance with the pass gate.
 
-| Case | Crossover (MHz) | Phase margin (deg) | DC gain (dB) | VG peak | Source |
-|---|---|---|---|---|---|
-| fast, 0 mA | 5.8 | 48 | 47 | 3.1 kOhm at 28 MHz | block bench core_loop1, ffvf_zg |
-| fast, 1 mA | 29.5 | 52 | 46 | not run | block bench core_loop1 |
-| fast, 10 mA | 47.5 | 38 | 49 | none above 10 MHz (0.69 kOhm) | block bench core_loop1, ffvf_zg |
-| economy, 0 mA | 1.39 | 39 | 43 | none above 10 MHz | block bench core_loop1, ffvf_zg |
-| economy, 1 mA | 14.0 | 36 | 42 | 2.3 kOhm at 42 MHz | block bench core_loop1, ffvf_zg |
+| Case | Crossover (MHz) | Phase margin (deg) | DC gain (dB) | VG impedance peak |
+|---|---|---|---|---|
+| fast, 0 mA | 5.5 | 49 | 47 | 3.2 kOhm, at or below 10 MHz |
+| fast, 1 mA | 29.1 | 53 | 46 | not run |
+| fast, 10 mA | 47.4 | 39 | 49 | 0.72 kOhm, at or below 10 MHz |
+| economy, 0 mA | 1.18 | 29 | 43 | 16 kOhm, at or below 10 MHz |
+| economy, 1 mA | 13.7 | 38 | 42 | 2.3 kOhm at 45 MHz |
+
+These come from the block benches core_loop1 and ffvf_zg (schematic, typical, `make blocks` with
+the final netlists), with the bias currents of the first plan (economy PB_CORE at 0.16 uA). The
+impedance search starts at 10 MHz, so a peak reported at 10 MHz lies at or below it. Before C_C went
+from 0.94 to 1.9 pF the same benches gave 5.8 MHz and 48 deg at fast 0 mA, 39 deg at economy 0 mA,
+36 deg at economy 1 mA, and a fast 0 mA peak of 3.1 kOhm at 28 MHz.
 
 The same loop opened in the whole regulator, with every other loop closed (stb_fast and stb_eco,
 sign-off run at typical) is listed under Results. The crossovers are well below the 150 MHz that the
@@ -119,9 +125,10 @@ Each entry gives what was seen, its cause and the fix.
     loop crossed at 0.87 MHz, above one third of loop 1 at 0 mA in economy mode (1.4 MHz). vset's C_C
     went from 0.29 to 0.87 pF and ea2's C_R from 0.86 to 2.6 pF, which put the loops back in order.
     iq_eco then read 16.7 uA.
-17. **Economy mode oscillates at 1 mA.** With 1 mA in economy mode VOUT swings from 0.13 to 1.68 V at
-    about 5 MHz, and a 1 mA step collapses the output. Loop 1 alone has only 36 deg there. The attempts
-    are listed below; the row stays open.
+17. **Economy mode oscillated at 1 mA.** With 1 mA in economy mode VOUT swung from 0.13 to 1.68 V at
+    about 5 MHz, and a 1 mA step collapsed the output for good. Loop 1 alone had only 36 deg there.
+    Moving the R_C C_C zero from 6.5 to 3 MHz (C_C 0.94 to 1.9 pF) made 1 mA hold, at the cost of the
+    economy 0 mA margin. The attempts are listed below; the rows stay open.
 18. **VOUT rose to VIN at enable.** The pull-up released VG at once, and the class-AB pull-down, kicked
     through C_AB as VD jumped from VSS to VIN, drove VG to 60 mV for about 10 ns. MP then charged
     VOUT to 1.96 V before loop 1 took hold, because M8 conducts only once VOUT exceeds VSET by a
@@ -139,7 +146,8 @@ Each entry gives what was seen, its cause and the fix.
 | undershoot_fast | Pull-down doubled on top of the smaller C_S (block bench core_step) | 463 mV; the sense loop, not the pull-down, limits the slew |
 | undershoot_eco, pm rows at economy 1 mA | vset C_C 0.29 to 0.87 pF and ea2 C_R 0.86 to 2.6 pF | economy 0 mA became stable (loop 1 29.6 deg in the whole regulator); 1 mA still oscillates |
 | undershoot_eco, pm rows at economy 1 mA | 1.9 pF bypass from VSET to VSS | economy 0 mA loop 1 34.6 deg; 1 mA still oscillates |
-| undershoot_eco, pm rows at economy 1 mA | economy PB_CORE line doubled to 0.32 uA | economy 0 mA loop 1 39.7 deg; 1 mA still oscillates |
+| undershoot_eco, pm rows at economy 1 mA | economy PB_CORE line doubled to 0.32 uA | economy 0 mA loop 1 39.7 deg; 1 mA still oscillates; iq_eco 20.7 uA |
+| undershoot_eco, pm rows in economy mode | rc_net C_C from 0.94 to 1.9 pF | 1 mA holds (loop 1 39.4 deg); economy 0 mA loop 1 falls to 28.9 deg; the 1 mA step still collapses VOUT before it recovers |
 | startup_peak | none (first cut) | 1.96 V at VIN 1.98 V, no load |
 | startup_peak | VG pull-up released through a 0.3 us RC, 8 um pull-up | 1.60 V; kept |
 | startup_peak | same RC with a 40 um pull-up | 1.75 V; reverted |
