@@ -40,10 +40,22 @@ would keep the output at 0 V forever.
 
 ## Results
 
-Every figure is from the schematic (pre-layout netlists), from the sign-off run
-`signoff run signoff/sigrail.toml` recorded in doc/design_notes.md, unless it says otherwise.
+| Figure | Limit | Worst over tt, ss_cold, ff_hot | Status |
+|---|---|---|---|
+| VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 0.94 mV (0.26 mV at tt) | met |
+| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0052 mV/mA | met |
+| Output accuracy with mismatch, both modes | 20 mV | 803 mV (economy 1 mA) | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 1110 mV | missed |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 1282 mV | missed |
+| Quiescent current, fast / economy (tt) | 150 / 20 uA | 115 / 23.9 uA | met / missed |
+| Start-up settling / peak | 5 us / 1.30 V | 2.55 us / 1.64 V | met / missed |
+| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 39.8 deg (loop 1) | met |
+| Phase margins in economy mode | 35 deg | 28.9 deg at 0 mA, no operating point at 1 mA | missed |
+| Supply rejection at 100 kHz (stretch) | 30 dB | 29.2 dB | printed |
 
-RESULTS
+The figures come from the schematic in the sign-off run recorded in doc/design_notes.md, which holds
+the full table. The loop-1 crossover at 10 mA is 38 to 56 MHz against the 150 MHz that the undershoot
+needs, so the load-step rows are far from met.
 
 ## Use
 
@@ -87,3 +99,6 @@ The whole regulator has no operating point that ngspice finds reliably from scra
 benches therefore start from a supply ramp, and the AC benches (stb_fast, stb_eco, psrr) take their
 operating point from a settled 25 us transient through scripts/acbench.py. The [spice] options add
 rshunt = 1e12 (1 pA at 1 V on every node).
+
+Every device in the regulator is sg13_hv, so the lv stress row (1.32 V at most on any sg13_lv
+terminal) measures 0 V. benches/lv_stress.inc will probe any lv device that a later netlist adds.

@@ -68,7 +68,51 @@ not agree with I / (2 pi C) within 15%, and the step rows stay open.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, in the run of `.ci/run` on a clean clone at the commit
+"List the open rows with their figures" (2026-12-24, 578 s, SIGNOFF OPEN), and from the sign-off run
+just before it, whose figures it repeated. Mismatch appears only in the accuracy row (20 fixed seeds
+at each corner and supply end).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function, worst VOUT error (mV) | 20 | 0.26 | 0.94 | 0.43 | met |
+| load regulation (mV/mA) | 0.3 | 0.0052 | 0.0044 | 0.0048 | met |
+| accuracy over line, load, corners and mismatch (mV) | 20 | see note | 803 worst | see note | missed |
+| fast undershoot, 0 to 10 mA, 10 ns (mV) | 120 | 1017 | 1110 | 871 | missed |
+| fast overshoot on release (mV) | | 250 | 292 | 249 | printed |
+| economy undershoot, 0 to 1 mA, 100 ns (mV) | 100 | 1205 | 1282 | 1149 | missed |
+| iq fast (uA) | 150 | 115 | | | met |
+| iq economy (uA) | 20 | 23.9 | | | missed |
+| lv stress (V) | 1.32 | 0 | 0 | 0 | met (no lv device) |
+| start-up settling, worst of both supplies and loads (us) | 5 | | 2.55 | | met |
+| start-up peak (V) | 1.30 | | | 1.64 | missed |
+| loop 1 phase margin, fast, worst of 0/1/10 mA (deg) | 35 | 41.3 | 49.8 | 39.8 | met |
+| loop 1 crossover, fast, 0 / 1 / 10 mA (MHz) | | 5.2 / 31 / 48 | 4.5 / 29 / 38 | 5.7 / 33 / 56 | printed |
+| buffer loop phase margin, fast (deg) | 35 | 52.8 | 47.5 | 50.3 | met |
+| ea1 loop phase margin, fast (deg) | 35 | 60.7 | 60.6 | 60.1 | met |
+| ea1 loop crossover, fast (MHz) | | 0.77 to 0.83 | 0.60 to 0.66 | 0.96 to 1.02 | printed |
+| loop 4 phase margin, fast (deg) | 35 | 69.1 | 69.3 | 68.6 | met |
+| loop 4 crossover, fast (MHz) | | 0.25 | 0.20 | 0.32 | printed |
+| loop 1 and loop 4 DC gain, fast (dB) | 20, 40 | 47 / 52.7 | 47 / 52.5 | 47 / 51.9 | met |
+| economy rows at 0 mA (tt): loop 1, buffer, ea1, loop 4 (deg) | 35 | 28.9, 72.8, 55.4, 71.6 | | | loop 1 missed |
+| economy rows at 1 mA | 35 | no operating point | | | missed |
+| supply rejection at 100 kHz, worst load (dB, stretch) | 30 | 40.9 | 29.2 | 45.7 | printed |
+| VDD_AO lost at 10 mA: VOUT peak (V) | 1.30 | | 1.22 | | met |
+
+Loop 2 prints 180 degrees because, with loops 3 and 4 closed, its return ratio at VMIR stays at
+-64 dB at all frequencies: loop 3 carries three times its weight and cancels what M2 sees. Loop 3's DC
+return ratio is about 0.002, not the 3 of the review (finding R10), because loop 4's integrator holds
+VOUT at DC while loop 3 is open. Both loops are covered by the ea1-loop probe on the EAO wire, which
+sees all three at once and has 60 degrees.
+
+The accuracy row fails on the economy 1 mA condition, which does not hold VOUT at ss_cold and tt in 39
+of the 120 samples. The fast-mode conditions of the same runs stay within 1 mV.
+
+R1 operating points (dc bench, fast mode): at ss_cold, 1.62 V, 10 mA, VG is 0.418 V and VA 0.900 V; at
+ff_hot, 1.98 V, 0 mA, VG is 1.611 V and VA 0.734 V. In economy mode at 0 mA VG is 1.586 V at ss_cold and
+1.926 V at ff_hot. The least saturation margin (VDS - VDSsat over the five conditions) of M8 is
+76 mV at ss_cold and 95 mV at ff_hot. The fold mirror XMF falls 78 mV into triode at ss_cold and 85 mV at
+tt, in the economy 0 mA condition, and keeps 332 mV at ff_hot.
 
 ## Design failures
 
@@ -133,7 +177,10 @@ Each entry gives what was seen, its cause and the fix.
     through C_AB as VD jumped from VSS to VIN, drove VG to 60 mV for about 10 ns. MP then charged
     VOUT to 1.96 V before loop 1 took hold, because M8 conducts only once VOUT exceeds VSET by a
     threshold. The attempts are listed below; the row stays open.
-19. **The bias_lines block bench no longer completes.** After the level-shifter change its
+19. **lv stress of 1.36 V at ff_hot.** The level shifter's lv input inverter ran from VDD_AO at 1.32 V,
+    and the hv pair's drain coupled its output above that. The inverter is now hv, so the regulator has
+    no sg13_lv device and the lv row measures 0 V.
+20. **The bias_lines block bench no longer completes.** After the level-shifter change its
     measurement of the second enable edge finds no event. It is a block bench outside sign-off and is
     listed here as a miss to mend.
 
@@ -148,6 +195,9 @@ Each entry gives what was seen, its cause and the fix.
 | undershoot_eco, pm rows at economy 1 mA | 1.9 pF bypass from VSET to VSS | economy 0 mA loop 1 34.6 deg; 1 mA still oscillates |
 | undershoot_eco, pm rows at economy 1 mA | economy PB_CORE line doubled to 0.32 uA | economy 0 mA loop 1 39.7 deg; 1 mA still oscillates; iq_eco 20.7 uA |
 | undershoot_eco, pm rows in economy mode | rc_net C_C from 0.94 to 1.9 pF | 1 mA holds (loop 1 39.4 deg); economy 0 mA loop 1 falls to 28.9 deg; the 1 mA step still collapses VOUT before it recovers |
+| iq_eco | ea1-loop and loop-4 capacitors raised so that economy mode stopped oscillating | 16.7 uA (met at that point) |
+| iq_eco | economy PB_CORE line doubled for loop 1's margin | 20.7 uA |
+| iq_eco | rc_net C_C from 0.94 to 1.9 pF | 23.9 uA, with the output ringing at economy 0 mA |
 | startup_peak | none (first cut) | 1.96 V at VIN 1.98 V, no load |
 | startup_peak | VG pull-up released through a 0.3 us RC, 8 um pull-up | 1.60 V; kept |
 | startup_peak | same RC with a 40 um pull-up | 1.75 V; reverted |
@@ -159,4 +209,6 @@ step.
 
 ## CI duration
 
-CI_DURATION
+`signoff run` of the whole configuration took 14.5 minutes on 8 cores for the first full run and
+9.9 minutes for the second (about 170 simulations). The whole of `.ci/run` on a clean clone took
+578 s, of which sign-off took 571 s. Each CI run prints its own duration on its last line.
