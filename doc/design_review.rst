@@ -137,4 +137,4 @@ item stands in signoff/pending.
      - VDD_AO must come from a separate supply that is valid before EN and must never be connected to
        VOUT; the pin table says so, the datasheet and model will too, and the model will flag it.
      - README pin table; model check (not built yet)
-     - open
+     - README yes; model open

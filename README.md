@@ -7,8 +7,8 @@ current. It is a multi-loop flipped-voltage-follower (FVF) regulator after "A Mu
 FVF Voltage Regulator with Enhanced Load Regulation" (Manda, Pakala and Furth), Sections II and III.
 
 This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit, and the whole
-regulator regulates at every corner. The load-step, start-up-peak and economy-mode rows are not met
-yet, and the drawn core, the model and the controller are not built yet (see signoff/pending).
+regulator regulates in fast mode at every corner. The load-step and start-up-peak rows are not met,
+economy mode does not hold 1 mA reliably, and the drawn core, the model and the controller are not built yet (see signoff/pending).
 
 ## Block diagram
 
