@@ -17,7 +17,7 @@ XM8D VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 
 * feedforward capacitor C_B
 * C_B adds a zero at gm8/C_B to the transadmittance of M8, near 55 MHz at 10 mA.
-* It counts as VA load beyond the 0.1 pF of C_A on purpose, because the lead holds the 10 mA and eco 1 mA margins.
+* It loads VA beyond the 0.1 pF budget of C_A on purpose, because it holds the 10 mA and economy 1 mA margins.
 XCB VOUT VA cap_cmim w=20u l=20u m=1 $ 0.6 pF
 
 * gate pull-up while disabled
