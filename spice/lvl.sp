@@ -9,8 +9,8 @@ Cw_ab ab VSS 2f  $ estimated wire load
 
 * current limits
 * On a slow VDD_AO ramp with A high, the pair fights the latch and then n1 crawls through
-* mid-rail at the flip. Feed the latch and the buffers through long PMOS limiters, so that
-* neither can draw more than about 0.15 uA from VIN while VDD_AO is still low.
+* mid-rail at the flip. Feed the latch through a long PMOS limiter, so that it cannot draw more
+* than about 0.15 uA from VIN while VDD_AO is still low.
 XML1 latch_supply VSS VIN VIN sg13_hv_pmos w=0.3u l=48u ng=1
 Cw_latch_supply latch_supply VSS 2f  $ estimated wire load
 
