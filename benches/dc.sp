@@ -12,10 +12,8 @@ rref vref_source vref 10k
 * fast mode until 28 us, then economy mode
 ven en_drive 0 {vdd_ao}
 vmode mode_drive 0 pwl(0 {vdd_ao} 28u {vdd_ao} 28.01u 0)
-xen en_drive en_mid vdd_drive 0 logic_driver
-xen2 en_mid en vdd_drive 0 logic_driver
-xmode mode_drive mode_mid vdd_drive 0 logic_driver
-xmode2 mode_mid mode vdd_drive 0 logic_driver
+xen en_drive en vdd_drive 0 logic_driver
+xmode mode_drive mode vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
