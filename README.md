@@ -8,7 +8,7 @@ FVF Voltage Regulator with Enhanced Load Regulation" (Manda, Pakala and Furth), 
 
 This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit, and the whole
 regulator regulates in fast mode at every corner. The load-step and start-up-peak rows are not met,
-economy mode does not hold 1 mA reliably, and the drawn core, the model and the controller are not built yet (see signoff/pending).
+economy mode is not reliably stable, and the drawn core, the model and the controller are not built yet (see signoff/pending).
 
 ## Block diagram
 
@@ -44,13 +44,13 @@ would keep the output at 0 V forever.
 |---|---|---|---|
 | VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 0.94 mV (0.26 mV at tt) | met |
 | DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0052 mV/mA | met |
-| Output accuracy with mismatch, both modes | 20 mV | 803 mV (economy 1 mA) | missed |
+| Output accuracy with mismatch, both modes | 20 mV | 824 mV (economy mode) | missed |
 | Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 1110 mV | missed |
 | Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 1282 mV | missed |
 | Quiescent current, fast / economy (tt) | 150 / 20 uA | 115 / 23.9 uA | met / missed |
 | Start-up settling / peak | 5 us / 1.30 V | 2.55 us / 1.64 V | met / missed |
 | Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 39.8 deg (loop 1) | met |
-| Phase margins in economy mode | 35 deg | 28.9 deg at 0 mA, no operating point at 1 mA | missed |
+| Phase margins in economy mode | 35 deg | 28.9 deg at 0 mA (tt), no operating point at 0 mA at ss_cold and ff_hot | missed |
 | Supply rejection at 100 kHz (stretch) | 30 dB | 29.2 dB | printed |
 
 The figures come from the schematic in the sign-off run recorded in doc/design_notes.md, which holds

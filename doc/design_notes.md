@@ -69,15 +69,15 @@ not agree with I / (2 pi C) within 15%, and the step rows stay open.
 ## Results
 
 The figures below come from the schematic, in the run of `.ci/run` on a clean clone at the commit
-"List the open rows with their figures" (2026-12-24, 578 s, SIGNOFF OPEN), and from the sign-off run
-just before it, whose figures it repeated. Mismatch appears only in the accuracy row (20 fixed seeds
+"Drive EN and MODE through one logic driver, which already holds two inverters" (2026-12-24, 583 s,
+SIGNOFF OPEN). Mismatch appears only in the accuracy row (20 fixed seeds
 at each corner and supply end).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.26 | 0.94 | 0.43 | met |
 | load regulation (mV/mA) | 0.3 | 0.0052 | 0.0044 | 0.0048 | met |
-| accuracy over line, load, corners and mismatch (mV) | 20 | see note | 803 worst | see note | missed |
+| accuracy over line, load, corners and mismatch (mV) | 20 | see note | 824 worst | see note | missed |
 | fast undershoot, 0 to 10 mA, 10 ns (mV) | 120 | 1017 | 1110 | 871 | missed |
 | fast overshoot on release (mV) | | 250 | 292 | 249 | printed |
 | economy undershoot, 0 to 1 mA, 100 ns (mV) | 100 | 1205 | 1282 | 1149 | missed |
@@ -94,8 +94,8 @@ at each corner and supply end).
 | loop 4 phase margin, fast (deg) | 35 | 69.1 | 69.3 | 68.6 | met |
 | loop 4 crossover, fast (MHz) | | 0.25 | 0.20 | 0.32 | printed |
 | loop 1 and loop 4 DC gain, fast (dB) | 20, 40 | 47 / 52.7 | 47 / 52.5 | 47 / 51.9 | met |
-| economy rows at 0 mA (tt): loop 1, buffer, ea1, loop 4 (deg) | 35 | 28.9, 72.8, 55.4, 71.6 | | | loop 1 missed |
-| economy rows at 1 mA | 35 | no operating point | | | missed |
+| economy rows at 0 mA: loop 1, buffer, ea1, loop 4 (deg) | 35 | 28.9, 72.8, 55.4, 71.6 | no operating point | no operating point | missed |
+| economy loop 1 at 1 mA (deg) | 35 | 39.4 | 44.3 | 34.5 | missed at ff_hot |
 | supply rejection at 100 kHz, worst load (dB, stretch) | 30 | 40.9 | 29.2 | 45.7 | printed |
 | VDD_AO lost at 10 mA: VOUT peak (V) | 1.30 | | 1.22 | | met |
 
@@ -105,8 +105,10 @@ return ratio is about 0.002, not the 3 of the review (finding R10), because loop
 VOUT at DC while loop 3 is open. Both loops are covered by the ea1-loop probe on the EAO wire, which
 sees all three at once and has 60 degrees.
 
-The accuracy row fails on the economy 1 mA condition, which does not hold VOUT at ss_cold and tt in 39
-of the 120 samples. The fast-mode conditions of the same runs stay within 1 mV.
+The accuracy row fails on the economy conditions, which do not hold VOUT in 61 of the 120 samples. The
+fast-mode conditions of the same runs stay within 1 mV. Economy mode is this close to its edge: a
+change of the testbench's logic driver alone (four inverters to two) moved the failing samples from
+39 to 61 and the economy runs without an operating point from 1 mA to 0 mA.
 
 R1 operating points (dc bench, fast mode): at ss_cold, 1.62 V, 10 mA, VG is 0.418 V and VA 0.900 V; at
 ff_hot, 1.98 V, 0 mA, VG is 1.611 V and VA 0.734 V. In economy mode at 0 mA VG is 1.586 V at ss_cold and
@@ -211,4 +213,4 @@ step.
 
 `signoff run` of the whole configuration took 14.5 minutes on 8 cores for the first full run and
 9.9 minutes for the second (about 170 simulations). The whole of `.ci/run` on a clean clone took
-578 s, of which sign-off took 571 s. Each CI run prints its own duration on its last line.
+578 s, 594 s and 583 s in three runs, almost all of it in sign-off. Each CI run prints its own duration on its last line.
