@@ -17,10 +17,9 @@ xmode mode_drive mode vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
-* load plateaus: 0, 1 and 10 mA in fast mode, then 0 and 1 mA in economy mode, 100 ns gate edges
-xref1 gate_1ma 0 load_reference current=1m
-xref10 gate_10ma 0 load_reference current=10m
-bgate gate 0 v = v(gate_1ma)*(min(max((time-12u)/100n,0),1)-min(max((time-20u)/100n,0),1)+min(max((time-40u)/100n,0),1)) + v(gate_10ma)*(min(max((time-20u)/100n,0),1)-min(max((time-28u)/100n,0),1))
+* load plateaus: 0, 1 and 10 mA in fast mode, then 0 and 1 mA in economy mode, 100 ns edges
+iramp 0 gate pwl(0 0 12u 0 12.1u 1m 20u 1m 20.1u 10m 28u 10m 28.1u 0 40u 0 40.1u 1m)
+xref gate 0 load_reference
 xload vout gate 0 load_sink
 
 .save v(vout) v(xdut.xcore.vg) v(xdut.va) @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat] @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]

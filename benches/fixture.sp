@@ -8,15 +8,17 @@ xn2 Y mid VSS VSS sg13_lv_nmos w=2u l=0.13u
 xp2 Y mid VDD VDD sg13_lv_pmos w=4u l=0.13u
 .ends logic_driver
 
-* load sink and its gate reference
-* The reference is a copy of the sink run as a diode, so its gate voltage sinks the same current at VOUT.
+* load sink and its reference
+* The bench drives a current into GATE, and the diode-connected copy turns it into the gate voltage
+* at which the sink draws the same current from VOUT. Save @n.xload.xn.nsg13_hv_nmos[ids] for the load.
+* L is 1 um because at 0.45 um the sink, whose drain sits at VOUT, drew 8 to 11% more than its
+* reference at 1 mA. Longer devices lag the first nanoseconds of a 10 ns ramp from their gate charge.
 .subckt load_sink OUT GATE VSS
-xn OUT GATE VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+xn OUT GATE VSS VSS sg13_hv_nmos w=400u l=1u ng=40
 .ends load_sink
 
-.subckt load_reference GATE VSS params: current=0
-xn GATE GATE VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
-iset 0 GATE {current}
+.subckt load_reference GATE VSS
+xn GATE GATE VSS VSS sg13_hv_nmos w=400u l=1u ng=40
 * keeps the gate defined at zero current
 rleak GATE VSS 100meg
 .ends load_reference

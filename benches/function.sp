@@ -17,15 +17,14 @@ xmode mode_drive mode vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
-* load: 1 mA from 15 us, 10 mA from 25 us, 100 ns gate edges
-xref1 gate_1ma 0 load_reference current=1m
-xref10 gate_10ma 0 load_reference current=10m
-bgate gate 0 v = v(gate_1ma)*min(max((time-15u)/100n,0),1)*(1-min(max((time-25u)/100n,0),1)) + v(gate_10ma)*min(max((time-25u)/100n,0),1)
+* load: 1 mA from 15 us, 10 mA from 25 us, 100 ns edges
+iramp 0 gate pwl(0 0 15u 0 15.1u 1m 25u 1m 25.1u 10m)
+xref gate 0 load_reference
 xload vout gate 0 load_sink
 
 .save v(vout) v(en) i(vin)
 .control
-tran 2n 35u uic
+tran 5n 35u uic
 let vmax0 = 99
 let vmin0 = -99
 let vmax1 = 99

@@ -17,7 +17,7 @@ xmode mode_drive mode vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
-.save v(vout) i(vin) i(vao) i(vrefs)
+.save v(vout) i(vin) i(vao)
 .control
 tran 5n 35u uic
 let supply = -(i(vin)+i(vao))

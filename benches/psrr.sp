@@ -16,7 +16,9 @@ xmode mode_drive mode vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
-xref gate 0 load_reference current={iload}
+* load, mirrored from the bench current
+iload_ref 0 gate dc {iload}
+xref gate 0 load_reference
 xload vout gate 0 load_sink
 
 .control

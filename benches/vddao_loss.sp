@@ -18,8 +18,8 @@ xmode mode_drive mode vdd_drive 0 logic_driver
 xdut vin vout 0 vref vdd_ao en mode sigrail
 
 * 10 mA until 12 us, then no load
-xref10 gate_10ma 0 load_reference current=10m
-bgate gate 0 v = v(gate_10ma)*(1-min(max((time-12u)/100n,0),1))
+iramp 0 gate pwl(0 10m 12u 10m 12.1u 0)
+xref gate 0 load_reference
 xload vout gate 0 load_sink
 
 .save v(vout) v(xdut.xcore.vg) v(xdut.en_h) v(vin) i(vin)

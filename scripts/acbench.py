@@ -6,7 +6,8 @@ import re
 import subprocess
 import sys
 
-SETTLE = "tran 10n 25u 24.9u uic"
+# The step limit is given, because ngspice would otherwise take (tstop - tstart) / 50, 2 ns here, over the whole run.
+SETTLE = "tran 10n 25u 24.9u 10n uic"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 

@@ -94,26 +94,51 @@ def probe(folder, name):
     return margins(f1, tian(v1, i1, v2, i2))
 
 
+def worse(closed, held):
+    """The worse of a loop's two readings: every other loop closed, and its masking loops held.
+
+    The margin and the crossover come from the reading with the lower margin, so that they stay a
+    pair; the DC return ratio is the smaller of the two.
+    """
+    by_margin = min(closed, held, key=lambda result: result["pm_deg"])
+    by_gain = min(closed, held, key=lambda result: result["dc_db"])
+    return {"pm_deg": by_margin["pm_deg"], "fc_mhz": by_margin["fc_mhz"], "crossings": by_margin["crossings"],
+            "dc_db": by_gain["dc_db"], "rr": by_gain["rr"]}
+
+
+def report(name, result):
+    print(f"pm_{name}_deg = {result['pm_deg']:.3f}")
+    print(f"fc_{name}_mhz = {result['fc_mhz']:.6g}")
+    print(f"dc_{name}_db = {result['dc_db']:.3f}")
+    print(f"rr_{name} = {result['rr']:.6g}")
+    print(f"ncross_{name} = {len(result['crossings'])}")
+    for k, at in enumerate(result["crossings"], 1):
+        print(f"fc{k}_{name}_mhz = {at / 1e6:.6g}")
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if argv and argv[0] == "--dir":
         folder, argv = argv[1], argv[2:]
     if not argv:
-        print("error: name one probe or more", file=sys.stderr)
+        print("error: name one probe or more (NAME, or NAME:held for a loop with a held reading)", file=sys.stderr)
         return 2
+    results = []
     try:
-        results = {name: probe(folder, name) for name in argv}
+        for word in argv:
+            name, _, kind = word.partition(":")
+            if kind not in ("", "held"):
+                raise ProbeError(f"{word}: unknown reading {kind!r}")
+            if kind:
+                closed, held = probe(folder, name), probe(folder, f"{name}_held")
+                results += [(f"{name}_closed", closed), (f"{name}_held", held), (name, worse(closed, held))]
+            else:
+                results.append((name, probe(folder, name)))
     except ProbeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, result in results.items():
-        print(f"pm_{name}_deg = {result['pm_deg']:.3f}")
-        print(f"fc_{name}_mhz = {result['fc_mhz']:.6g}")
-        print(f"dc_{name}_db = {result['dc_db']:.3f}")
-        print(f"rr_{name} = {result['rr']:.6g}")
-        print(f"ncross_{name} = {len(result['crossings'])}")
-        for k, at in enumerate(result["crossings"], 1):
-            print(f"fc{k}_{name}_mhz = {at / 1e6:.6g}")
+    for name, result in results:
+        report(name, result)
     return 0
 
 

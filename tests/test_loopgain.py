@@ -120,6 +120,44 @@ def test_two_crossings_take_the_worst(tmp_path, first_worse):
     assert values["pm_ea1_deg"] == pytest.approx(min(expected), abs=0.1)
 
 
+@pytest.mark.parametrize("held_worse", [True, False])
+def test_held_reading_takes_the_worse(tmp_path, held_worse):
+    print(f"closed and held readings, {'held' if held_worse else 'closed'} one with the lower margin")
+    # the reading with the better margin has the lower DC return ratio, so the two picks differ
+    steady, weak = (30, 33.3e3, 200e6), (1000, 1e3, 1.5e6)
+    held, closed = (weak, steady) if held_worse else (steady, weak)
+    write_probe(tmp_path, "loop2", two_pole(*closed))
+    write_probe(tmp_path, "loop2_held", two_pole(*held))
+    code, values, error = run_main(tmp_path, "loop2:held")
+    assert code == 0, error
+    for reading, loop in (("closed", closed), ("held", held)):
+        crossover, margin = exact_two_pole(*loop)
+        assert values[f"pm_loop2_{reading}_deg"] == pytest.approx(margin, abs=0.3)
+        assert values[f"fc_loop2_{reading}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+        assert values[f"dc_loop2_{reading}_db"] == pytest.approx(20 * math.log10(loop[0]), abs=0.01)
+    crossover, margin = exact_two_pole(*weak)
+    assert margin < exact_two_pole(*steady)[1] - 20
+    assert values["pm_loop2_deg"] == pytest.approx(margin, abs=0.3)
+    assert values["fc_loop2_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert values["dc_loop2_db"] == pytest.approx(20 * math.log10(30), abs=0.01)
+    assert values["rr_loop2"] == pytest.approx(30, rel=1e-3)
+    assert values["ncross_loop2"] == 1
+
+
+def test_missing_held_reading_fails(tmp_path):
+    print("held reading named but never run")
+    write_probe(tmp_path, "loop1", two_pole(1000, 1e3, 200e6))
+    code, values, error = run_main(tmp_path, "loop1:held")
+    assert code != 0 and not values and "no such file" in error
+
+
+def test_unknown_reading_fails(tmp_path):
+    print("a reading other than held")
+    write_probe(tmp_path, "loop1", two_pole(1000, 1e3, 200e6))
+    code, values, _ = run_main(tmp_path, "loop1:open")
+    assert code != 0 and not values
+
+
 def test_gain_above_unity_at_the_top_fails(tmp_path):
     print("a sweep that ends above 0 dB")
     write_probe(tmp_path, "loop3", np.full(FREQUENCY.shape, 3.0, dtype=complex))
