@@ -19,12 +19,20 @@ xmode mode_drive mode vdd_drive 0 logic_driver
 xdut vin vout 0 vref vdd_ao en mode sigrail
 vhalf half_ao 0 {vdd_ao/2}
 
-xref gate 0 load_reference current={iload}
+iset 0 gate {iload}
+xref gate 0 load_reference
 xload vout gate 0 load_sink
 
 .include "lv_stress.inc"
 .control
-tran 1n 11u uic
+* save only what is measured
+* The beta multiplier's M2 current shows the bias core itself, ahead of every line it feeds.
+save v(vout) v(en) v(half_ao) v(lv_stress) @n.xdut.xbias.xm2.nsg13_hv_nmos[ids]
+
+* Steps stay short at the PWL edges of the ramp and of EN, and the 20 ns ceiling serves the rest.
+tran 10n 6.5u 0 20n uic
+
+* fail values, kept where a measure finds no event
 let t_enable = 99
 let t_low = 99
 let t_high = 0
@@ -32,17 +40,29 @@ let vpeak_v = 99
 let vend_max = 99
 let vend_min = -99
 let lv_stress_v = 99
+let bias_final = 0
+let bias_settle_us = 99
+
 meas tran t_enable when v(en)=v(half_ao) rise=1
 meas tran t_low when v(vout)=1.176 cross=last
 meas tran t_high when v(vout)=1.224 cross=last
-meas tran vpeak_v max v(vout) from=1u to=11u
-meas tran vend_max max v(vout) from=10u to=11u
-meas tran vend_min min v(vout) from=10u to=11u
+meas tran vpeak_v max v(vout) from=1u to=6.5u
+meas tran vend_max max v(vout) from=6u to=6.5u
+meas tran vend_min min v(vout) from=6u to=6.5u
 let settle_us = 1e6*(max(t_low, t_high) - t_enable)
 if vend_max gt 1.224 or vend_min lt 1.176
   let settle_us = 99
 end
-meas tran lv_stress_v max v(lv_stress) from=0 to=11u
-print settle_us vpeak_v t_enable lv_stress_v
+meas tran lv_stress_v max v(lv_stress) from=0 to=6.5u
+
+* bias core within 10 % of its final current
+let bias_current = @n.xdut.xbias.xm2.nsg13_hv_nmos[ids]
+meas tran bias_final avg bias_current from=6u to=6.5u
+if bias_final gt 10n and t_enable lt 99
+  let outside = (abs(bias_current/bias_final - 1) gt 0.1) * (time gt t_enable)
+  let bias_settle_us = 1e6*(vecmax(outside*time) - t_enable)
+end
+
+print settle_us vpeak_v t_enable lv_stress_v bias_settle_us
 .endc
 .end

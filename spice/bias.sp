@@ -31,10 +31,7 @@ XMS1 pgate kick kick_source VSS sg13_hv_nmos w=0.3u l=4u ng=1  $ long L limits t
 XMS2 kick_source EN_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMS3 kick ngate VSS VSS sg13_hv_nmos w=1u l=1u ng=1  $ outruns the pull-up at a tenth of the core current
 XMS4 kick EN_H VIN VIN sg13_hv_pmos w=0.3u l=0.4u ng=1
-XMS5 VIN VSS kick_up1 VIN sg13_hv_pmos w=0.3u l=50u ng=1  $ four in series give about 30 nA
-XMS6 kick_up1 VSS kick_up2 VIN sg13_hv_pmos w=0.3u l=50u ng=1
-XMS7 kick_up2 VSS kick_up3 VIN sg13_hv_pmos w=0.3u l=50u ng=1
-XMS8 kick_up3 VSS kick VIN sg13_hv_pmos w=0.3u l=50u ng=1
+XMS5 kick VSS VIN VIN sg13_hv_pmos w=0.3u l=200u ng=1  $ about 30 nA, one device because a series stack stalls the operating point
 Cw_kick kick VSS 2f  $ estimated wire load
 Cw_kick_source kick_source VSS 1f  $ estimated wire load
 
@@ -42,10 +39,7 @@ Cw_kick_source kick_source VSS 1f  $ estimated wire load
 * A 30 nA pull-up against a long NMOS on VDD_AO puts the threshold near 0.9 V at VIN 1.98 V.
 * No hysteresis is added, because the spread over corners already fills the gap between
 * 0.8 V and the lowest VDD_AO of 1.08 V.
-XMG1 VIN VSS detect_up1 VIN sg13_hv_pmos w=0.3u l=50u ng=1
-XMG2 detect_up1 VSS detect_up2 VIN sg13_hv_pmos w=0.3u l=50u ng=1
-XMG3 detect_up2 VSS detect_up3 VIN sg13_hv_pmos w=0.3u l=50u ng=1
-XMG4 detect_up3 VSS detect VIN sg13_hv_pmos w=0.3u l=50u ng=1
+XMG1 detect VSS VIN VIN sg13_hv_pmos w=0.3u l=200u ng=1  $ one device, as for the kick pull-up
 XMG5 detect VDD_AO VSS VSS sg13_hv_nmos w=0.3u l=32u ng=1
 XMG8 good detect VIN VIN sg13_hv_pmos w=0.3u l=1u ng=1  $ weak, limits crossover current on a slow ramp
 XMG9 good detect VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
@@ -53,7 +47,8 @@ Cw_detect detect VSS 2f  $ estimated wire load
 Cw_good good VSS 2f  $ estimated wire load
 
 * The 30 nA pull-up is far too weak to follow a VIN ramp, so detect is also coupled to VIN.
-XCG1 detect VIN cap_cmim w=3u l=3u m=1  $ 14 fF, bottom plate on VIN
+* The coupling must outweigh the pull-up's own channel, which holds detect toward VSS as VIN ramps.
+XCG1 detect VIN cap_cmim w=8u l=8u m=1  $ 96 fF, bottom plate on VIN
 
 * enable gating
 XME1 enable_n ENR_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1

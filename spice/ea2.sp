@@ -21,29 +21,47 @@ XCR VB VSS cap_cmim w=42u l=42u m=1 $ 2.6 pF, loop 4 at a third of the ea1 loop
 XMFOLLOW VIN VREF SHIFT VSS sg13_hv_nmos w=2u l=2u ng=1
 
 * upper clamp
-* MCU is a weak 1/18 copy of the follower and its current is mirrored up 4 times onto the threshold sink,
-* so the sink fires about 100 mV above VREF while MCU adds little current to SHIFT.
-XMCU UPPER VB SHIFT VSS sg13_hv_nmos w=0.5u l=9u ng=1
+* MCU is a weak copy of the follower. Its current, mirrored 4 times, must beat the threshold sink
+* before anything reaches the 16x sink, so VB stays free up to about 30 mV above VREF and is
+* held within 45 mV at every corner.
+XMCU UPPER VB SHIFT VSS sg13_hv_nmos w=0.5u l=7u ng=1
 XMUPPER UPPER UPPER VIN VIN sg13_hv_pmos w=2u l=2u ng=1
 XMUPCOPY EXCESS UPPER VIN VIN sg13_hv_pmos w=8u l=2u ng=4
 XMTHRESH EXCESS NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMEXCESS EXCESS EXCESS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XMSINK VB EXCESS VSS VSS sg13_hv_nmos w=4u l=2u ng=4
+XMSINK VB EXCESS VSS VSS sg13_hv_nmos w=16u l=2u ng=16
 
 * lower clamp
-* MCL is 60 times the follower, so it starves below the PBIAS threshold only about 150 mV under VREF.
+* MCL is 20 times the follower, so it starves below the PBIAS threshold only 160 to 200 mV under VREF.
+* The lower diode and its copy return only twice the threshold current into SHIFT, less than its sink,
+* so the follower keeps SHIFT on VREF. With the copy at 4 times, SHIFT rose with VB low, starved MCL
+* and latched the push on.
 XMTHRESH2 LOWER PBIAS VIN VIN sg13_hv_pmos w=2u l=2u ng=1
-XMCL LOWER VB SHIFT VSS sg13_hv_nmos w=60u l=1u ng=30
+XMCL LOWER VB SHIFT VSS sg13_hv_nmos w=20u l=1u ng=10
 XMLOWER LOWER LOWER SHIFT VSS sg13_hv_nmos w=1u l=2u ng=1
-XMLOCOPY PUSHGATE LOWER SHIFT VSS sg13_hv_nmos w=4u l=2u ng=4
+XMLOCOPY PUSHGATE LOWER SHIFT VSS sg13_hv_nmos w=1u l=2u ng=1
 XMPUSHGATE PUSHGATE PUSHGATE VIN VIN sg13_hv_pmos w=2u l=2u ng=1
-XMPUSH VB PUSHGATE VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMPUSH VB PUSHGATE VIN VIN sg13_hv_pmos w=16u l=2u ng=8
 
-* disable and reset
+* trickle through the idle push diode
+* The push diode would otherwise idle at a few pA, which stalls the operating point. Its trickle
+* reaches VB eight times over through the push device and is taken off again by a matched sink.
+XMTRICKLE PUSHGATE NB VSS VSS sg13_hv_nmos w=0.4u l=10u ng=1
+XMUNTRICKLE VB NB VSS VSS sg13_hv_nmos w=3.2u l=10u ng=8
+
+* disable
 XMNBOFF NB EN_HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMPBOFF PBIAS EN_H VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMMIROFF MIRROR EN_H VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMRESET VB EN_H VREF VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* reset level while disabled
+* A long PMOS feeds about 0.1 uA into a long diode in strong inversion, which holds RESET at 0.8 to
+* 0.9 V at every corner. VB starts from there after enable and ramps at the tail current into C_R,
+* so VOUT rises under loop 1.
+XMRSTFEED RESET EN_H VIN VIN sg13_hv_pmos w=0.3u l=50u ng=1
+XMRSTDIODE RESET RESET VSS VSS sg13_hv_nmos w=0.4u l=10u ng=1
+XMRSTOFF RESET EN_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRESET VB EN_HB RESET VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * estimated wire load
 Cw_TAIL TAIL VSS 3f
@@ -54,4 +72,5 @@ Cw_EXCESS EXCESS VSS 2f
 Cw_LOWER LOWER VSS 2f
 Cw_PUSHGATE PUSHGATE VSS 2f
 Cw_PBIAS PBIAS VSS 2f
+Cw_RESET RESET VSS 2f
 .ends ea2

@@ -13,8 +13,9 @@ VVINS vin_shift 0 {vin_v}
 VVDDAO vddao 0 {vddao_v}
 
 * EN and MODE drivers on VDD_AO
-VEN en_stim 0 pwl(0 0 1u 0 1.0001u {vddao_v} 9u {vddao_v} 9.0001u 0 12u 0 12.0001u {vddao_v})
-VMODE mode_stim 0 pwl(0 0 5u 0 5.0001u {vddao_v} 16u {vddao_v})
+* Edges of 1 ns, because with 0.1 ns edges the run stopped on a too-small step at the EN fall.
+VEN en_stim 0 pwl(0 0 1u 0 1.001u {vddao_v} 9u {vddao_v} 9.001u 0 12u 0 12.001u {vddao_v})
+VMODE mode_stim 0 pwl(0 0 5u 0 5.001u {vddao_v} 16u {vddao_v})
 XDE1 en_b en_stim vddao vddao sg13_lv_pmos w=1u l=0.13u ng=1
 XDE2 en_b en_stim 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDE3 en en_b vddao vddao sg13_lv_pmos w=1u l=0.13u ng=1
@@ -64,6 +65,10 @@ meas tran v_nb_core_fast avg v(nb_core) from=8u to=8.9u
 meas tran v_pb_core_fast avg v(pb_core) from=8u to=8.9u
 meas tran v_nb_core_eco avg v(nb_core) from=4u to=4.9u
 meas tran v_pb_core_eco avg v(pb_core) from=4u to=4.9u
+* fail values, kept where a measure finds no edge
+let t_en_rise = 1
+let t_mode_rise = 1
+let t_en_rise2 = 1
 let vmid = 0.5*maximum(v(en))
 meas tran t_en_rise when v(en)=vmid rise=1
 meas tran t_mode_rise when v(mode)=vmid rise=1
@@ -100,6 +105,15 @@ let bad = bad + (abs(i(VANE2)/nb_ea2_fast - 1) gt 0.05)
 let t_mode_us = (vecmax((bad gt 0) * inwin * t) - t_mode_rise)*1e6
 let inwin = (t gt t_en_rise2) * (t lt t_en_rise2 + 3.5u)
 let t_start_fast_us = (vecmax((bad gt 0) * inwin * t) - t_en_rise2)*1e6
+if t_en_rise ge 1
+  let t_start_eco_us = 99
+end
+if t_mode_rise ge 1
+  let t_mode_us = 99
+end
+if t_en_rise2 ge 1
+  let t_start_fast_us = 99
+end
 
 * check complementary enables
 meas tran en_h_on min v(en_h) from=4u to=8.9u
