@@ -46,3 +46,13 @@ blocks: build/models/tt.inc
 
 clean:
 	rm -rf build
+
+# Drawn core, from the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PCELL_LIBRARY = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib
+
+.PHONY: layout
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set, so the SG13G2 kit cannot be found"; exit 1; }
+	@test -d "$(PCELL_LIBRARY)" || { echo "make layout: the SG13G2 PCell library is missing at $(PCELL_LIBRARY)"; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/layout_core.py

@@ -20,7 +20,7 @@ xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vse
 
 * core, loop 1 opened at VA and the buffer loop at VD
 xpass VIN VOUT vset va_pass vg irep en_h VSS pass_fvf
-xbuf VIN probe_loop1 vg vd_out probe_buffer irep nb_core pb_core VSS ffvf_buf
+xbuf VIN VOUT probe_loop1 vg vd_out probe_buffer irep nb_core pb_core en_h VSS ffvf_buf
 xzc probe_buffer VSS rc_net
 vprobe_loop1 probe_loop1 va_pass dc 0 ac 0
 iprobe_loop1 0 probe_loop1 dc 0 ac 0

@@ -1,5 +1,5 @@
 * sigrail folded FVF gate buffer
-.subckt ffvf_buf VIN VA VG VD_O VD_I IREP NB PB VSS
+.subckt ffvf_buf VIN VOUT VA VG VD_O VD_I IREP NB PB EN_H VSS
 
 * input diode and fold mirror
 XMA VA VA VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
@@ -36,11 +36,35 @@ XMGB GNB GNB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XRGN GNB GN VSS rhigh w=0.5u l=74u b=0 m=1
 XCAB VD_I GN cap_cmim w=8u l=8u m=1 $ 96 fF, part of C_D through the MPD gate
 
+* slope detector on VOUT
+* C_F couples VOUT onto a diode-held node. A falling VOUT raises the common-gate current
+* exponentially, so a dip of a few tens of mV multiplies it several times within a nanosecond.
+* Its gate bias comes from NB through its own PMOS reference, because PB carries the replica share.
+XMREFN BOOST_REF NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMREFP BOOST_REF BOOST_REF VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMGATEFEED SLOPE_GATE BOOST_REF VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMGATE SLOPE_GATE SLOPE_GATE SLOPE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMBASE SLOPE_BASE SLOPE_BASE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XCF VOUT SLOPE cap_cmim w=30u l=30u m=1 $ 1.35 pF
+XMSLOPE SLOPE SLOPE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMCG SLOPE_MIRROR SLOPE_GATE SLOPE VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMMIRD SLOPE_MIRROR SLOPE_MIRROR VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+
+* pull-down boost
+* The knee sink mirrors M8's current at 5/8 of XMA, which takes a little more than the mirrored idle
+* slope current, so the boost device is off at rest and adds nothing to loop 1. It turns on only while
+* VOUT falls fast and M8 lets go, and stays off while M8 conducts hard (overshoot, start-up).
+XMMIRO BOOST SLOPE_MIRROR VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
+XMKNEE BOOST VA VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
+XMBOOSTD BOOST BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls VG past its 10 mA level
+
+* boost enable
+* A falling VOUT after disable would otherwise fire the boost and pull VG down against the pull-up.
+XMBOOSTEN BOOST_SOURCE EN_H VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+
 * class-AB output
 XMPU VG VD_I VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2
 XMPD VG GN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
 
-Cw_vd VD_O VSS 3f $ estimated wire load
-Cw_sense SENSE VSS 3f $ estimated wire load
-Cw_gn GN VSS 3f $ estimated wire load
 .ends ffvf_buf

@@ -27,6 +27,4 @@ XMOFF VG soft_off VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2
 XRSOFT EN_H soft_off VSS rhigh w=0.5u l=200u b=0 m=1 $ 0.54 MOhm
 XCSOFT soft_off VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
 
-Cw_vg VG VSS 20f $ estimated wire load
-Cw_va VA VSS 5f $ estimated wire load
 .ends pass_fvf
