@@ -14,7 +14,7 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -39,10 +39,18 @@ build/models/tt.inc:
 blocks: build/models/tt.inc
 	mkdir -p build/blocks
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
-	@for deck in benches/blocks/*.sp; do \
+	echo 'set num_threads=1' >> build/blocks/.spiceinit
+	@failed=0; for deck in benches/blocks/*.sp; do \
+	  name=$$(basename $$deck .sp); \
 	  echo "ngspice $$deck"; \
-	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || echo "  failed, see build/blocks"; \
-	done
+	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.log 2>&1) || { echo "  failed, see build/blocks/$$name.log"; failed=1; }; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = [^ ]+$$' build/blocks/$$name.log | sed 's/^/  /'; \
+	done; exit $$failed
+
+# Shortest block bench of each block at the corner crossings, run by hand outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -1,15 +1,15 @@
 * bias line currents, start-up and mode change
+.param vin=1.8
 .include ../../build/models/tt.inc
 .include ../../spice/lvl.sp
 .include ../../spice/bias.sp
-.temp 27
-.param vin_v=1.8 vddao_v=1.2
+.param vddao_v=1.2
 .option reltol=1e-4 method=gear
 
 * supplies, split so the bias current can be told from its lines
-VVINB vin_bias 0 {vin_v}
-VVINL vin_load 0 {vin_v}
-VVINS vin_shift 0 {vin_v}
+VVINB vin_bias 0 {vin}
+VVINL vin_load 0 {vin}
+VVINS vin_shift 0 {vin}
 VVDDAO vddao 0 {vddao_v}
 
 * EN and MODE drivers on VDD_AO

@@ -1,9 +1,9 @@
 * sigrail ea2 clamp, reset and start ramp
+.param vin=1.8
 .include ../../build/models/tt.inc
 .include ../../spice/ea2.sp
 
-.param vin=1.8 inb=1u vouts=1.2 en=1 follow=0
-.temp 27
+.param inb=1u vouts=1.2 en=1 follow=0
 
 * supplies, bias line, VREF through 10 kOhm
 VVIN VIN 0 {vin}

@@ -1,10 +1,10 @@
 * sigrail ea1 and vset dc levels
+.param vin=1.8
 .include ../../build/models/tt.inc
 .include ../../spice/ea1.sp
 .include ../../spice/vset.sp
 
-.param vin=1.8 inb=1u ipb=1u isink=24u temp_c=27
-.temp {temp_c}
+.param inb=1u ipb=1u isink=24u
 
 * supplies and bias lines
 VEA1 VIN_EA1 0 {vin}
@@ -38,12 +38,12 @@ while m < modes
     alterparam inb=1u
     alterparam ipb=1u
     alterparam isink=24u
-    echo "mode = fast"
+    set mode = fast
   else
     alterparam inb=0.19u
     alterparam ipb=0.17u
     alterparam isink=4u
-    echo "mode = eco"
+    set mode = eco
   end
   reset
   op
@@ -55,8 +55,16 @@ while m < modes
   let m8_ua = 1e6*i(vsense)
   let m6_margin_mv = 1000*(v(vset) - @n.x2.xm6.nsg13_hv_nmos[vdss])
   let m1_margin_mv = 1000*(v(x1.sidea) - v(x1.tail) - @n.x1.xm1.nsg13_hv_nmos[vdss])
-  print v(vout) v(vset) v(vmir) v(eao) v(x1.tail) v(x1.sidea) v(x1.sideb)
-  print vout_err_mv offset_mv m6_margin_mv m1_margin_mv iq_ea1_ua iq_vset_ua m8_ua
+  echo "vset_{$mode}_v = $&v(vset)"
+  echo "vmir_{$mode}_v = $&v(vmir)"
+  echo "eao_{$mode}_v = $&v(eao)"
+  echo "vout_err_{$mode}_mv = $&vout_err_mv"
+  echo "offset_{$mode}_mv = $&offset_mv"
+  echo "m6_margin_{$mode}_mv = $&m6_margin_mv"
+  echo "m1_margin_{$mode}_mv = $&m1_margin_mv"
+  echo "iq_ea1_{$mode}_ua = $&iq_ea1_ua"
+  echo "iq_vset_{$mode}_ua = $&iq_vset_ua"
+  echo "m8_{$mode}_ua = $&m8_ua"
   let m = m + 1
 end
 .endc

@@ -1,20 +1,22 @@
 * ffvf_buf local loop gain, Tian probe at VD
+.param vin=1.8
 .include ../../build/models/tt.inc
 .include ../../spice/pass_fvf.sp
 .include ../../spice/ffvf_buf.sp
 .include ../../spice/rc_net.sp
+.include ../../spice/cout.sp
 
-.param vin=1.8 iload=0 inb=2u ipb=2u vset=0.6
+.param iload=0 inb=2u ipb=2u vset=0.6
 VIN vin 0 {vin}
 VSET vset 0 {vset}
 INB vin nb {inb}
 IPB pb 0 {ipb}
-COUT vout 0 100p
+XCOUT vout 0 cout
 ILOAD vout 0 {iload}
 
 * core wiring with VD split at the buffer
 XPASS vin vout vset va vg irep vin 0 pass_fvf
-XBUF vin va vg vd_o vd_i irep nb pb 0 ffvf_buf
+XBUF vin vout va vg vd_o vd_i irep nb pb vin 0 ffvf_buf
 XZC vd_o 0 rc_net
 
 * Tian probe, series voltage then shunt current
@@ -27,7 +29,7 @@ IT 0 vd_i dc 0 ac 0
 set names = ( fast_0ma fast_1ma fast_10ma eco_0ma eco_1ma )
 set loads = ( 0 1m 10m 0 1m )
 set nbs = ( 2u 2u 2u 0.33u 0.33u )
-set pbs = ( 2u 2u 2u 0.16u 0.16u )
+set pbs = ( 2u 2u 2u 0.32u 0.32u )
 let i = 1
 while i le 5
   set k = "$&i"
@@ -39,38 +41,58 @@ while i le 5
   alterparam vset = 0.6
   reset
 
+  * fail values, kept where a measure finds no event
+  let vsetx = -1
+  let dcgain = -999
+  let fc = 0
+  let phc = 0
+  set ibuf_text = -1
+
   * find VSET for VOUT = 1.2 V
-  dc vset 0.2 0.9 0.005
+  dc vset 0.05 1 0.005
   meas dc vsetx find v(vset) when v(vout)=1.2
-  alterparam vset = $&vsetx
-  reset
+  if vsetx lt 0
+    echo "VSET search found no 1.20 V point for $case"
+  else
+    alterparam vset = $&vsetx
+    reset
 
-  * buffer supply current
-  op
-  let ibuf = (-i(vin) - @n.xpass.xmp.nsg13_hv_pmos[ids] - @n.xpass.xmrep.nsg13_hv_pmos[ids])*1e6
-  echo "ibuf_{$case}_ua = $&ibuf"
+    * buffer supply current
+    op
+    let ibuf = (-i(vin) - @n.xpass.xmp.nsg13_hv_pmos[ids] - @n.xpass.xmrep.nsg13_hv_pmos[ids])*1e6
+    set ibuf_text = "$&ibuf"
 
-  * probe runs
-  alter vt acmag=1
-  alter it acmag=0
-  ac dec 40 1e4 1e10
-  set voltplot = $curplot
-  alter vt acmag=0
-  alter it acmag=1
-  ac dec 40 1e4 1e10
-  let tv = -{$voltplot}.v(vd_o)/{$voltplot}.v(vd_i)
-  let ti = i(vt)/(1-i(vt))
-  let tt = (tv*ti-1)/(tv+ti+2)
-  let tdb = db(tt)
+    * probe runs
+    alter vt acmag=1
+    alter it acmag=0
+    ac dec 40 1e4 1e10
+    set voltplot = $curplot
+    alter vt acmag=0
+    alter it acmag=1
+    ac dec 40 1e4 1e10
+    let tv = -{$voltplot}.v(vd_o)/{$voltplot}.v(vd_i)
+    let ti = i(vt)/(1-i(vt))
+    let tt = (tv*ti-1)/(tv+ti+2)
+    let tdb = db(tt)
 
-  * reference the phase to its low-frequency branch
-  let tph0 = 180/pi*cph(tt)
-  let tph = tph0 - 360*(tph0[0] gt 0)
-  meas ac dcgain find tdb at=1e4
-  meas ac fc when tdb=0 fall=last
-  meas ac phc find tph at=fc
+    * continuous phase, wrapped only at the crossover
+    let tph = 180/pi*cph(tt)
+    meas ac dcgain find tdb at=1e4
+    meas ac fc when tdb=0 fall=last
+    if fc gt 0
+      meas ac phc find tph at=fc
+    else
+      echo "buffer loop gain never crosses 0 dB for $case"
+    end
+  end
+
   let fcm = fc/1e6
-  let pm = 180+phc
+  let phw = phc - 360*floor((phc + 180)/360)
+  let pm = 180 - abs(phw)
+  if fc le 0
+    let pm = -180
+  end
+  echo "ibuf_{$case}_ua = $ibuf_text"
   echo "buffer_dc_{$case}_db = $&dcgain"
   echo "buffer_fc_{$case}_mhz = $&fcm"
   echo "buffer_pm_{$case}_deg = $&pm"

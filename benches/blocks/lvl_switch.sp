@@ -1,8 +1,8 @@
 * lvl switching and static current
+.param vin=1.8
 .include ../../build/models/tt.inc
 .include ../../spice/lvl.sp
-.temp 27
-.param vin_v=1.8 vddao_v=1.2
+.param vin_v={vin} vddao_v=1.2
 .option reltol=1e-4 method=gear
 
 * supplies
@@ -33,7 +33,6 @@ let cases = 2
 let k = 0
 while k < cases
   if k = 0
-    alterparam vin_v = 1.8
     alterparam vddao_v = 1.2
     set tag = nom
   else
