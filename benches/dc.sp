@@ -22,11 +22,10 @@ iramp 0 gate pwl(0 0 12u 0 12.1u 1m 20u 1m 20.1u 10m 28u 10m 28.1u 0 40u 0 40.1u
 xref gate 0 load_reference
 xload vout gate 0 load_sink
 
-.save v(vout) v(xdut.xcore.vg) v(xdut.va) @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat] @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
+* Only nets are probed, because the drawn core's devices are renumbered in its extracted netlist.
+.save v(vout) v(xdut.xcore.vg) v(xdut.va) v(xdut.xcore.vd)
 .control
 tran 5n 50u uic
-let m8_margin = @n.xdut.xcore.xpass.xm8a.nsg13_hv_pmos[vsat]
-let fold_margin = @n.xdut.xcore.xbuf.xmf.nsg13_hv_nmos[vsat]
 
 * fast 0
 let vout_fast_0 = 99
@@ -35,10 +34,8 @@ let vg_fast_0 = 99
 meas tran vg_fast_0 avg v(xdut.xcore.vg) from=10u to=12u
 let va_fast_0 = 99
 meas tran va_fast_0 avg v(xdut.va) from=10u to=12u
-let m8_margin_fast_0 = -99
-meas tran m8_margin_fast_0 min m8_margin from=10u to=12u
-let fold_margin_fast_0 = -99
-meas tran fold_margin_fast_0 min fold_margin from=10u to=12u
+let vd_fast_0 = 99
+meas tran vd_fast_0 avg v(xdut.xcore.vd) from=10u to=12u
 
 * fast 1m
 let vout_fast_1m = 99
@@ -47,10 +44,8 @@ let vg_fast_1m = 99
 meas tran vg_fast_1m avg v(xdut.xcore.vg) from=18u to=20u
 let va_fast_1m = 99
 meas tran va_fast_1m avg v(xdut.va) from=18u to=20u
-let m8_margin_fast_1m = -99
-meas tran m8_margin_fast_1m min m8_margin from=18u to=20u
-let fold_margin_fast_1m = -99
-meas tran fold_margin_fast_1m min fold_margin from=18u to=20u
+let vd_fast_1m = 99
+meas tran vd_fast_1m avg v(xdut.xcore.vd) from=18u to=20u
 
 * fast 10m
 let vout_fast_10m = 99
@@ -59,10 +54,8 @@ let vg_fast_10m = 99
 meas tran vg_fast_10m avg v(xdut.xcore.vg) from=26u to=28u
 let va_fast_10m = 99
 meas tran va_fast_10m avg v(xdut.va) from=26u to=28u
-let m8_margin_fast_10m = -99
-meas tran m8_margin_fast_10m min m8_margin from=26u to=28u
-let fold_margin_fast_10m = -99
-meas tran fold_margin_fast_10m min fold_margin from=26u to=28u
+let vd_fast_10m = 99
+meas tran vd_fast_10m avg v(xdut.xcore.vd) from=26u to=28u
 
 * eco 0
 let vout_eco_0 = 99
@@ -71,10 +64,8 @@ let vg_eco_0 = 99
 meas tran vg_eco_0 avg v(xdut.xcore.vg) from=37u to=40u
 let va_eco_0 = 99
 meas tran va_eco_0 avg v(xdut.va) from=37u to=40u
-let m8_margin_eco_0 = -99
-meas tran m8_margin_eco_0 min m8_margin from=37u to=40u
-let fold_margin_eco_0 = -99
-meas tran fold_margin_eco_0 min fold_margin from=37u to=40u
+let vd_eco_0 = 99
+meas tran vd_eco_0 avg v(xdut.xcore.vd) from=37u to=40u
 
 * eco 1m
 let vout_eco_1m = 99
@@ -83,20 +74,16 @@ let vg_eco_1m = 99
 meas tran vg_eco_1m avg v(xdut.xcore.vg) from=47u to=50u
 let va_eco_1m = 99
 meas tran va_eco_1m avg v(xdut.va) from=47u to=50u
-let m8_margin_eco_1m = -99
-meas tran m8_margin_eco_1m min m8_margin from=47u to=50u
-let fold_margin_eco_1m = -99
-meas tran fold_margin_eco_1m min fold_margin from=47u to=50u
+let vd_eco_1m = 99
+meas tran vd_eco_1m avg v(xdut.xcore.vd) from=47u to=50u
 
 * figures
 let vout_err_mv = 1000*max(max(max(max(abs(vout_fast_0-1.2), abs(vout_fast_1m-1.2)), abs(vout_fast_10m-1.2)), abs(vout_eco_0-1.2)), abs(vout_eco_1m-1.2))
 let loadreg_mv_per_ma = 1000*abs(vout_fast_0 - vout_fast_10m)/10
-let m8_margin_min_v = min(min(min(min(m8_margin_fast_0, m8_margin_fast_1m), m8_margin_fast_10m), m8_margin_eco_0), m8_margin_eco_1m)
-let fold_margin_min_v = min(min(min(min(fold_margin_fast_0, fold_margin_fast_1m), fold_margin_fast_10m), fold_margin_eco_0), fold_margin_eco_1m)
 print vout_fast_0 vout_fast_1m vout_fast_10m vout_eco_0 vout_eco_1m
 print vg_fast_0 vg_fast_1m vg_fast_10m vg_eco_0 vg_eco_1m
 print va_fast_0 va_fast_1m va_fast_10m va_eco_0 va_eco_1m
-print m8_margin_min_v fold_margin_min_v
+print vd_fast_0 vd_fast_1m vd_fast_10m vd_eco_0 vd_eco_1m
 print vout_err_mv loadreg_mv_per_ma
 .endc
 .end

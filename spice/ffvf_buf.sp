@@ -23,7 +23,7 @@ XMPL VD_O PFOLD VIN VIN sg13_hv_pmos w=8u l=1u ng=1
 XMS VD_O VBC SENSE VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ 4u keeps 57 uA at 10 mA out of triode
 XMSN SENSE NB VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 XMSR SENSE IREP VSS VSS sg13_hv_nmos w=16u l=0.45u ng=1 $ 8 IREP
-XCS VG SENSE cap_cmim w=26u l=26u m=1 $ 1 pF, a smaller C_S moves the gms/C_S zero above the 0 mA crossover
+XCS VG SENSE cap_cmim w=36u l=36u m=1 $ 1.9 pF, holds loop 1 above 35 deg on the extracted core at ff_hot
 
 * sense gate bias
 XMPC VBC PB VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1
