@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only
 the requirements and the plan. They worked concrete cases through it by hand and reported only faults
 that they could show. A second reading of the plan and the specification added cases C1 to C4. Nothing
-in either review was simulated at the time. The table gives each finding, the fix taken into the plan,
-and the test or run that covers it now. "Open" means that the test or run is not built yet, and the
-item stands in signoff/pending.
+in either review was simulated at the time. A review of the first transistor-level cut added F1 to F8,
+read from its netlists and from the waveform of the fast load step. The table gives each finding, the
+fix taken, and the test or run that covers it now. "Open" means that the test or run is not built yet
+or the figure is not met, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -32,21 +33,24 @@ item stands in signoff/pending.
        poles follow the bias.
      - high
      - The sink and the buffer take a share of the MP replica current on top of their fixed bias.
-     - stb_eco at 3 and 10 mA, MODE transients under load (mode bench)
-     - open
+     - stb_eco at 3 and 10 mA (rows pm_*_eco_heavy); mode bench (MODE falling at 10 mA, a 0 to 10 mA
+       step 1 us after MODE rises)
+     - benches yes; pm_buffer_eco_heavy and the mode rows open
    * - R3
      - Loop 4 winds up during an overload and VOUT overshoots on release; nothing limits the current into
        a short.
      - high
      - VB is clamped to about VREF +- 150 mV; the replica sets a current limit near 25 mA.
-     - block bench ea2_clamp; overload bench with the limit
-     - clamp yes; limit and overload bench open
+     - block bench ea2_clamp; overload bench (15 mA for 5 us, a 1 Ohm short), rows
+       overload_release_peak, short_release_peak, short_current
+     - clamp and bench yes; the replica current limit is not built and the release rows are open
    * - R4
      - With VIN up and VDD_AO at 0 the level shifter is undefined, so EN_H and EN_HB can both be high.
      - medium
      - A VDD_AO-good detector in bias forces the disabled state below about 0.8 V.
-     - bias block bench with VDD_AO and VIN ramps; supplies bench
-     - block bench yes; supplies bench open
+     - bias block bench with VDD_AO and VIN ramps; supplies bench (rows supplies_vout,
+       supplies_enables, supplies_ivin)
+     - yes
    * - R5
      - A loop whose gain never reaches 0 dB reports 180 degrees, so a dead loop passes the margin rows.
      - medium
@@ -80,8 +84,10 @@ item stands in signoff/pending.
      - Core pins joined above the core add about 11 fF on VD.
      - medium
      - VD is joined inside the core; the buffer loop is measured on the schematic blocks only.
-     - extracted VA and VD capacitance; stb_fast on the extracted core
-     - open
+     - extracted VA and VD capacitance (layout run); stb_fast loop 1 on the extracted core against the
+       schematic at ff_hot (one-off run, design notes)
+     - capacitances yes; they differ by 11 deg, and the AC benches still simulate the schematic core
+       (open)
    * - R10
      - Loops 2 and 3 act as one loop, with a DC return ratio near 3, and cross above loop 2.
      - high
@@ -120,16 +126,15 @@ item stands in signoff/pending.
        undershoot exceeds 120 mV.
      - high
      - A pull-down on VOUT during overshoot, and VB held while it acts (not built yet).
-     - repeated-burst bench with gaps of 0.1 to 2 us, held to the undershoot limits
-     - open
+     - bursts bench (six bursts, gaps 2 to 0.1 us), row burst_undershoot
+     - bench yes; row open
    * - C3
      - After an overload or short the VB clamp still asks for VOUT above 1.30 V, and ea1 drives VMIR and
        VSET high, so VOUT overshoots on release.
      - high
-     - Clamp VMIR or VSET as well as VB, at levels that keep VOUT below 1.30 V with offsets
-       (not built yet).
-     - overload bench: peak VOUT after release at both supply ends
-     - open
+     - VMIR is clamped to 50 to 80 mV above VOUT in ea1, as well as VB in ea2.
+     - block bench vmir_clamp; overload bench, rows overload_release_peak and short_release_peak
+     - clamp yes; release rows open
    * - C4
      - An integrator that connects VDD_AO to VOUT never starts, because the detector holds the
        regulator off while VOUT is 0.
@@ -138,3 +143,64 @@ item stands in signoff/pending.
        VOUT; the pin table says so, the datasheet and model will too, and the model will flag it.
      - README pin table; model check (not built yet)
      - README yes; model open
+   * - F1
+     - 0 to 10 mA in fast mode pulls VOUT to 0.18 V, because the sense path through C_S draws every
+       pull-down of VG out of the folding node, so VG slews at about 20 mV/ns.
+     - high
+     - A slope detector on VOUT (C_F into a diode-held node, a common-gate device and a mirror) drives
+       a pull-down boost on VG that is off at rest and fires within a nanosecond of a fast dip. The
+       one-sided sense of the plan was tried and not taken (design notes).
+     - block bench core_step (VG slew and pull-down current); step_fast and step_eco on the extracted
+       core
+     - yes; undershoot_fast open
+   * - F2
+     - Loop 1 crosses at 38 to 56 MHz at 10 mA against 150 MHz, and C_D is about 70 fF.
+     - high
+     - Not met. The redesigns that reached 90 to 125 MHz rang or exceeded the current budget (design
+       notes). The boost carries the large-signal step instead.
+     - stb_fast prints loop 1's crossover at each load and corner
+     - open
+   * - F3
+     - Start-up peaks at 1.64 V, with no soft start, M8 off until VOUT passes VSET, and the replica
+       feeding the pull-down bias.
+     - high
+     - VB is reset to about 0.85 V and ramps through ea2's tail into C_R, the VB upper clamp sits 29 to
+       44 mV above VREF, and VMIR is clamped to VOUT. The replica share of the pull-down bias stays,
+       because removing it cost loop 1 its margin.
+     - startup rows at both supply ends and loads, with bias_settle
+     - soft start and clamps yes; startup_peak open
+   * - F4
+     - Economy mode sits on its edge (29 deg at 0 mA, no operating point at two corners, 61 of 120
+       mismatch samples lost, 23.9 uA).
+     - high
+     - The boost serves economy mode too. No economy section of MP was built.
+     - stb_eco at 0, 1, 3 and 10 mA at every corner; step_eco; accuracy samples
+     - step_eco yes; the economy margins, accuracy and iq_eco open
+   * - F5
+     - The whole circuit has no operating point that ngspice finds unaided.
+     - high
+     - Traced to the kit's compiled PSP model, which has no Newton step limiting; no circuit change
+       cures it. The AC benches keep their settled transient start.
+     - op bench, row op_converged
+     - bench yes; row open
+   * - F6
+     - The load current rises with the square of time (10 to 90% in about 6.3 ns).
+     - medium
+     - A PWL current mirrored into an hv sink, ramping linearly from 0.5 uA.
+     - step benches print load_rise_ns
+     - yes
+   * - F7
+     - Loops 2 and 3 pass on probes that see almost no loop.
+     - medium
+     - Each margin is the worse of the closed reading and the reading with the masking loops held.
+     - stb_fast and stb_eco print both readings; tests/test_wiring.py covers the holds
+     - yes
+   * - F8
+     - The AC benches and command benches include the schematic netlists themselves; the VG impedance
+       search starts at 10 MHz; the bias_lines block bench no longer completes.
+     - medium
+     - The deck benches simulate the extracted core through the cell's layout key. The block benches
+       were mended and the impedance search starts at 10 kHz.
+     - step_fast and the other deck benches on the extracted core; make blocks
+     - deck benches and block benches yes; the AC benches still use the schematic core (open)
+
