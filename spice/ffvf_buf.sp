@@ -51,9 +51,9 @@ XMCG SLOPE_MIRROR SLOPE_GATE SLOPE VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMMIRD SLOPE_MIRROR SLOPE_MIRROR VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 
 * pull-down boost
-* The knee sink mirrors M8's current at 5/8 of XMA, which takes a little more than the mirrored idle
-* slope current, so the boost device is off at rest and adds nothing to loop 1. It turns on only while
-* VOUT falls fast and M8 lets go, and stays off while M8 conducts hard (overshoot, start-up).
+* The knee sink mirrors M8's current at 5/8 of XMA and holds BOOST low against the mirrored idle slope
+* current, so at typical the boost device carries about 1 nA at rest and adds nothing to loop 1. It
+* turns on only while VOUT falls fast and M8 lets go, and stays off while M8 conducts hard.
 XMMIRO BOOST SLOPE_MIRROR VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
 XMKNEE BOOST VA VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 XMBOOSTD BOOST BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -6,21 +6,25 @@ IP. The MODE pin selects fast mode for 10 mA bursts or economy mode for 1 mA at 
 current. It is a multi-loop flipped-voltage-follower (FVF) regulator after "A Multi-Loop Low-Dropout
 FVF Voltage Regulator with Enhanced Load Regulation" (Manda, Pakala and Furth), Sections II and III.
 
-This is the first transistor-level cut. Every block is a hand-written SPICE subcircuit, and the whole
-regulator regulates in fast mode at every corner. The load-step and start-up-peak rows are not met,
-economy mode is not reliably stable, and the drawn core, the model and the controller are not built yet (see signoff/pending).
+Every block is a hand-written SPICE subcircuit. The core (pass device, folded-FVF buffer and RC
+network) is drawn from the kit's PCells, is DRC and LVS clean, and is simulated as its extracted
+layout in every deck bench. The regulator meets its DC, function and fast-mode stability rows at every
+corner and its economy load step. The fast load step, the start-up peak, economy mode's margins and
+quiescent current, and the second-step benches are not met yet, and the model and the controller are
+not built (see signoff/pending).
 
 ## Block diagram
 
     VREF ──► ea2 + C_R ──VB──► ea1 (triple input) ──EAO──► vset (M15, M7, M6) ──VSET──┐
     VOUT ──► ea2, ea1 ◄──VMIR── vset                                                   │
                                                                                        ▼
-    VIN ──► core: pass_fvf (MP, replica, M8) ──VA──► ffvf_buf (fold, class AB) ──VG──► MP ──► VOUT ── cout 100 pF
-                                               rc_net on VD
+    VIN ──► core: pass_fvf (MP, replica, M8) ──VA──► ffvf_buf (fold, class AB, boost) ──VG──► MP ──► VOUT ── cout 100 pF
+                                               rc_net on VD; slope detector on VOUT ──► boost
     EN, MODE (VDD_AO) ──► lvl ──► bias (start-up, VDD_AO-good detector, mode legs) ──► every block
 
 Loop 1 runs through M8, the buffer and MP; the ea1 loop sets VSET; loop 4 (ea2 and C_R) trims VB
-so that VOUT meets VREF at DC.
+so that VOUT meets VREF at DC. A slope detector on VOUT turns on a pull-down boost on VG only while
+VOUT falls fast and M8 lets go, which carries the fast load step.
 
 ## Pins
 
@@ -35,43 +39,58 @@ so that VOUT meets VREF at DC.
 | MODE | input | VDD_AO logic | high selects fast mode, low economy mode |
 
 VDD_AO must come from a separate supply that is valid before EN rises. Never connect it to VOUT.
-While VDD_AO is below about 0.8 V the regulator holds itself disabled, so a VDD_AO taken from VOUT
+While VDD_AO is below about 0.9 V the regulator holds itself disabled, so a VDD_AO taken from VOUT
 would keep the output at 0 V forever.
 
 ## Results
 
-| Figure | Limit | Worst over tt, ss_cold, ff_hot | Status |
-|---|---|---|---|
-| VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 0.94 mV (0.26 mV at tt) | met |
-| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0052 mV/mA | met |
-| Output accuracy with mismatch, both modes | 20 mV | 824 mV (economy mode) | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 1110 mV | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 1282 mV | missed |
-| Quiescent current, fast / economy (tt) | 150 / 20 uA | 115 / 23.9 uA | met / missed |
-| Start-up settling / peak | 5 us / 1.30 V | 2.55 us / 1.64 V | met / missed |
-| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 39.8 deg (loop 1) | met |
-| Phase margins in economy mode | 35 deg | 28.9 deg at 0 mA (tt), no operating point at 0 mA at ss_cold and ff_hot | missed |
-| Supply rejection at 100 kHz (stretch) | 30 dB | 29.2 dB | printed |
+| Figure | Limit | Worst over tt, ss_cold, ff_hot | Source | Status |
+|---|---|---|---|---|
+| VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.20 mV (0.25 mV at tt) | extracted core | met |
+| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0118 mV/mA | extracted core | met |
+| Output accuracy with mismatch, both modes | 20 mV | 384 mV (economy mode) | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 237.9 mV (129.1 mV at tt) | extracted core | missed |
+| Undershoot, drawn core alone | 120 mV | 237.9 mV (128.4 mV at tt) | extracted core | missed |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 38.8 mV | extracted core | met |
+| Quiescent current, fast / economy (tt) | 150 / 20 uA | 136.5 / 32.0 uA | extracted core | met / missed |
+| Start-up settling / peak | 5 us / 1.30 V | 4.22 us / 1.84 V | extracted core | met / missed |
+| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 48.4 deg (buffer, ss_cold) | schematic core | met |
+| Loop 1 in fast mode on the drawn core (one-off run) | 35 deg | 37.1 deg at ff_hot | extracted core | met there, not yet a sign-off figure |
+| Phase margins in economy mode | 35 deg | no operating point at ss_cold, 1 mA | schematic core | missed |
+| Supply rejection at 100 kHz (stretch) | 30 dB | 28.6 dB | schematic core | printed |
 
-The figures come from the schematic in the sign-off run recorded in doc/design_notes.md, which holds
-the full table. The loop-1 crossover at 10 mA is 38 to 56 MHz against the 150 MHz that the undershoot
-needs, so the load-step rows are far from met.
+The figures come from the clean-clone CI run recorded in doc/design_notes.md, which holds every
+other row, the block-bench figures and the corner crossings. The AC benches still simulate the schematic core, so the stability rows are judged
+on the schematic, and a one-off run of loop 1 on the extracted core is quoted beside them.
+
+## The drawn core
+
+![The drawn core](doc/core_layout.png)
+
+`make layout` runs scripts/layout_core.py under `$PYTHON_EXE`, which must have the klayout module. It
+reads the core's netlists, places the kit's PCells from its tables and writes build/layout/core.gds
+and doc/core_layout.png. It stops with a message when `$PDK_ROOT` is unset or the PCell library is
+missing, and when its tables and the netlists differ. The GDS is never committed. The core takes
+26,612 um2.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with NumPy and pytest, and the
-sign-off command `signoff`, which the project needs and does not contain. `.ci/run` installs the
-Python packages and checks for the rest.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout's Python module, Python 3 with NumPy
+and pytest, and the sign-off command `signoff`, which the project needs and does not contain.
+`.ci/run` installs the Python packages and checks for the rest.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the function bench at the typical corner and prints its figures |
-| `make test` | runs the unit tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws the core into build/layout/core.gds |
+| `make test` | runs the unit tests, draws the core, runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make blocks` | runs the block benches in benches/blocks at typical with plain ngspice (outside sign-off) |
+| `make crossings` | runs each block's shortest block bench at the corner crossings and writes build/crossings/figures.txt (outside CI) |
 | `make lvnodes` | rewrites benches/lv_stress.inc from the netlists |
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending, which CI prints.
+that failed is listed in signoff/pending, which CI prints. signoff/sigrail.toml holds the whole
+regulator and signoff/sigrail_core.toml the drawn core alone, with its DRC, LVS and load step.
 
 ## Files
 
@@ -79,11 +98,11 @@ that failed is listed in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file; sigrail.sp is the top level |
 | benches/ | the sign-off testbenches, their fixtures and stb_open.inc, the top level opened at the probes |
-| benches/blocks/ | block benches run by hand while designing |
-| scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), netlist.py and lvnodes.py |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| tests/ | unit tests of the measurements and of the stability decks' wiring |
-| doc/ | design notes and the design review |
+| benches/blocks/ | block benches run by `make blocks` and `make crossings` |
+| scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), layout_core.py, crossings.py, netlist.py and lvnodes.py |
+| signoff/ | the configurations, the copies of the locked limits and the pending list |
+| tests/ | unit tests of the measurements and of the stability decks' wiring; tests/faults holds the planted faults |
+| doc/ | design notes, the design review and the layout picture |
 
 benches/lv_stress.inc is generated by scripts/lvnodes.py from the netlists, and a unit test fails
 when it is out of date.
@@ -93,12 +112,13 @@ when it is out of date.
 The specification asks for a script of the project's own for the kit's LU.b rule and the wide-metal
 spacing rules (M1.e, M1.f, Mn.e, Mn.f and TopMetal2). The project builds none, because sign-off's DRC
 runs the kit's KLayout deck, which holds those rules, and the project never duplicates a check that
-sign-off makes. The core is not drawn yet, so no DRC has run.
+sign-off makes. The drawn core passes that deck.
 
-The whole regulator has no operating point that ngspice finds reliably from scratch. The transient
-benches therefore start from a supply ramp, and the AC benches (stb_fast, stb_eco, psrr) take their
-operating point from a settled 25 us transient through scripts/acbench.py. The [spice] options add
-rshunt = 1e12 (1 pA at 1 V on every node).
+The whole regulator has no operating point that ngspice's plain Newton finds from scratch, because
+the kit's compiled PSP model has no Newton step limiting (see the design notes). The op bench holds
+this as an open row. The transient benches therefore start from a supply ramp, and the AC benches
+(stb_fast, stb_eco, psrr) take their operating point from a settled 25 us transient through
+scripts/acbench.py. The [spice] options add rshunt = 1e12 (1 pA at 1 V on every node).
 
 Every device in the regulator is sg13_hv, so the lv stress row (1.32 V at most on any sg13_lv
 terminal) measures 0 V. benches/lv_stress.inc will probe any lv device that a later netlist adds.

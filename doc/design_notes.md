@@ -1,23 +1,25 @@
 # sigrail design notes
 
-These notes record how the first transistor-level cut of sigrail was sized, what it measures, and
-every design failure met on the way, with its cause and fix. Figures come from the schematic
-(pre-layout netlists with junction areas from the kit's MOS wrappers and estimated wire loads). Each
-table names the run that made it. "Block bench" means a deck in benches/blocks run by hand at
-typical with `make blocks`, with ideal bias currents and, for loop 1, VSET held by a DC source.
-"Sign-off run" means `signoff run signoff/sigrail.toml` on the whole regulator.
+These notes record how sigrail was sized, what it measures, and every design failure met on the way,
+with its cause and fix. Each table names the run that made it and says whether its figures come from
+the schematic (pre-layout netlists with junction areas from the kit's MOS wrappers and, outside the
+core, estimated wire loads) or from the extracted core (capacitance only, from the drawn layout).
+"Block bench" means a deck in benches/blocks run at typical with `make blocks`, with ideal bias
+currents and, for loop 1, VSET held by a DC source. "Sign-off run" means `signoff run` on a
+configuration, and "bench run" means `signoff sim signoff/sigrail.toml BENCH --corner C` on the
+same netlists.
 
 ## Circuit
 
 | Block | Topology | Key sizes |
 |---|---|---|
 | pass_fvf | hv PMOS pass array MP, 1:1000 replica, control device M8 (4 units of 2/0.4 um, body on VOUT), C_B from VOUT to VA, VG pull-up released through an RC | MP 1000/0.4 um in 100 fingers; C_B 0.6 pF; pull-up RC 0.54 MOhm and 0.6 pF |
-| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. | C_S 1 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um |
+| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
 | rc_net | R_C (rppd) in series with C_C (cap_cmim), from VD to VSS | 26 kOhm, 1.9 pF, zero near 3 MHz |
-| ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output | input units 1/4 um, tail 5 uA fast |
+| ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output, VMIR clamp to 50 to 80 mV above VOUT that lifts EAO | input units 1/4 um, tail 5 uA fast |
 | vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VSET, VSET bypass to VSS | C_C 0.87 pF, R_Z 16 kOhm, bypass 1.9 pF |
-| ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower, VB reset to VREF while disabled | pair 8/5 um (40 um2), C_R 2.6 pF |
-| bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up, economy legs always on and fast legs switched, VDD_AO-good detector, EN_HB = NAND(ENR_H, good) | core 0.5 uA |
+| ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower (upper knee at +29 to +44 mV, lower at -155 to -200 mV), VB reset to about 0.85 V while disabled, soft start through the tail current into C_R | pair 8/5 um (40 um2), C_R 2.6 pF, ramp 1.3 to 1.9 us |
+| bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling, EN_HB = NAND(ENR_H, good) | core 0.5 uA, start-up 0.14 to 0.33 us |
 | lvl | lv input inverter on VDD_AO, hv pair with cross-coupled latch behind a current limiter, output buffers on VIN | limiter 0.3/48 um |
 | cout | 16 cap_cmim units of 64.5 by 64.5 um | 100.0 pF at typical |
 
@@ -32,7 +34,7 @@ The bias lines, all from the bias block and zero while disabled, are below. The 
 | PB_VSET | 1.0 | 0.17 |
 | NB_EA2 | 1.0 | 0.25 |
 
-## Loop 1 across load
+## Loop 1 across load (first cut)
 
 Loop 1 crosses near gm8 gm_P / (2 pi gm_S C_OUT), with gm_S the sense device's transconductance.
 Because the sense current carries 8 IREP, gm_S grows with load and narrows the crossover's spread.
@@ -48,7 +50,7 @@ impedance peak is the buffer's resonance with the pass gate.
 | economy, 1 mA | 13.7 | 38 | 42 | 2.3 kOhm at 45 MHz |
 
 These come from the block benches core_loop1 and ffvf_zg (schematic, typical, `make blocks` with
-the final netlists), with the bias currents of the first plan (economy PB_CORE at 0.16 uA). The
+the first-cut netlists), with the bias currents of the first plan (economy PB_CORE at 0.16 uA). The
 impedance search starts at 10 MHz, so a peak reported at 10 MHz lies at or below it. Before C_C went
 from 0.94 to 1.9 pF the same benches gave 5.8 MHz and 48 deg at fast 0 mA, 39 deg at economy 0 mA,
 36 deg at economy 1 mA, and a fast 0 mA peak of 3.1 kOhm at 28 MHz.
@@ -57,64 +59,190 @@ The same loop opened in the whole regulator, with every other loop closed (stb_f
 sign-off run at typical) is listed under Results. The crossovers are well below the 150 MHz that the
 undershoot needs at 10 mA, and the fast 0 mA crossover is 5.8 MHz against about 30 MHz planned.
 
-## Undershoot against crossover
+## Load step and the pull-down boost
 
-The undershoot of a 0 to 10 mA step is about I / (2 pi f_c C). With loop 1 at 47 MHz and 100 pF this
-predicts 339 mV, and step_fast measures far more (table under Results). The step is slew limited,
-not bandwidth limited. While the sense loop stays closed it holds C_S dVG/dt to at most the folding
-current (about 20 uA), so VG falls at about 20 mV/ns, which is 30 ns for the 0.6 V it must move. A
-10 ns edge needs about 60 mV/ns. The product of the measured undershoot and crossover therefore does
-not agree with I / (2 pi C) within 15%, and the step rows stay open.
+The first cut could not follow a 10 ns step, because its sense path through C_S drew every pull-down
+of VG out of the folding node, so VG slewed at about 20 mV/ns and VOUT fell to 0.18 V. The fix kept
+loop 1 as it was and added a path that acts only in a fast dip. C_F couples VOUT onto a node held by
+a diode (SLOPE). A common-gate NMOS from that node carries a small idle current into a PMOS diode, and
+a falling VOUT raises the current exponentially, about e-fold for every 35 mV. An 8:1 PMOS mirror
+feeds that current into BOOST, the gate of the boost device XMPD2 on VG. A knee sink on BOOST mirrors
+M8's current from VA at 5/8 of XMA. At rest the knee holds BOOST low against the mirrored idle
+current, so the boost device carries about 1 nA at typical and loop 1's small-signal behaviour is
+unchanged there. The slope path and the knee draw about 18 uA in fast mode (iq_fast went from 116 to
+136 uA) and about 8 uA in economy mode. In a dip M8 lets go and
+the slope current grows, so the boost turns on within a few nanoseconds, and as VOUT turns the slope
+current collapses and the boost lets go. While M8 conducts hard (an overshoot, or the start-up with
+VSET low) the knee holds the boost off. A switch on EN_H removes it while disabled, because a falling
+VOUT after disable would otherwise pull VG down against the pull-up.
+
+| Figure (fast 0 to 10 mA, 10 ns) | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| undershoot_fast, whole regulator (mV) | 129.1 | 237.9 | 123.8 | extracted core, bench run step_fast |
+| undershoot_fast_core, core alone (mV) | 128.4 | 237.9 | 123.0 | extracted core, sign-off run of sigrail_core in the clean-clone CI run |
+| undershoot_eco, 0 to 1 mA in 100 ns (mV) | 38.0 | 31.4 | 38.8 | extracted core, bench run step_eco |
+| load current 10 to 90% (ns) | 7.7 | 7.7 | 7.7 | bench run step_fast |
+
+The undershoot is now set by loop 1's speed and by how fast the boost engages. Loop 1 still crosses at
+37 to 54 MHz at 10 mA against the 150 MHz that 120 mV needs (review finding F2), and at ss_cold the
+slower main path leaves VOUT 200 mV down before the boost takes hold. The boost overshoots VG's 10 mA
+level, so VOUT rises 200 to 300 mV above its start for about 20 ns after the dip on the block bench.
+That overshoot is printed by core_step and gates nothing.
+
+The block bench core_step (schematic, ideal load, VSET held, tt, final netlists) gives the large-signal
+figures of the core. core_loop1 on the same netlists gives loop 1's crossover.
+
+| Figure | Fast | Economy | Aim (fast / economy) |
+|---|---|---|---|
+| undershoot (mV) | 163.2 | 42.4 | |
+| overshoot after the step is released (mV) | 336.6 | 87.0 | |
+| VG slew down / up (mV/ns) | 182.2 / 174.2 | 14.1 / 26.0 | 150 / 30 |
+| VG pull-down within 1 ns of a 30 mV dip (mA) | 0.12 | 0.04 | 0.5 / 0.1 |
+| loop 1 crossover and margin at 0 mA | 5.3 MHz, 60.1 deg | 1.15 MHz, 89.1 deg | |
+| loop 1 crossover and margin at 1 mA | 30.8 MHz, 67.9 deg | 13.0 MHz, 57.8 deg | 20 MHz in economy |
+| loop 1 crossover and margin at 10 mA | 37.7 MHz, 51.0 deg | | 150 MHz |
+
+The fast slews meet the aim, but the pull-down reaches 0.5 mA only about 2 ns after the dip, because
+the boost engages on the exponential of the dip rather than on its first millivolts. Economy mode
+meets its undershoot row with a slow VG, because a 100 ns edge leaves time. The block bench's
+undershoot (163 mV) is higher than the whole regulator's (129 mV on the extracted core). The
+difference was not traced.
+
+## Stability readings
+
+Each margin row reads the worse of two Tian readings: every other loop closed, and the loops that mask
+it held (DC kept, AC opened by a 1 MH wire and 1 F to ground in the bench only). With every loop
+closed, loop 2's return ratio stayed at -61 dB and loop 3's DC return ratio at 0.0024, so their rows
+had passed on probes that saw almost no loop. Held, loop 2 has a DC return ratio of 72.7 dB at 87 deg
+and loop 3 one of 2.72 at 103 deg (fast, tt, first-cut core, bench run stb_fast).
+
+| Loop, fast mode (deg, worst of 0, 1 and 10 mA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop 1 | 53.0 | 59.1 | 52.4 |
+| loop 2 | 87.0 | 87.2 | 86.9 |
+| loop 3 | 83.3 | 83.1 | 77.6 |
+| loop 4 | 68.4 | 68.5 | 67.7 |
+| buffer | 55.3 | 48.4 | 55.0 |
+| ea1 loop | 59.4 | 59.3 | 54.5 |
+
+These are bench runs of stb_fast on the schematic core, because the AC benches do not reach the drawn
+core yet (review finding F8, open). One run of loop 1 with the extracted core in its place, at ff_hot,
+gave 37.1 deg at 1 mA and 63.7 to 87.4 deg elsewhere, so the drawn core loses up to 15 deg against
+the schematic (review finding R9 asks for 5). Its wiring accounts for part of it: in the block bench,
+VG's 177 fF, VD's 20 fF and VA's 22 fF cost 3 deg, and the 9 fF coupling from VG into the PB line
+costs 4 deg more. C_S went from 1 to 1.9 pF to restore the margin. With C_S at 1 pF the extracted core
+had 27.5 deg at ff_hot and 34.0 deg at tt.
+
+In economy mode loop 1 has 58.7 deg at tt and 53.2 deg at ff_hot (worst of 0 and 1 mA). The economy
+AC deck finds no operating point from its settled point at ss_cold (1 and 3 mA) and at tt, 3 mA, and
+loop 4 reads -14 dB of DC return ratio at ff_hot, 0 mA, where VB sits on a clamp. These rows stay open.
+
+## Start-up and the operating point
+
+After enable, VB starts from its reset level of about 0.85 V and ramps through ea2's tail current
+into C_R, and VMIR is clamped to 50 to 80 mV above VOUT, so VSET cannot run ahead of VOUT. The bias
+core settles within 0.14 to 0.33 us (row bias_settle, 0.5 us). In the start-up bench EN rises 0.5 us
+after the supply ramp, too soon for the 0.1 uA reset feed to charge C_R, so VB starts near 0 V and the
+settling at ss_cold takes 4.2 us of the 5 allowed.
+
+The start-up peak is still 1.38 to 1.84 V (bench run startup). At enable VD jumps from VSS, C_AB kicks
+the pull-down on and VG falls to about 0.5 V within 20 ns, before loop 1 can act, because M8 conducts
+only once VOUT passes VSET by a threshold.
+
+The whole regulator has no operating point that plain Newton finds from zero (review finding F5).
+A trace of every PSP evaluation showed the cause in the kit's compiled PSP model, which has no Newton
+step limiting: the second Newton step sends some nodes to about 1e7 V, PSP returns NaN, and the LU
+solve spreads it. A single diode-connected kit NMOS fed by a current source fails plain Newton in 19
+of 180 size, current and corner cases. The circuit itself has an operating point: with gmin stepping
+allowed, it converges to 1.1997 V at tt in fast mode. No circuit change can cure the model, so the op
+bench's row stays open, the transient benches start from a supply ramp, and the AC benches take their
+operating point from a settled transient through scripts/acbench.py.
+
+## Drawn core
+
+scripts/layout_core.py reads the core's four netlists and places the kit's PCells from three tables:
+MP in two rows mirrored about a 6 um VOUT strap with 5 um VIN straps (3.9 mV of IR drop at 10 mA by its
+strap arithmetic), an NMOS row with XMA and XMF common-centroid as dABBAd, a PMOS row with XMPF and
+XMPL as dBBABBd, a row of the boost's small devices, and a row of resistors and MIMs. Each pin drops on
+Metal2 to a Metal3 track in the channel under its row, and nets that span channels get Metal4 trunks
+beside their pins. The script stops when the tables and the netlist differ.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 26,612 um2 (within the 150 by 150 um plan) | sign-off run of sigrail_core, --only drc,lvs |
+| DRC, LVS | clean | same |
+| VA_P / VA_B wiring capacitance | 15.7 / 6.0 fF | extracted before the boost was added |
+| VD wiring capacitance | 20.4 fF | same |
+| VG wiring capacitance | 177 fF (102 fF of it to VIN) | same |
+
+VD's wiring alone exceeds the 15 fF that the plan gives C_D. The layout picture is doc/core_layout.png.
+
+## Corner crossings
+
+`make crossings` ran each block's shortest block bench once at six crossings, outside CI: ss with hot
+at 1.98 V, ff with cold at 1.62 V, ss with cold at 1.98 V, ff with hot at 1.62 V, and the passives
+crossed against the transistors (ss MOS with bcs passives at -20 C and 1.62 V, ff MOS with wcs
+passives at 85 C and 1.98 V). All 36 runs printed every figure. The figures below are schematic and
+were taken with C_S at 1 pF.
+
+| Block | Miss at a crossing |
+|---|---|
+| core (core_loop1) | loop 1 at fast 10 mA 34.1 deg (ff, cold, 1.62 V); economy 0 mA 31.2 and 34.1 deg; economy 1 mA 29.3 and 32.4 deg; crossover at 10 mA 37 to 54 MHz everywhere; DC gain 17.5 dB at ff, hot, 1.62 V, fast 10 mA |
+| core (core_step) | fast undershoot 132 to 215 mV; VG pull-down within 1 ns of a 30 mV dip 0.07 to 0.20 mA; economy VG slews 10 to 26 mV/ns |
+| ffvf_buf (ffvf_loop) | buffer margin 27.5 deg at ss, cold, 1.98 V, fast 10 mA; VG resonance at 84 to 133 MHz, 2.65 times loop 1 at tt |
+| ea1, vset, ea2, bias, lvl | none; VB upper clamp at most 44.7 mV, bias start-up at most 0.30 us, highest lv terminal 1.261 V |
+
+VSET must reach 0.136 V at ss, cold, fast 10 mA, where the vset block was checked only down to about
+0.25 V. None of these misses is mended yet, and they stand in signoff/pending.
 
 ## Results
 
-The figures below come from the schematic, in the run of `.ci/run` on a clean clone at the commit
-"Drive EN and MODE through one logic driver, which already holds two inverters" (2026-12-24, 583 s,
-SIGNOFF OPEN). Mismatch appears only in the accuracy row (20 fixed seeds
-at each corner and supply end).
+The figures below come from the clean-clone run of `.ci/run` recorded under CI duration, with the
+extracted core in every deck bench and the schematic core in the AC benches. The bench runs quoted in
+the sections above gave the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function, worst VOUT error (mV) | 20 | 0.26 | 0.94 | 0.43 | met |
-| load regulation (mV/mA) | 0.3 | 0.0052 | 0.0044 | 0.0048 | met |
-| accuracy over line, load, corners and mismatch (mV) | 20 | see note | 824 worst | see note | missed |
-| fast undershoot, 0 to 10 mA, 10 ns (mV) | 120 | 1017 | 1110 | 871 | missed |
-| fast overshoot on release (mV) | | 250 | 292 | 249 | printed |
-| economy undershoot, 0 to 1 mA, 100 ns (mV) | 100 | 1205 | 1282 | 1149 | missed |
-| iq fast (uA) | 150 | 115 | | | met |
-| iq economy (uA) | 20 | 23.9 | | | missed |
-| lv stress (V) | 1.32 | 0 | 0 | 0 | met (no lv device) |
-| start-up settling, worst of both supplies and loads (us) | 5 | | 2.55 | | met |
-| start-up peak (V) | 1.30 | | | 1.64 | missed |
-| loop 1 phase margin, fast, worst of 0/1/10 mA (deg) | 35 | 41.3 | 49.8 | 39.8 | met |
-| loop 1 crossover, fast, 0 / 1 / 10 mA (MHz) | | 5.2 / 31 / 48 | 4.5 / 29 / 38 | 5.7 / 33 / 56 | printed |
-| buffer loop phase margin, fast (deg) | 35 | 52.8 | 47.5 | 50.3 | met |
-| ea1 loop phase margin, fast (deg) | 35 | 60.7 | 60.6 | 60.1 | met |
-| ea1 loop crossover, fast (MHz) | | 0.77 to 0.83 | 0.60 to 0.66 | 0.96 to 1.02 | printed |
-| loop 4 phase margin, fast (deg) | 35 | 69.1 | 69.3 | 68.6 | met |
-| loop 4 crossover, fast (MHz) | | 0.25 | 0.20 | 0.32 | printed |
-| loop 1 and loop 4 DC gain, fast (dB) | 20, 40 | 47 / 52.7 | 47 / 52.5 | 47 / 51.9 | met |
-| economy rows at 0 mA: loop 1, buffer, ea1, loop 4 (deg) | 35 | 28.9, 72.8, 55.4, 71.6 | no operating point | no operating point | missed |
-| economy loop 1 at 1 mA (deg) | 35 | 39.4 | 44.3 | 34.5 | missed at ff_hot |
-| supply rejection at 100 kHz, worst load (dB, stretch) | 30 | 40.9 | 29.2 | 45.7 | printed |
-| VDD_AO lost at 10 mA: VOUT peak (V) | 1.30 | | 1.22 | | met |
+| function, worst VOUT error (mV) | 20 | 0.25 | 1.20 | 0.78 | met |
+| load regulation (mV/mA) | 0.3 | 0.0084 | 0.0067 | 0.0118 | met |
+| accuracy over line, load, corners and mismatch (mV) | 20 | 363 | 384 | 248 | missed |
+| fast undershoot (mV) | 120 | 129.1 | 237.9 | 123.8 | missed |
+| economy undershoot (mV) | 100 | 38.0 | 31.4 | 38.8 | met |
+| iq fast / economy (uA) | 150 / 20 | 136.5 / 32.0 | | | met / missed |
+| start-up settling (us) | 5 | 2.42 | 4.22 | 2.11 | met |
+| start-up peak (V) | 1.30 | 1.81 | 1.77 | 1.84 | missed |
+| drawn core alone, fast undershoot (mV) | 120 | 128.4 | 237.9 | 123.0 | missed |
+| bias start-up (us) | 0.5 | 0.17 | 0.32 | 0.15 | met |
+| fast loop margins | 35 deg | see Stability readings | | | met (schematic core) |
+| economy loop margins | 35 deg | met | no operating point at 1 mA | loop 4 DC gain -14 dB at 0 mA | missed |
+| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.21 | 1.23 | 1.22 | met |
+| supplies: VOUT / enables / I(VIN) | 0.1 V / 0 / 1 uA | 12 mV / 0 / 0.76 uA | 11 mV / 0 / 0.92 uA | 15 mV / 0 / 1.03 uA | I(VIN) missed at ff_hot |
+| overload release, short release (V) | 1.30 | 1.63, 1.79 | 1.61, 1.61 | 1.59, 1.97 | missed |
+| short current (mA) | 30 | | | 62.8 | missed |
+| mode step undershoot (mV) | 120 | 542 | 676 | 235 | missed |
+| burst undershoot (mV) | 120 | 503 | 681 | 421 | missed |
+| supply rejection at 100 kHz (dB, stretch) | 30 | | 28.6 | | printed |
 
-Loop 2 prints 180 degrees because, with loops 3 and 4 closed, its return ratio at VMIR stays at
--64 dB at all frequencies: loop 3 carries three times its weight and cancels what M2 sees. Loop 3's DC
-return ratio is about 0.002, not the 3 of the review (finding R10), because loop 4's integrator holds
-VOUT at DC while loop 3 is open. Both loops are covered by the ea1-loop probe on the EAO wire, which
-sees all three at once and has 60 degrees.
+The worst corner is given where only one is listed.
 
-The accuracy row fails on the economy conditions, which do not hold VOUT in 61 of the 120 samples. The
-fast-mode conditions of the same runs stay within 1 mV. Economy mode is this close to its edge: a
-change of the testbench's logic driver alone (four inverters to two) moved the failing samples from
-39 to 61 and the economy runs without an operating point from 1 mA to 0 mA.
+## Bench times
 
-R1 operating points (dc bench, fast mode): at ss_cold, 1.62 V, 10 mA, VG is 0.418 V and VA 0.900 V; at
-ff_hot, 1.98 V, 0 mA, VG is 1.611 V and VA 0.734 V. In economy mode at 0 mA VG is 1.586 V at ss_cold and
-1.926 V at ff_hot. The least saturation margin (VDS - VDSsat over the five conditions) of M8 is
-76 mV at ss_cold and 95 mV at ff_hot. The fold mirror XMF falls 78 mV into triode at ss_cold and 85 mV at
-tt, in the economy 0 mA condition, and keeps 332 mV at ff_hot.
+| Bench | Time at tt on one thread |
+|---|---|
+| step_fast | 13 s (211 s before the time-step change) |
+| step_eco | 12 s |
+| function | 13 s |
+| dc | 18 s for each of its runs |
+| iq | 14 s |
+| vddao_loss | 16 s |
+| startup | 2 to 4 s for each of its 12 runs |
+| mode, overload | 11 s, 13 s |
+| supplies, bursts | 25 s each |
+| stb_fast, stb_eco | 9 s (settle and 18 AC runs) |
+| psrr | 7 s |
+
+These come from single runs with two jobs at once on the first-cut core. About three quarters of the
+sign-off run's simulation time is dc's mismatch samples.
 
 ## Design failures
 
@@ -185,6 +313,75 @@ Each entry gives what was seen, its cause and the fix.
 20. **The bias_lines block bench no longer completes.** After the level-shifter change its
     measurement of the second enable edge finds no event. It is a block bench outside sign-off and is
     listed here as a miss to mend.
+21. **The load current rose with the square of time.** The benches ramped the sink's gate, so a 10 ns
+    edge reached 90% in about 6.3 ns and ended at twice the intended slope (review finding F6). The
+    load is now a PWL current mirrored by a diode-connected copy of the sink, idling at 0.5 uA so that
+    the gate follows from the start. The benches print the current's 10 to 90% time (7.7 to 7.9 ns
+    fast, 80 to 82 ns economy).
+22. **The load mirror overstated 1 mA by 8 to 11%.** At L = 0.45 um the sink's drain sits at VOUT and
+    the reference's at its own gate. At L = 1 um (W = 400 um) the error is 2.5 to 3.4% at 1 mA and
+    within 0.5% at 10 mA, at the cost of a 0.44 ns lag at the start of the 10 ns ramp.
+23. **The step benches took 211 s and the AC settle 21 s.** The step benches used 0.1 ns as their
+    largest step over the whole run, and ngspice took (tstop - tstart)/50 in the settle. A coarse step
+    with breakpoints after each PWL edge gives the same undershoot within 1 mV in 13 s, and an explicit
+    step limit brings the settle to 4.8 s.
+24. **Loops 2 and 3 were masked (review finding F7).** With every other loop closed, loop 2's return
+    ratio stayed at -61 dB and loop 3's DC return ratio was 0.0024. Holding the masking loops for AC
+    while keeping their DC gives loop 2 a DC return ratio of 72.7 dB at 87 deg and loop 3 one of 2.72 at
+    103 deg (fast, tt). Every margin row now reads the worse of the two readings.
+25. **ea2's lower clamp latched on.** With VB starting low, its 4x copy pushed current into SHIFT,
+    SHIFT rose, MCL starved and VB ran to 1.45 V. A 1:1 copy and an 8x push device fixed it.
+26. **The upper VB clamp knee was too soft.** Keeping VB free at VREF with the 4x sink put the clamp
+    at +48 to +54 mV. A 16x sink with MCU at 0.5/7 um gives +29 to +44 mV over corners.
+27. **A 20 nA trickle in ea2's push diode moved VB by 5 mV at ss_cold** through the mismatch of the
+    trickle and its matched sink. The diode now idles at about 5 nA (0.15 mV).
+28. **The first VMIR clamp was too loose.** With the sense device at a quarter of the follower and an
+    8x copy it held VMIR 140 to 200 mV above VOUT. Retuned to 50 to 80 mV.
+29. **Series stacks of long PMOS stalled the operating point.** The four 0.3/50 um pull-ups of the
+    start-up kick and of the VDD_AO detector never converged alone. Each stack is one 0.3/200 um device.
+    The detector then held `detect` low during the VIN ramp, so `good` glitched high, and its VIN
+    coupling capacitor went from 14 to 96 fF.
+30. **The plain operating point fails in the model, not in the circuit (review finding F5).** A trace
+    of every PSP evaluation showed that Newton's second step from the all-zero guess sends some nodes to
+    about 1e7 V, where PSP returns NaN and the LU solve spreads it. The kit's compiled PSP has no
+    Newton step limiting, and a single diode-connected kit NMOS fed by a current source fails plain
+    Newton in 19 of 180 size, current and corner cases. With gmin stepping allowed, the whole regulator
+    finds 1.1997 V at tt (fast mode). The op row stays open, and the AC benches keep their settled
+    transient start.
+31. **The new core's first fast-step cuts rang or drew too much current.** See the attempts below.
+    The step is now carried by a pull-down boost on VG, fed by a slope detector on VOUT.
+32. **The boost's first knee fired at start-up and after disable.** With a fixed knee from NB, a
+    falling VOUT after disable pulled VG down against the pull-up (vddao_loss peak 1.87 V), and at
+    enable with 10 mA the boost and the replica-fed pull-down latched VOUT near 1.8 V. The knee now
+    mirrors M8's current from VA, so the boost stays off while M8 conducts hard, and a switch on EN_H
+    removes it while disabled.
+33. **Removing the replica share from PB** (review finding F3) lost loop 1's margin at 10 mA (4.6 deg at
+    tt, 0.9 deg at ff_hot) and did not lower the start-up peak. The share stays; see the attempts on
+    startup_peak.
+34. **A stray file beside a deck replaced a block.** ngspice resolves a deck's relative includes from
+    its run folder first, so a `core.sp` left in a scratch folder was used in place of the project's.
+    Run folders now hold no files named like the blocks.
+35. **Layout: VIN, VOUT and VG shorted.** The pass array's gate exits crossed the strap layer on
+    Metal2. They now rise on Metal4.
+36. **Layout: resistors 3 to 6.5% long in LVS.** Magic counts each bend as 2w plus the spacing. The
+    straight pieces are shortened by that amount.
+37. **Layout: VD at 88 fF.** Every track first ran to trunks at the far edge. Trunks now sit beside
+    their pins and VD's devices are placed together, which gives 20 fF.
+38. **Layout: NW.e1 and minimum-area errors.** An ntap1 sat too close to its NWell edge inside
+    ThickGateOx, and isolated via stacks were too small. The wells were widened and the stacks padded.
+39. **The dc bench read device currents that the extracted core renumbers.** Its saturation margins
+    of M8 and the fold mirror failed as soon as the core was simulated extracted. It now prints only
+    net voltages (VG, VA, VD), and the margins are read on the block bench core_loop1.
+40. **The extracted core lost loop 1's margin.** With C_S at 1 pF the drawn core had 27.5 deg at
+    ff_hot. C_S at 1.9 pF gives 37.1 deg there (see Stability readings).
+41. **The block benches no longer ran.** ffvf_loop lacked the buffer's new VOUT and EN_H ports, the
+    VSET search of core_loop1 started at 0.2 V where ss with cold needs 0.136 V at 10 mA, and the
+    buffer margin was printed as 417.7 deg because its phase was not wrapped. The ports were added,
+    the search runs from 0.05 to 1 V, and the margin is 180 deg less the wrapped phase at the last
+    crossing, as in scripts/loopgain.py.
+42. **ngspice ignores a small itl1 in the op.** It runs at least 100 Newton iterations whatever itl1
+    says, so the first iterates of a failing op cannot be read that way. The PSP trace of entry 30
+    was made by logging the model's own evaluations.
 
 ## Attempts on rows missed at typical
 
@@ -203,14 +400,23 @@ Each entry gives what was seen, its cause and the fix.
 | startup_peak | none (first cut) | 1.96 V at VIN 1.98 V, no load |
 | startup_peak | VG pull-up released through a 0.3 us RC, 8 um pull-up | 1.60 V; kept |
 | startup_peak | same RC with a 40 um pull-up | 1.75 V; reverted |
-
-The step rows need the sense path to let go while VG falls (for example a PMOS common-gate sense whose
-current can only fall to zero, so that C_AB drives the pull-down), and the start-up needs VG held
-until loop 1 can act, or VSET brought up from a low level. Both are changes of topology for the next
-step.
+| undershoot_fast | New buffer: PMOS one-sided sense, a second fold branch driving a dead-zone pull-down from VA, MP split into 200 and 800 um sections with a transmission gate (block bench, tt) | first dip 158 mV, then a limit cycle of VOUT from 0.95 to 1.65 V; loop 1 1 deg at 0 mA; the gate of the 800 um section lagged VG by 1 to 2 ns; not taken |
+| undershoot_fast | Same buffer with one MP and the slope-driven pull-down, about 560 sized variants searched by script (block bench, tt) | best first dip 142 mV with loop 1 at 38/79/42 deg (0/1/10 mA) but 243 uA in the core; within 125 uA, loop 1 at 10 mA fell to 12 to 43 deg and the step rang for 40 ns or more; not taken |
+| undershoot_fast | Best in-budget variant of that buffer at the corners (block bench) | loop 1 at 0 mA 27 deg (ss_cold) and 30 deg (ff_hot), economy 0 mA 22 deg, first dip 173 to 349 mV; not taken |
+| undershoot_fast | First-cut buffer plus the slope-driven boost with a knee from NB (whole regulator, bench runs) | 173/281/165 mV, but the boost latched VOUT near 1.8 V at start-up with 10 mA and fired after disable (vddao_loss 1.87 V); not taken |
+| undershoot_fast | Boost knee mirrored from M8's current, EN_H switch (whole regulator, extracted core) | 128/230/122 mV (tt/ss_cold/ff_hot), every row met before still met; kept |
+| undershoot_fast | Knee at 3/4 and at 1/2 of XMA (extracted) | 143/232/132 mV at 3/4; at 1/2 iq_fast rose to 165 uA; 5/8 kept |
+| startup_peak | VD held at VIN while disabled, released through the soft-start node (first-cut core) | 1.49 V at ff_hot, from 1.64 V, but ss_cold settling rose to 4.90 us; not taken |
+| startup_peak | Replica share removed from PB (review finding F3) | peak 1.81 V and loop 1 at 10 mA 4.6 deg (tt), 0.9 deg (ff_hot); reverted |
+| startup_peak | VB reset to 0.85 V with soft start, VB upper clamp at +29 to +44 mV, VMIR clamp | 1.57 V worst with the first-cut core; 1.84 V with the boost; kept for its overload behaviour |
+| iq_eco | Pull-down boost added | 32.0 uA (from 24.5 uA with the new bias and clamps) |
+| iq_eco | Knee at 3/4 of XMA | 27.1 uA, with the fast undershoot 15 mV worse; not taken |
 
 ## CI duration
 
-`signoff run` of the whole configuration took 14.5 minutes on 8 cores for the first full run and
-9.9 minutes for the second (about 170 simulations). The whole of `.ci/run` on a clean clone took
-578 s, 594 s and 583 s in three runs, almost all of it in sign-off. Each CI run prints its own duration on its last line.
+The first-cut `.ci/run` took 578 to 594 s on a clean clone. This step added the drawn core, its
+sign-off configuration, the second-step benches and the planted faults. One run of `.ci/run` on a
+clean clone of the commit "Give every pending row a full reason", with an empty HOME and 8 cores, took
+1403 s and ended in SIGNOFF OPEN on both configurations (sigrail: spec 1302 s, faults 45 s;
+sigrail_core: DRC 7 s, LVS 1 s, spec 45 s, faults 3 s). Every CI run prints its own duration on its
+last line.
