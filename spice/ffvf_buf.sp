@@ -59,6 +59,23 @@ XMKNEE BOOST VA VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 XMBOOSTD BOOST BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls VG past its 10 mA level
 
+* release pull-up
+* C_F's current into XMSLOPE grows as VOUT rises, and a half-size copy of it trips a knee set from
+* BOOST_REF at about eight times its idle share, which only the rise after a released short reaches.
+* At 2.3 times the knee also caught the overshoot after a 10 mA step, and the pull-up and the boost
+* then drove each other into a limit cycle. A cascode from SLOPE_GATE holds the copy's drain at
+* XMSLOPE's level, because with its drain at VIN the copy read half again too high. Two inverters
+* square the knee, so nothing flows at rest.
+XMRISE RISE_SOURCE SLOPE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half of XMSLOPE, 0.17 uA in economy mode
+XMRISEC RISE SLOPE_GATE RISE_SOURCE VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRISEKNEE RISE BOOST_REF VIN VIN sg13_hv_pmos w=3.4u l=1u ng=2
+XMRISEOFF RISE EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 $ holds the inverters still while the bias is off
+XMRISEP RISE_UP RISE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMRISEN RISE_UP RISE VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ weak, so the first inverter switches early
+XMPULLP PULL_UP RISE_UP VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMPULLN PULL_UP RISE_UP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMPU2 VG PULL_UP VIN VIN sg13_hv_pmos w=32u l=0.4u ng=8 $ outpulls the boost, which is on while VOUT is shorted
+
 * boost enable
 * A falling VOUT after disable would otherwise fire the boost and pull VG down against the pull-up.
 XMBOOSTEN BOOST_SOURCE EN_H VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4

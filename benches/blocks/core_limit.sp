@@ -1,0 +1,82 @@
+* core current limit, VSET held
+.param vin=1.8
+.include ../../build/models/tt.inc
+.include ../../spice/pass_fvf.sp
+.include ../../spice/ffvf_buf.sp
+.include ../../spice/rc_net.sp
+.include ../../spice/core.sp
+.include ../../spice/cout.sp
+.include ../../benches/fixture.sp
+
+.param vset=0.6 inb=2u ipb=2u
+VIN vin 0 {vin}
+VSET vset 0 {vset}
+INB vin nb {inb}
+IPB pb 0 {ipb}
+XC vin vout vset va va nb pb vin 0 core
+XCOUT vout 0 cout
+
+* load: 0.5 uA idle, then 0 to 40 mA over 40 us
+* The sink is a transistor, so it lets go as VOUT falls rather than driving VOUT below VSS.
+IRAMP 0 gate pwl(0 0.5u 2u 0.5u 42u 40m 43u 0.5u)
+XREF gate 0 load_reference
+XLOAD vout gate 0 load_sink
+
+* short: 1 Ohm to VSS from 50 to 55 us, through a switch of under 0.1 Ohm
+VSHORT short_gate 0 pwl(0 0 50u 0 50.01u 3.3 55u 3.3 55.01u 0 55.02u 0 55.05u 0 55.1u 0 55.2u 0 55.4u 0)
+RSHORT vout short_drain 1
+XSHORT short_drain short_gate 0 0 sg13_hv_nmos w=20000u l=0.45u ng=2000
+
+.option reltol=1e-4 method=gear
+.control
+* find VSET for VOUT = 1.20 V at 0 mA, where the load idles and the short is open
+let vsetx = -1
+dc VSET 0.05 1 0.005
+meas dc vsetx find v(vset) when v(vout)=1.2
+if vsetx lt 0
+  echo "VSET search found no 1.20 V point"
+  quit 1
+end
+alterparam vset = $&vsetx
+reset
+
+* fail values, kept where a measure finds no event
+let onset = 0
+let limit = 0
+let short_ma = 999
+let short_peak = 999
+let vpeak = 99
+let vout_10 = 0
+let vout_15 = 0
+let vout_20 = 0
+
+* load ramp, then the short and its release
+save v(vout) v(xc.vg) @n.xload.xn.nsg13_hv_nmos[ids] @n.xshort.nsg13_hv_nmos[ids] @n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
+tran 10n 60u 0 10n
+let load = @n.xload.xn.nsg13_hv_nmos[ids]
+let short = @n.xshort.nsg13_hv_nmos[ids]
+let pullup = -@n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
+meas tran vout_10 find v(vout) when load=10m rise=1
+meas tran vout_15 find v(vout) when load=15m rise=1
+meas tran vout_20 find v(vout) when load=20m rise=1
+meas tran onset find load when pullup=10u rise=1 td=2u
+meas tran limit max load from=2u to=43u
+meas tran short_ma avg short from=54u to=55u
+meas tran short_peak max short from=50.5u to=55u
+meas tran vpeak max v(vout) from=55u to=60u
+
+let onset_ma = 1e3*onset
+let limit_ma = 1e3*limit
+let short_current_ma = 1e3*short_ma
+let short_peak_ma = 1e3*short_peak
+echo "vset_v = $&vsetx"
+echo "vout_10ma_v = $&vout_10"
+echo "vout_15ma_v = $&vout_15"
+echo "vout_20ma_v = $&vout_20"
+echo "limit_onset_ma = $&onset_ma"
+echo "limit_ma = $&limit_ma"
+echo "short_ma = $&short_current_ma"
+echo "short_peak_ma = $&short_peak_ma"
+echo "short_release_peak_v = $&vpeak"
+.endc
+.end
