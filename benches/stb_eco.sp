@@ -25,7 +25,7 @@ xload vout gate 0 load_sink
 * operating point
 op
 let vout_v = v(vout)
-let vg_v = v(xdut.vg)
+let vg_v = v(xdut.xcore.vg)
 let va_v = v(xdut.va_pass)
 let vset_v = v(xdut.vset)
 let vmir_v = v(xdut.vmir)

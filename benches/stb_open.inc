@@ -5,6 +5,7 @@
 .include "../spice/pass_fvf.sp"
 .include "../spice/ffvf_buf.sp"
 .include "../spice/rc_net.sp"
+.include "core_open.inc"
 .include "../spice/ea1.sp"
 .include "../spice/vset.sp"
 .include "../spice/ea2.sp"
@@ -19,9 +20,7 @@ xlvl_mode VIN VDD_AO MODE fastr_h fastr_hb VSS lvl
 xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 VSS bias
 
 * core, loop 1 opened at VA and the buffer loop at VD
-xpass VIN VOUT vset va_pass vg irep en_h VSS pass_fvf
-xbuf VIN VOUT probe_loop1 vg vd_out probe_buffer irep nb_core pb_core en_h VSS ffvf_buf
-xzc probe_buffer VSS rc_net
+xcore VIN VOUT vset va_pass probe_loop1 nb_core pb_core en_h VSS vd_out probe_buffer core_open
 vprobe_loop1 probe_loop1 va_pass dc 0 ac 0
 iprobe_loop1 0 probe_loop1 dc 0 ac 0
 vprobe_buffer probe_buffer vd_out dc 0 ac 0

@@ -6,6 +6,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist  # noqa: E402
+
 # The step limit is given, because ngspice would otherwise take (tstop - tstart) / 50, 2 ns here, over the whole run.
 SETTLE = "tran 10n 25u 24.9u 10n uic"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -39,6 +42,107 @@ def split_deck(path):
     if not control:
         raise BenchError(f"{path}: no control block")
     return circuit, control
+
+
+def inline(circuit):
+    """The circuit lines with every include read in, so that subcircuits can be swapped."""
+    lines = []
+    for line in circuit:
+        match = re.match(r"""\.include\s+['"]?([^'"\s]+)""", line.strip(), re.I)
+        try:
+            lines.extend(netlist.logical_lines(match[1]) if match else [line])
+        except netlist.NetlistError as error:
+            raise BenchError(str(error))
+    return lines
+
+
+def drop_subcircuits(lines, names):
+    """The lines without the definitions of the named subcircuits."""
+    kept, skipping = [], False
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        elif not skipping:
+            kept.append(line)
+        elif first == ".ends":
+            skipping = False
+    return kept
+
+
+def node_count(words, cells):
+    """How many of an element line's words after its name are nodes."""
+    bare = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    kind = words[0][0].lower()
+    if kind == "x":
+        return len(bare) - 1
+    return {"m": 4, "q": 3}.get(kind, 2)
+
+
+def opened_core(lines, path):
+    """core_open from the core in a netlist: VD split into VD_O, the folding node's drains, and VD_I,
+    everything that VD drives."""
+    cells = netlist.parse(lines)
+    if "core" not in cells:
+        raise BenchError(f"{path}: no subcircuit core")
+    body, inside, ports = [], False, None
+    for line in lines:
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt" and words[1].lower() == "core":
+            inside, ports = True, words[2:]
+        elif inside and first == ".ends":
+            break
+        elif inside:
+            body.append(words)
+    if {"vd_o", "vd_i"} & {port.lower() for port in ports}:
+        raise BenchError(f"{path}: core already has a port VD_O or VD_I")
+    split, sides = [], set()
+    for words in body:
+        if words[0][0] == "." or words[0][0].lower() not in "xmrcvibelgdq":
+            split.append(" ".join(words))
+            continue
+        count = node_count(words, cells)
+        cell = [word for word in words[1:] if "=" not in word][-1].lower()
+        mos = words[0][0].lower() == "m" or netlist.KIT_MOS.match(cell)
+        cell_ports = cells.get(cell, {}).get("ports", [])
+        for place in range(1, count + 1):
+            if words[place].lower() != "vd":
+                continue
+            if mos:
+                side = "VD_O" if place in (1, 3) else "VD_I"
+            elif place - 1 < len(cell_ports) and cell_ports[place - 1] == "vd_o":
+                side = "VD_O"
+            else:
+                side = "VD_I"
+            words = words[:place] + [side] + words[place + 1:]
+            sides.add(side)
+        split.append(" ".join(words))
+    if sides != {"VD_O", "VD_I"}:
+        raise BenchError(f"{path}: the core has no net VD with drains on one side and loads on the other")
+    return [f".subckt core_open {' '.join(ports)} VD_O VD_I"] + split + [".ends core_open"]
+
+
+def with_netlist(circuit, path):
+    """The circuit with the core taken from a netlist, opened at VD where the deck asks for core_open."""
+    try:
+        lines = netlist.logical_lines(path)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error))
+    defined = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt ")}
+    deck = drop_subcircuits(inline(circuit), defined | {"core_open"})
+    used = set()
+    for line in deck:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0].lower() == "x":
+            used.add(words[-1].lower())
+    if not used & (defined | {"core_open"}):
+        raise BenchError(f"the deck uses no subcircuit of {path}")
+    deck.append(f'.include "{os.path.abspath(path)}"')
+    if "core_open" in used:
+        deck.extend(opened_core(lines, path))
+    return deck
 
 
 def run(folder, name, text):
@@ -77,12 +181,16 @@ def main(argv):
     if not argv:
         print("usage: acbench.py DECK [POST ...]", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ.get("SIGNOFF_HEADER", "")
     try:
         if not os.path.isfile(header):
             raise BenchError(f"no header file {header!r}")
         circuit, control = split_deck(argv[0])
+        core = os.environ.get("SIGNOFF_NETLIST")
+        if core:
+            print(f"taking the core from {core}", file=sys.stderr)
+            circuit = with_netlist(circuit, core)
         title = f"* {os.path.basename(argv[0])}\n.include \"{os.path.abspath(header)}\"\n"
         # The corner's parameters go last, because the last .param wins over a deck's defaults.
         params = [line for line in open(header).read().split("\n") if line.lower().startswith(".param")]

@@ -119,7 +119,7 @@ def test_a_miswired_deck_is_caught(tmp_path, first, old, new):
     swapped = "\n".join(lines)
     assert swapped != text
     path = tmp_path / "stb_open.inc"
-    path.write_text(swapped.replace('"../spice/', f'"{ROOT}/spice/'))
+    path.write_text(swapped.replace('"../spice/', f'"{ROOT}/spice/').replace('"core_open.inc"', f'"{ROOT}/benches/core_open.inc"'))
     reference = blocks(netlist.read(os.path.join(ROOT, "spice", "sigrail.sp")), "sigrail")
     cells = netlist.read(str(path))
     items = blocks(cells, "sigrail_open")
