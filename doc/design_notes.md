@@ -116,22 +116,29 @@ closed, loop 2's return ratio stayed at -61 dB and loop 3's DC return ratio at 0
 had passed on probes that saw almost no loop. Held, loop 2 has a DC return ratio of 72.7 dB at 87 deg
 and loop 3 one of 2.72 at 103 deg (fast, tt, first-cut core, bench run stb_fast).
 
-| Loop, fast mode (deg, worst of 0, 1 and 10 mA) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| loop 1 | 53.0 | 59.1 | 52.4 |
-| loop 2 | 87.0 | 87.2 | 86.9 |
-| loop 3 | 83.3 | 83.1 | 77.6 |
-| loop 4 | 68.4 | 68.5 | 67.7 |
-| buffer | 55.3 | 48.4 | 55.0 |
-| ea1 loop | 59.4 | 59.3 | 54.5 |
+| Loop, fast mode (deg, worst of 0, 1 and 10 mA) | tt | ss_cold | ff_hot | ff_hot, schematic core |
+|---|---|---|---|---|
+| loop 1 | 41.5 | 46.4 | 37.1 | 52.4 |
+| loop 2 | 87.1 | 87.3 | 86.9 | 86.9 |
+| loop 3 | 82.2 | 81.7 | 77.0 | 77.6 |
+| loop 4 | 68.2 | 68.4 | 67.6 | 67.7 |
+| buffer | 45.1 | 47.9 | 45.1 | 55.0 |
+| ea1 loop | 58.2 | 59.5 | 54.4 | 54.5 |
 
-These are bench runs of stb_fast on the schematic core, because the AC benches do not reach the drawn
-core yet (review finding F8, open). One run of loop 1 with the extracted core in its place, at ff_hot,
-gave 37.1 deg at 1 mA and 63.7 to 87.4 deg elsewhere, so the drawn core loses up to 15 deg against
-the schematic (review finding R9 asks for 5). Its wiring accounts for part of it: in the block bench,
-VG's 177 fF, VD's 20 fF and VA's 22 fF cost 3 deg, and the 9 fF coupling from VG into the PB line
-costs 4 deg more. C_S went from 1 to 1.9 pF to restore the margin. With C_S at 1 pF the extracted core
-had 27.5 deg at ff_hot and 34.0 deg at tt.
+These are bench runs of stb_fast on the extracted core, with the schematic core beside them at ff_hot
+(`signoff sim ... --schematic`). The AC benches take the core from the netlist that sign-off gives
+them: scripts/acbench.py swaps the deck's core for it and, where the deck opens the buffer loop, rebuilds
+the opened core from it by splitting VD into the folding node's drains and everything that VD drives.
+
+The drawn core loses up to 15 deg of loop 1 against the schematic at ff_hot (25 deg at 1 mA), where
+review finding R9 asks for 5. Removing all wiring capacitance from the extracted netlist gives 71.1
+deg at 1 mA, and removing only that of VBC, the sense device's gate bias, gives 52.6 deg. VBC is fed
+by a diode at a fraction of a microampere, so it floats at loop 1's frequencies. On the schematic,
+loop 1 at ff_hot and 1 mA falls steadily as capacitance from VBC to VSS is added: 62.6 deg with
+none, 53.8 deg with 5 fF, 46.1 deg with 10 fF, 37.8 deg with 20 fF and 30.2 deg with 50 fF. Loop 1's
+margin on the schematic therefore depends on VBC carrying almost no capacitance, which no layout gives. The
+extracted core still meets 35 deg in fast mode at every corner, but the difference stays open, with
+the attempts listed below. The fix is a sense path whose margin does not depend on VBC.
 
 In economy mode loop 1 has 58.7 deg at tt and 53.2 deg at ff_hot (worst of 0 and 1 mA). The economy
 AC deck finds no operating point from its settled point at ss_cold (1 and 3 mA) and at tt, 3 mA, and
@@ -411,6 +418,14 @@ Each entry gives what was seen, its cause and the fix.
 | startup_peak | VB reset to 0.85 V with soft start, VB upper clamp at +29 to +44 mV, VMIR clamp | 1.57 V worst with the first-cut core; 1.84 V with the boost; kept for its overload behaviour |
 | iq_eco | Pull-down boost added | 32.0 uA (from 24.5 uA with the new bias and clamps) |
 | iq_eco | Knee at 3/4 of XMA | 27.1 uA, with the fast undershoot 15 mV worse; not taken |
+| loop 1 extracted against schematic (review finding R9) | VBC bypassed to VSS by 0.5 pF (loop 1 and buffer probes only, ff_hot, copies of the run's netlists) | loop 1 28.6 and 25.2 deg at 1 and 10 mA extracted, 25.5 and 27.1 deg on the schematic; not taken |
+| loop 1 extracted against schematic (review finding R9) | VBC coupled to SENSE by 20 fF, then 50 fF (same runs) | extracted 27.7 and 31.6 deg at 20 fF, 17.1 and 19.5 deg at 50 fF; not taken |
+| loop 1 extracted against schematic (review finding R9) | VBC given a free track on either side in the layout script (extracted, same runs) | VBC's wiring capacitance from 33 to 20 fF, loop 1 37.0 and 39.6 deg; reverted |
+| loop 1 extracted against schematic (review finding R9) | 10, 20 and 40 fF from VD to VBC (extracted, same runs) | loop 1 30.1, 26.1 and 22.1 deg at 1 mA, buffer margin up; not taken |
+| loop 1 extracted against schematic (review finding R9) | VBC bypassed by 0.5 pF and 0.5, 1 or 2 pF from SENSE to VSS, to slow the sense path on purpose (extracted, same runs) | loop 1 21.1, 13.9 and 3.1 deg at 1 mA; not taken |
+| undershoot_fast | VD push: an NMOS on BOOST into a PMOS diode whose 8 um mirror pushes current into VD, so that the pull-up lets go while the boost pulls (block bench, core alone with VSET held, schematic) | 189 to 191 mV at ss_cold, 102 to 148 mV at tt, 125 to 198 mV at ff_hot, but at tt and ff_hot a relaxation oscillation: the boost fires, VG collapses, VOUT rises to 1.5 to 1.7 V and the cycle repeats; not taken |
+| undershoot_fast | Trip node: the slope detector's common-gate drain into a high-impedance node loaded by a PMOS at 1.5 to 2 times its idle current, driving the boost through a PMOS (same block bench) | 25 uA less idle current, but 309 to 358 mV at ss_cold, 197 to 220 mV at tt, 191 to 225 mV at ff_hot, because the node moves only on microamperes of excess current after about 100 mV of dip; not taken |
+| undershoot_fast | Sense clamp: an NMOS from VIN into SENSE, its gate a wide diode below VBC, so that a fast fall of VG draws C_S's current from VIN and not from VD (same block bench) | 228 to 231 mV at ss_cold, 155 to 160 mV at tt, 182 to 192 mV at ff_hot; not taken |
 
 ## CI duration
 
