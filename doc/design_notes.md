@@ -423,6 +423,7 @@ Each entry gives what was seen, its cause and the fix.
 | loop 1 extracted against schematic (review finding R9) | VBC given a free track on either side in the layout script (extracted, same runs) | VBC's wiring capacitance from 33 to 20 fF, loop 1 37.0 and 39.6 deg; reverted |
 | loop 1 extracted against schematic (review finding R9) | 10, 20 and 40 fF from VD to VBC (extracted, same runs) | loop 1 30.1, 26.1 and 22.1 deg at 1 mA, buffer margin up; not taken |
 | loop 1 extracted against schematic (review finding R9) | VBC bypassed by 0.5 pF and 0.5, 1 or 2 pF from SENSE to VSS, to slow the sense path on purpose (extracted, same runs) | loop 1 21.1, 13.9 and 3.1 deg at 1 mA; not taken |
+| loop 1 extracted against schematic (review finding R9) | VBC bypassed by 0.5 pF, so that its wiring no longer matters, with C_S raised from 1.9 to 3 and 4 pF, R_C halved or doubled, C_AB raised to 0.2 pF or C_B to 1.2 pF (extracted, same runs) | best: C_S at 4 pF with 36.5 and 37.9 deg at 1 and 10 mA, as much as today, but with 2 pF more on VG, which slows the fast step; not taken |
 | undershoot_fast | VD push: an NMOS on BOOST into a PMOS diode whose 8 um mirror pushes current into VD, so that the pull-up lets go while the boost pulls (block bench, core alone with VSET held, schematic) | 189 to 191 mV at ss_cold, 102 to 148 mV at tt, 125 to 198 mV at ff_hot, but at tt and ff_hot a relaxation oscillation: the boost fires, VG collapses, VOUT rises to 1.5 to 1.7 V and the cycle repeats; not taken |
 | undershoot_fast | Trip node: the slope detector's common-gate drain into a high-impedance node loaded by a PMOS at 1.5 to 2 times its idle current, driving the boost through a PMOS (same block bench) | 25 uA less idle current, but 309 to 358 mV at ss_cold, 197 to 220 mV at tt, 191 to 225 mV at ff_hot, because the node moves only on microamperes of excess current after about 100 mV of dip; not taken |
 | undershoot_fast | Sense clamp: an NMOS from VIN into SENSE, its gate a wide diode below VBC, so that a fast fall of VG draws C_S's current from VIN and not from VD (same block bench) | 228 to 231 mV at ss_cold, 155 to 160 mV at tt, 182 to 192 mV at ff_hot; not taken |
