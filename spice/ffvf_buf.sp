@@ -77,14 +77,15 @@ XMPULLN PULL_UP RISE_UP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMPU2 VG PULL_UP VIN VIN sg13_hv_pmos w=32u l=0.4u ng=8 $ outpulls the boost, which is on while VOUT is shorted
 
 * overload release pull-up
-* LIFT compares the copy of XMSLOPE's current, which grows as VOUT rises, with a copy of XMCG's,
-* which falls, so it trips on about 20 mV of fast rise instead of the eightfold knee above.
+* LIFT compares a copy of XMSLOPE's current, which grows as VOUT rises, with one and a half times
+* its idle share from BOOST_REF, so it trips on a few tens of mV of fast rise instead of the eightfold
+* knee above. A push mirrored from SLOPE_MIRROR tripped 10 ns sooner, but its gate load slowed the boost.
 * XMLIFTG passes the copy only while M8 carries more than its resting share (VA high), so a fast
 * rise that recovers a dip never trips it. Without that gate the pull-up and the boost drove each
 * other into a limit cycle under a 15 mA load, and at twice its width the same happened.
 XMLIFTG LIFT VA LIFT_SOURCE VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ a quarter of XMA
 XMLIFTN LIFT_SOURCE SLOPE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMLIFTP LIFT SLOPE_MIRROR VIN VIN sg13_hv_pmos w=6u l=0.4u ng=1 $ three times the pull at rest
+XMLIFTP LIFT BOOST_REF VIN VIN sg13_hv_pmos w=3u l=1u ng=1 $ 1.5 times the pull at rest
 XMLIFTOFF LIFT EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMLIFTIP LIFT_UP LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMLIFTIN LIFT_UP LIFT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
