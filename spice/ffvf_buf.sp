@@ -59,7 +59,7 @@ XMKNEE BOOST VA VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
 XMBOOSTD BOOST BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls VG past its 10 mA level
 
-* short release pull-up
+* release pull-up
 * C_F's current into XMSLOPE grows as VOUT rises, and a half-size copy of it trips a knee set from
 * BOOST_REF at about eight times its idle share, which only the rise after a released short reaches.
 * At 2.3 times the knee also caught the overshoot after a 10 mA step, and the pull-up and the boost
@@ -75,23 +75,6 @@ XMRISEN RISE_UP RISE VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ weak, so the first 
 XMPULLP PULL_UP RISE_UP VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMPULLN PULL_UP RISE_UP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMPU2 VG PULL_UP VIN VIN sg13_hv_pmos w=32u l=0.4u ng=8 $ outpulls the boost, which is on while VOUT is shorted
-
-* overload release pull-up
-* LIFT compares a copy of XMSLOPE's current, which grows as VOUT rises, with one and a half times
-* its idle share from BOOST_REF, so it trips on a few tens of mV of fast rise instead of the eightfold
-* knee above. A push mirrored from SLOPE_MIRROR tripped 10 ns sooner, but its gate load slowed the boost.
-* XMLIFTG passes the copy only while M8 carries more than its resting share (VA high), so a fast
-* rise that recovers a dip never trips it. Without that gate the pull-up and the boost drove each
-* other into a limit cycle under a 15 mA load, and at twice its width the same happened.
-XMLIFTG LIFT VA LIFT_SOURCE VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ a quarter of XMA
-XMLIFTN LIFT_SOURCE SLOPE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMLIFTP LIFT BOOST_REF VIN VIN sg13_hv_pmos w=3u l=1u ng=1 $ 1.5 times the pull at rest
-XMLIFTOFF LIFT EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
-XMLIFTIP LIFT_UP LIFT VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMLIFTIN LIFT_UP LIFT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMLIFTDP LIFT_PULL LIFT_UP VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XMLIFTDN LIFT_PULL LIFT_UP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMPU3 VG LIFT_PULL VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2 $ four times this limit-cycled with the boost under load
 
 * boost enable
 * A falling VOUT after disable would otherwise fire the boost and pull VG down against the pull-up.
