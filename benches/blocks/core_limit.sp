@@ -49,16 +49,20 @@ let vpeak = 99
 let vout_10 = 0
 let vout_15 = 0
 let vout_20 = 0
+let pullup_10 = 1
+let pullup_15 = 1
 
 * load ramp, then the short and its release
 save v(vout) v(xc.vg) @n.xload.xn.nsg13_hv_nmos[ids] @n.xshort.nsg13_hv_nmos[ids] @n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
 tran 10n 60u 0 10n
 let load = @n.xload.xn.nsg13_hv_nmos[ids]
 let short = @n.xshort.nsg13_hv_nmos[ids]
-let pullup = -@n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
+let pullup = @n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
 meas tran vout_10 find v(vout) when load=10m rise=1
 meas tran vout_15 find v(vout) when load=15m rise=1
 meas tran vout_20 find v(vout) when load=20m rise=1
+meas tran pullup_10 find pullup when load=10m rise=1
+meas tran pullup_15 find pullup when load=15m rise=1
 meas tran onset find load when pullup=10u rise=1 td=2u
 meas tran limit max load from=2u to=43u
 meas tran short_ma avg short from=54u to=55u
@@ -67,12 +71,16 @@ meas tran vpeak max v(vout) from=55u to=60u
 
 let onset_ma = 1e3*onset
 let limit_ma = 1e3*limit
+let pullup_10ma_ua = 1e6*pullup_10
+let pullup_15ma_ua = 1e6*pullup_15
 let short_current_ma = 1e3*short_ma
 let short_peak_ma = 1e3*short_peak
 echo "vset_v = $&vsetx"
 echo "vout_10ma_v = $&vout_10"
 echo "vout_15ma_v = $&vout_15"
 echo "vout_20ma_v = $&vout_20"
+echo "pullup_10ma_ua = $&pullup_10ma_ua"
+echo "pullup_15ma_ua = $&pullup_15ma_ua"
 echo "limit_onset_ma = $&onset_ma"
 echo "limit_ma = $&limit_ma"
 echo "short_ma = $&short_current_ma"
