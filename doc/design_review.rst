@@ -84,10 +84,9 @@ or the figure is not met, and the item stands in signoff/pending.
      - Core pins joined above the core add about 11 fF on VD.
      - medium
      - VD is joined inside the core; the buffer loop is measured on the schematic blocks only.
-     - extracted VA and VD capacitance (layout run); stb_fast loop 1 on the extracted core against the
-       schematic at ff_hot (one-off run, design notes)
-     - capacitances yes; they differ by 11 deg, and the AC benches still simulate the schematic core
-       (open)
+     - extracted VA and VD capacitance (layout run); stb_fast, stb_eco and psrr on the extracted
+       core, with the schematic core beside them at ff_hot (bench runs, design notes)
+     - capacitances yes; loop 1 differs by 15 deg at ff_hot, traced to the wiring on VBC (open)
    * - R10
      - Loops 2 and 3 act as one loop, with a DC return ratio near 3, and cross above loop 2.
      - high
@@ -199,8 +198,9 @@ or the figure is not met, and the item stands in signoff/pending.
      - The AC benches and command benches include the schematic netlists themselves; the VG impedance
        search starts at 10 MHz; the bias_lines block bench no longer completes.
      - medium
-     - The deck benches simulate the extracted core through the cell's layout key. The block benches
-       were mended and the impedance search starts at 10 kHz.
-     - step_fast and the other deck benches on the extracted core; make blocks
-     - deck benches and block benches yes; the AC benches still use the schematic core (open)
+     - Every bench simulates the extracted core through the cell's layout key. The AC benches take the
+       core from the netlist that sign-off gives them, and the opened core is rebuilt from it. The
+       block benches were mended and the impedance search starts at 10 kHz.
+     - every deck and AC bench on the extracted core; tests/test_acbench.py; make blocks
+     - yes
 

@@ -189,18 +189,20 @@ VD's wiring alone exceeds the 15 fF that the plan gives C_D. The layout picture 
 `make crossings` ran each block's shortest block bench once at six crossings, outside CI: ss with hot
 at 1.98 V, ff with cold at 1.62 V, ss with cold at 1.98 V, ff with hot at 1.62 V, and the passives
 crossed against the transistors (ss MOS with bcs passives at -20 C and 1.62 V, ff MOS with wcs
-passives at 85 C and 1.98 V). All 36 runs printed every figure. The figures below are schematic and
-were taken with C_S at 1 pF.
+passives at 85 C and 1.98 V). All 36 runs printed every figure, and so did the six runs of
+`python3 scripts/crossings.py core_step`. The figures are from the schematic blocks with C_S at 1.9 pF.
 
-| Block | Miss at a crossing |
+| Block | Figures over the six crossings |
 |---|---|
-| core (core_loop1) | loop 1 at fast 10 mA 34.1 deg (ff, cold, 1.62 V); economy 0 mA 31.2 and 34.1 deg; economy 1 mA 29.3 and 32.4 deg; crossover at 10 mA 37 to 54 MHz everywhere; DC gain 17.5 dB at ff, hot, 1.62 V, fast 10 mA |
-| core (core_step) | fast undershoot 132 to 215 mV; VG pull-down within 1 ns of a 30 mV dip 0.07 to 0.20 mA; economy VG slews 10 to 26 mV/ns |
-| ffvf_buf (ffvf_loop) | buffer margin 27.5 deg at ss, cold, 1.98 V, fast 10 mA; VG resonance at 84 to 133 MHz, 2.65 times loop 1 at tt |
-| ea1, vset, ea2, bias, lvl | none; VB upper clamp at most 44.7 mV, bias start-up at most 0.30 us, highest lv terminal 1.261 V |
+| core (core_loop1) | loop 1 margin 47.2 to 87.7 deg in fast mode and 40.3 to 94.3 deg in economy mode; crossover at 10 mA 28 to 43 MHz, against the 150 MHz aimed at |
+| core (core_step) | fast undershoot 153 to 222 mV; VG slew in fast mode 147 to 195 mV/ns down and 80 to 264 mV/ns up; pull-down within 1 ns of a 30 mV dip 0.07 to 0.20 mA; economy VG slew 9 to 30 mV/ns |
+| ffvf_buf (ffvf_loop) | buffer margin 26.6 deg at ss, -20 C, 1.98 V, fast 10 mA, and 39.8 deg or more elsewhere |
+| ea1, vset, ea2, bias, lvl | no miss; VB upper clamp 27.9 to 44.7 mV above VREF, bias start-up 0.23 to 0.30 us, highest lv terminal 1.261 V |
 
-VSET must reach 0.136 V at ss, cold, fast 10 mA, where the vset block was checked only down to about
-0.25 V. None of these misses is mended yet, and they stand in signoff/pending.
+The misses are the buffer margin at ss, cold and high supply, the VG rise at ff, hot and low supply
+(79.8 mV/ns against 150) and at ss with bcs passives (122 mV/ns), the economy slews below 30 mV/ns, the
+pull-down within 1 ns, the loop 1 crossover and the block bench's undershoot. None is mended yet, and
+they stand in signoff/pending. VSET reaches 0.136 V at ss, cold, fast 10 mA.
 
 ## Results
 
