@@ -204,6 +204,11 @@ The misses are the buffer margin at ss, cold and high supply, the VG rise at ff,
 pull-down within 1 ns, the loop 1 crossover and the block bench's undershoot. None is mended yet, and
 they stand in signoff/pending. VSET reaches 0.136 V at ss, cold, fast 10 mA.
 
+The buffer's miss does not appear in the whole regulator at that crossing. A bench run of stb_fast at
+ss_cold with VIN at 1.98 V (`signoff sim ... stb_fast --corner ss_cold --at vdd=1.98`, extracted
+core) gives the buffer 41.8 deg and loop 1 41.7 deg, the worst of 0, 1 and 10 mA. The block bench
+holds VSET and the bias lines from ideal sources, and the difference between the two was not traced.
+
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` recorded under CI duration, with the
