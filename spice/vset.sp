@@ -1,5 +1,5 @@
 * sigrail vset generator
-.subckt vset VIN EAO VMIR VSET PB VSS
+.subckt vset VIN EAO VMIR VSET PB FAST VSS
 
 * M15 source, 6:1 from the PB line
 XMPB PB PB VIN VIN sg13_hv_pmos w=4u l=2u ng=1
@@ -9,7 +9,13 @@ XM15 VMIR PB VIN VIN sg13_hv_pmos w=24u l=2u ng=6
 XM7 VSET VSET VMIR VMIR sg13_hv_pmos w=2u l=0.4u ng=1
 
 * M6 held in weak inversion for VSET headroom at ss cold
-XM6 VSET EAO VSS VSS sg13_hv_nmos w=24u l=2u ng=12
+* M6 is split as M15's PB line is, so a mode change moves both currents by the same ratio at the
+* same EAO. A single M6 kept the old current until ea1 moved EAO, which pulled VSET and VOUT down
+* by about 75 mV when MODE fell at 10 mA. The switch sits at the source, so that the idle share
+* cuts itself off in economy mode and adds no gate capacitance to EAO.
+XM6 VSET EAO VSS VSS sg13_hv_nmos w=24u l=2u ng=12 $ economy share, 1 of 6
+XM6F VSET EAO m6_source VSS sg13_hv_nmos w=120u l=2u ng=60
+XM6S m6_source FAST VSS VSS sg13_hv_nmos w=10u l=0.45u ng=5 $ a few hundred ohms below the fast share
 
 * Miller compensation
 * RZ of about 16 kOhm, above 1/gm6 in fast mode, moves M6's RHP zero clear of both crossovers.
@@ -22,4 +28,5 @@ XCSET VSET VSS cap_cmim w=36u l=36u m=1 $ 1.9 pF
 
 * estimated wire load
 Cw_ZC ZC VSS 2f
+Cw_m6_source m6_source VSS 2f
 .ends vset

@@ -4,7 +4,7 @@
 .include ../../spice/vset.sp
 .include ../../spice/ea2.sp
 
-.param vin=1.8 inb1=1u ipb=1u inb2=1u isink=24u
+.param vin=1.8 inb1=1u ipb=1u inb2=1u isink=24u fast=1
 .temp 27
 
 * supplies and bias lines
@@ -22,7 +22,8 @@ INB2 VIN NB2 {inb2}
 X1 VIN VB VMIR VOUT EAO_A NB1 0 ea1
 VPROBE EAO_B EAO_A 0 AC 0
 IPROBE 0 EAO_A 0 AC 0
-X2 VIN EAO_B VMIR VSET PB 0 vset
+EFAST FAST 0 VIN 0 {fast}
+X2 VIN EAO_B VMIR VSET PB FAST 0 vset
 XM8A VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XM8B VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XM8C VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
@@ -43,7 +44,7 @@ X3 VIN VREF VOUT4 VB4_A NB2 VIN 0 0 ea2
 VPROBE4 VB4_B VB4_A 0 AC 0
 IPROBE4 0 VB4_A 0 AC 0
 X4 VIN VB4_B VMIR4 VOUT4 EAO4 NB1B 0 ea1
-X5 VIN EAO4 VMIR4 VSET4 PBB 0 vset
+X5 VIN EAO4 VMIR4 VSET4 PBB FAST 0 vset
 XM8E VA4 VSET4 VOUT4 VOUT4 sg13_hv_pmos w=2u l=0.4u ng=1
 XM8F VA4 VSET4 VOUT4 VOUT4 sg13_hv_pmos w=2u l=0.4u ng=1
 XM8G VA4 VSET4 VOUT4 VOUT4 sg13_hv_pmos w=2u l=0.4u ng=1
@@ -67,6 +68,7 @@ while m < modes
     alterparam ipb=1u
     alterparam inb2=1u
     alterparam isink=24u
+    alterparam fast=1
     let f_loop1 = 30e6
     echo "mode = fast"
   else
@@ -74,6 +76,7 @@ while m < modes
     alterparam ipb=0.17u
     alterparam inb2=0.25u
     alterparam isink=4u
+    alterparam fast=0
     let f_loop1 = 3e6
     echo "mode = eco"
   end

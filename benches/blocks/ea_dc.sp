@@ -4,7 +4,7 @@
 .include ../../spice/ea1.sp
 .include ../../spice/vset.sp
 
-.param inb=1u ipb=1u isink=24u
+.param inb=1u ipb=1u isink=24u fast=1
 
 * supplies and bias lines
 VEA1 VIN_EA1 0 {vin}
@@ -14,7 +14,8 @@ INB VIN_EA1 NB {inb}
 IPB PB 0 {ipb}
 
 X1 VIN_EA1 VB VMIR VOUT EAO NB 0 ea1
-X2 VIN_VSET EAO VMIR VSET PB 0 vset
+EFAST FAST 0 VIN_VSET 0 {fast}
+X2 VIN_VSET EAO VMIR VSET PB FAST 0 vset
 
 * FVF stand-in
 * Four M8 units drain into a fixed VA, and an ideal integrator moves VOUT until they carry isink.
@@ -38,11 +39,13 @@ while m < modes
     alterparam inb=1u
     alterparam ipb=1u
     alterparam isink=24u
+    alterparam fast=1
     set mode = fast
   else
     alterparam inb=0.19u
     alterparam ipb=0.17u
     alterparam isink=4u
+    alterparam fast=0
     set mode = eco
   end
   reset
@@ -53,7 +56,12 @@ while m < modes
   let iq_ea1_ua = -1e6*i(vea1)
   let iq_vset_ua = 1e6*(-i(vvset))
   let m8_ua = 1e6*i(vsense)
+  * in fast mode the switched share sits on its switch, so the worse of the two is printed
   let m6_margin_mv = 1000*(v(vset) - @n.x2.xm6.nsg13_hv_nmos[vdss])
+  let m6f_margin_mv = 1000*(v(vset) - v(x2.m6_source) - @n.x2.xm6f.nsg13_hv_nmos[vdss])
+  if m = 0 and m6f_margin_mv lt m6_margin_mv
+    let m6_margin_mv = m6f_margin_mv
+  end
   let m1_margin_mv = 1000*(v(x1.sidea) - v(x1.tail) - @n.x1.xm1.nsg13_hv_nmos[vdss])
   echo "vset_{$mode}_v = $&v(vset)"
   echo "vmir_{$mode}_v = $&v(vmir)"

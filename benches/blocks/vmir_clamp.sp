@@ -3,7 +3,7 @@
 .include ../../spice/ea1.sp
 .include ../../spice/vset.sp
 
-.param vin=1.8 inb=1u ipb=1u isink=24u vforce=0.9 force=0 vb=1.2
+.param vin=1.8 inb=1u ipb=1u isink=24u vforce=0.9 force=0 vb=1.2 fast=1
 .temp 27
 
 * supplies and bias lines
@@ -14,7 +14,8 @@ INB VIN_EA1 NB {inb}
 IPB PB 0 {ipb}
 
 X1 VIN_EA1 VB VMIR VOUT EAO NB 0 ea1
-X2 VIN_VSET EAO VMIR VSET PB 0 vset
+EFAST FAST 0 VIN_VSET 0 {fast}
+X2 VIN_VSET EAO VMIR VSET PB FAST 0 vset
 
 * FVF stand-in
 * Four M8 units drain into a fixed VA, and an ideal integrator moves VOUT until they carry isink.
@@ -50,11 +51,13 @@ while m < modes
     alterparam inb=1u
     alterparam ipb=1u
     alterparam isink=24u
+    alterparam fast=1
     set mode = fast
   else
     alterparam inb=0.19u
     alterparam ipb=0.17u
     alterparam isink=4u
+    alterparam fast=0
     set mode = eco
   end
 
