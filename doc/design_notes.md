@@ -396,6 +396,20 @@ Each entry gives what was seen, its cause and the fix.
 42. **ngspice ignores a small itl1 in the op.** It runs at least 100 Newton iterations whatever itl1
     says, so the first iterates of a failing op cannot be read that way. The PSP trace of entry 30
     was made by logging the model's own evaluations.
+43. **VOUT fell by 146 mV when MODE fell at 10 mA.** The mode switch cut M15's current into VMIR
+    sixfold at once, while M6 kept sinking the fast current until ea1 had moved EAO, so VSET and VOUT
+    were pulled down. M6 now has a fast share of five sixths behind an NMOS switch driven by the same
+    mode line as the PB leg, so both currents change together at the same EAO. A switch at the fast
+    share's drain left its gate in full inversion on EAO in economy mode and cost 10 deg of the ea1
+    loop. At the source the idle share cuts itself off, and the ea1 loop in economy mode loses 3.6
+    deg at tt (47.3 to 43.7) and 4.8 deg at ff_hot (42.8 to 38.0). The excursion is 65.7, 41.8 and
+    91.0 mV at tt, ss_cold and ff_hot (bench runs of mode, extracted core), from 147, 192 at ff_hot.
+44. **Economy mode cycles after a 10 mA load is released.** The mode bench releases 10 mA in
+    economy mode at 20 us. VSET is then still at its 10 mA level, about 250 mV below its 0 mA level,
+    because M8's current rises with load. Loop 1 turns MP off and VOUT falls on M8's few microamperes
+    until ea1 has raised VSET, then overshoots to 1.29 V, and the cycle repeats every 4 us at tt
+    (bench run of mode, extracted core, waveforms read at 20 to 27 us). The step 1 us after MODE rises
+    starts from this cycle, which is why mode_step_undershoot reads 412 mV at tt. It is not mended.
 
 ## Attempts on rows missed at typical
 
