@@ -403,7 +403,8 @@ Each entry gives what was seen, its cause and the fix.
     share's drain left its gate in full inversion on EAO in economy mode and cost 10 deg of the ea1
     loop. At the source the idle share cuts itself off, and the ea1 loop in economy mode loses 3.6
     deg at tt (47.3 to 43.7) and 4.8 deg at ff_hot (42.8 to 38.0). The excursion is 65.7, 41.8 and
-    91.0 mV at tt, ss_cold and ff_hot (bench runs of mode, extracted core), from 147, 192 at ff_hot.
+    91.0 mV at tt, ss_cold and ff_hot (bench runs of mode, extracted core), down from 147 mV at tt
+    and 192 mV at ff_hot.
 44. **Economy mode cycles after a 10 mA load is released.** The mode bench releases 10 mA in
     economy mode at 20 us. VSET is then still at its 10 mA level, about 250 mV below its 0 mA level,
     because M8's current rises with load. Loop 1 turns MP off and VOUT falls on M8's few microamperes
