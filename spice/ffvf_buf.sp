@@ -62,10 +62,9 @@ XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls V
 * release pull-up
 * C_F's current into XMSLOPE grows as VOUT rises, and a half-size copy of it trips a knee set from
 * BOOST_REF at about eight times its idle share, which only the rise after a released short reaches.
-* At 2.3 times the knee also caught the overshoot after a 10 mA step, and the pull-up and the boost
-* then drove each other into a limit cycle. A cascode from SLOPE_GATE holds the copy's drain at
-* XMSLOPE's level, because with its drain at VIN the copy read half again too high. Two inverters
-* square the knee, so nothing flows at rest.
+* A lower knee would also catch the overshoot after a 10 mA step and fight the boost. A cascode from
+* SLOPE_GATE holds the copy's drain at XMSLOPE's level, so that the copy reads XMSLOPE's current.
+* Two inverters square the knee, so nothing flows at rest.
 XMRISE RISE_SOURCE SLOPE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half of XMSLOPE, 0.17 uA in economy mode
 XMRISEC RISE SLOPE_GATE RISE_SOURCE VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMRISEKNEE RISE BOOST_REF VIN VIN sg13_hv_pmos w=3.4u l=1u ng=2

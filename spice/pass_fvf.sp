@@ -24,7 +24,7 @@ XMLS LIMIT_GATE LIMIT_SENSE VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ half the repli
 * The replica current drops across R_T below VIN, and the pull-up turns on once the drop passes
 * its threshold. The PMOS threshold and the rppd sheet move the same way across corners.
 XMLT LIMIT_TRIP LIMIT_SENSE VSS VSS sg13_hv_nmos w=2u l=1u ng=2
-XRT VIN LIMIT_TRIP VSS rppd w=0.5u l=90u b=0 m=1 $ 47 kOhm; rhigh fell by a third at ff hot and let 39 mA through
+XRT VIN LIMIT_TRIP VSS rppd w=0.5u l=90u b=0 m=1 $ 47 kOhm
 XMLPU VG LIMIT_TRIP VIN VIN sg13_hv_pmos w=16u l=0.4u ng=4
 
 * FVF control device
