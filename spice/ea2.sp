@@ -40,14 +40,14 @@ XMTHRESH2 LOWER PBIAS VIN VIN sg13_hv_pmos w=2u l=2u ng=1
 XMCL LOWER VB SHIFT VSS sg13_hv_nmos w=20u l=1u ng=10
 XMLOWER LOWER LOWER SHIFT VSS sg13_hv_nmos w=1u l=2u ng=1
 XMLOCOPY PUSHGATE LOWER SHIFT VSS sg13_hv_nmos w=1u l=2u ng=1
-XMPUSHGATE PUSHGATE PUSHGATE VIN VIN sg13_hv_pmos w=2u l=2u ng=1
-XMPUSH VB PUSHGATE VIN VIN sg13_hv_pmos w=16u l=2u ng=8
+XMPUSHGATE PUSHGATE PUSHGATE VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
+XMPUSH VB PUSHGATE VIN VIN sg13_hv_pmos w=64u l=0.5u ng=32
 
 * trickle through the idle push diode
 * The push diode would otherwise idle at a few pA, which stalls the operating point. Its trickle
 * reaches VB eight times over through the push device and is taken off again by a matched sink.
 XMTRICKLE PUSHGATE NB VSS VSS sg13_hv_nmos w=0.4u l=10u ng=1
-XMUNTRICKLE VB NB VSS VSS sg13_hv_nmos w=3.2u l=10u ng=8
+XMUNTRICKLE VB NB VSS VSS sg13_hv_nmos w=12.8u l=10u ng=32
 
 * disable
 XMNBOFF NB EN_HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

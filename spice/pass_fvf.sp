@@ -21,10 +21,11 @@ XM8D VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XCB VOUT VA cap_cmim w=20u l=20u m=1 $ 0.6 pF
 
 * gate pull-up while disabled
-* The pull-up lets go of VG through a 0.3 us RC, because an abrupt release let the buffer slam VG
-* to VSS at enable and drive VOUT to VIN before loop 1 took hold.
+* The pull-up lets go of VG through a 0.16 us RC. The buffer's start-up window keeps the pull-downs
+* off meanwhile, and a slower release only leaves VOUT low while ea1 winds up, which lengthens the
+* settling at ss_cold.
 XMOFF VG soft_off VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2
-XRSOFT EN_H soft_off VSS rhigh w=0.5u l=200u b=0 m=1 $ 0.54 MOhm
+XRSOFT EN_H soft_off VSS rhigh w=0.5u l=100u b=0 m=1 $ 0.27 MOhm
 XCSOFT soft_off VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
 
 .ends pass_fvf
