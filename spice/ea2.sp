@@ -40,14 +40,23 @@ XMTHRESH2 LOWER PBIAS VIN VIN sg13_hv_pmos w=2u l=2u ng=1
 XMCL LOWER VB SHIFT VSS sg13_hv_nmos w=20u l=1u ng=10
 XMLOWER LOWER LOWER SHIFT VSS sg13_hv_nmos w=1u l=2u ng=1
 XMLOCOPY PUSHGATE LOWER SHIFT VSS sg13_hv_nmos w=1u l=2u ng=1
-XMPUSHGATE PUSHGATE PUSHGATE VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
-XMPUSH VB PUSHGATE VIN VIN sg13_hv_pmos w=64u l=0.5u ng=32
+XMPUSHGATE PUSHGATE PUSHGATE VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMPUSH VB PUSHGATE VIN VIN sg13_hv_pmos w=16u l=2u ng=8
+
+* start-up push
+* For about 0.5 us after enable a short-channel copy of the push device joins it, so VB reaches the
+* lower clamp level before loop 1 takes hold and ea1 never winds up against VSET at its floor. The
+* switch is off afterwards, because the copy's drain-induced excess would offset VB in regulation.
+XRWINDOW EN_H WINDOW VSS rhigh w=0.5u l=300u b=0 m=1 $ 0.8 MOhm
+XCWINDOW WINDOW VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
+XMSTARTSWITCH STARTPUSH WINDOW VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMSTARTPUSH VB PUSHGATE STARTPUSH VIN sg13_hv_pmos w=12u l=0.5u ng=6 $ about 24 times the diode
 
 * trickle through the idle push diode
 * The push diode would otherwise idle at a few pA, which stalls the operating point. Its trickle
 * reaches VB eight times over through the push device and is taken off again by a matched sink.
 XMTRICKLE PUSHGATE NB VSS VSS sg13_hv_nmos w=0.4u l=10u ng=1
-XMUNTRICKLE VB NB VSS VSS sg13_hv_nmos w=12.8u l=10u ng=32
+XMUNTRICKLE VB NB VSS VSS sg13_hv_nmos w=3.2u l=10u ng=8
 
 * disable
 XMNBOFF NB EN_HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -73,4 +82,6 @@ Cw_LOWER LOWER VSS 2f
 Cw_PUSHGATE PUSHGATE VSS 2f
 Cw_PBIAS PBIAS VSS 2f
 Cw_RESET RESET VSS 2f
+Cw_WINDOW WINDOW VSS 2f
+Cw_STARTPUSH STARTPUSH VSS 2f
 .ends ea2
