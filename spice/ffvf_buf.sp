@@ -82,8 +82,8 @@ XMGNHOLD GN START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * start-up descent of VG
 * A resistor sets the sink because the NB line overshoots at enable. The sink's current through the
 * switched C_M limits VOUT's rise to about 10 V/us, so loop 1 takes hold as M8 turns on.
-XRSTARTSINK VG START_SINK VSS rhigh w=0.5u l=30u b=0 m=1 $ 81 kOhm, 20 uA at VG 1.6 V
-XMSTARTSINK START_SINK START START_ENABLE VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSTARTSINK VG START START_SINK VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRSTARTSINK START_SINK START_ENABLE VSS rhigh w=0.5u l=30u b=0 m=1 $ 81 kOhm, 20 uA at VG 1.6 V
 XMSTARTENABLE START_ENABLE EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMMILLER VG RUN MILLER VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XCMILLER MILLER VOUT cap_cmim w=36u l=36u m=1 $ C_M 1.9 pF, bottom plate on VOUT
