@@ -62,31 +62,39 @@ XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls V
 * boost enable
 * A falling VOUT after disable would otherwise fire the boost and pull VG down against the pull-up.
 * The boost also stays off through the start-up window, where the knee is idle until M8 conducts.
-XMBOOSTEN BOOST_SOURCE RUN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
+XMBOOSTEN BOOST_SOURCE BLANK_B VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 
 * start-up window
-* START stays high for about 0.7 us after enable. The weak NMOS puts the inverter's threshold near
+* BLANK stays high for about 0.7 us after enable. The weak NMOS puts the inverter's threshold near
 * VIN - |Vtp|, so the window tracks the VG pull-up's release at both supply ends.
-XRSTART EN_H SOFT VSS rhigh w=0.5u l=400u b=0 m=1 $ 1.1 MOhm
-XCSTART SOFT VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
-XMSTARTP START SOFT VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMSTARTN START SOFT VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
-XMRUNP RUN START VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ holds the boost enable stiff while BOOST_SOURCE swings
-XMRUNN RUN START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRSTART EN_H BLANK_DELAY VSS rhigh w=0.5u l=400u b=0 m=1 $ 1.1 MOhm
+XCSTART BLANK_DELAY VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
+XMSTARTP BLANK BLANK_DELAY VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMSTARTN BLANK BLANK_DELAY VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
+XMRUNP BLANK_B BLANK VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ holds the boost enable stiff while BOOST_SOURCE swings
+XMRUNN BLANK_B BLANK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * pull-down hold
 * Until M8 conducts, the class-AB pull-down is held off. At enable the bias lines overshoot and VD
 * jumps to VIN, and C_AB then drove VG to 0.3 V within 5 ns.
-XMGNHOLD GN START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMGNHOLD GN BLANK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * start-up descent of VG
 * A resistor sets the sink because the NB line overshoots at enable. The sink's current through the
 * switched C_M limits VOUT's rise to about 10 V/us, so loop 1 takes hold as M8 turns on.
-XMSTARTSINK VG START START_SINK VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRSTARTSINK START_SINK START_ENABLE VSS rhigh w=0.5u l=30u b=0 m=1 $ 81 kOhm, 20 uA at VG 1.6 V
-XMSTARTENABLE START_ENABLE EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMMILLER VG RUN MILLER VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMSTARTSINK VG BLANK BLANK_SINK VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRSTARTSINK BLANK_SINK BLANK_ENABLE VSS rhigh w=0.5u l=30u b=0 m=1 $ 81 kOhm, 20 uA at VG 1.6 V
+XMSTARTENABLE BLANK_ENABLE EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMMILLER VG MILLER_B MILLER VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XCMILLER MILLER VOUT cap_cmim w=36u l=36u m=1 $ C_M 1.9 pF, bottom plate on VOUT
+
+* Miller switch gate
+* C_M joins VG only while enabled and inside the window. While disabled VG follows VIN, and C_M
+* would couple every VIN ramp into VOUT.
+XMMILLERP1 MILLER_B BLANK VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMMILLERP2 MILLER_B EN_H VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMMILLERN1 MILLER_B BLANK MILLER_STACK VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMMILLERN2 MILLER_STACK EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * class-AB output
 XMPU VG VD_I VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2
