@@ -85,8 +85,8 @@ XMGNHOLD GN BLANK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMSTARTSINK VG BLANK BLANK_SINK VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XRSTARTSINK BLANK_SINK BLANK_ENABLE VSS rhigh w=0.5u l=30u b=0 m=1 $ 81 kOhm, 20 uA at VG 1.6 V
 XMSTARTENABLE BLANK_ENABLE EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMMILLER VG MILLER_B MILLER VIN sg13_hv_pmos w=2u l=0.4u ng=1
-XCMILLER MILLER VOUT cap_cmim w=36u l=36u m=1 $ C_M 1.9 pF, bottom plate on VOUT
+XMMILLER VG MILLER_B BLANK_MILLER VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XCMILLER BLANK_MILLER VOUT cap_cmim w=36u l=36u m=1 $ C_M 1.9 pF, bottom plate on VOUT
 
 * Miller switch gate
 * C_M joins VG only while enabled and inside the window. While disabled VG follows VIN, and C_M
