@@ -65,7 +65,7 @@ XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls V
 XMBOOSTEN BOOST_SOURCE BLANK_B VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 
 * start-up window
-* BLANK stays high for about 0.7 us after enable. The weak NMOS puts the inverter's threshold near
+* BLANK stays high for 0.6 to 1.2 us after enable. The weak NMOS puts the inverter's threshold near
 * VIN - |Vtp|, so the window tracks the VG pull-up's release at both supply ends.
 XRSTART EN_H BLANK_DELAY VSS rhigh w=0.5u l=400u b=0 m=1 $ 1.1 MOhm
 XCSTART BLANK_DELAY VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
