@@ -189,18 +189,25 @@ VD's wiring alone exceeds the 15 fF that the plan gives C_D. The layout picture 
 `make crossings` ran each block's shortest block bench once at six crossings, outside CI: ss with hot
 at 1.98 V, ff with cold at 1.62 V, ss with cold at 1.98 V, ff with hot at 1.62 V, and the passives
 crossed against the transistors (ss MOS with bcs passives at -20 C and 1.62 V, ff MOS with wcs
-passives at 85 C and 1.98 V). All 36 runs printed every figure. The figures below are schematic and
-were taken with C_S at 1 pF.
+passives at 85 C and 1.98 V). All 36 runs printed every figure, and so did the six runs of
+`python3 scripts/crossings.py core_step`. The figures are from the schematic blocks with C_S at 1.9 pF.
 
-| Block | Miss at a crossing |
+| Block | Figures over the six crossings |
 |---|---|
-| core (core_loop1) | loop 1 at fast 10 mA 34.1 deg (ff, cold, 1.62 V); economy 0 mA 31.2 and 34.1 deg; economy 1 mA 29.3 and 32.4 deg; crossover at 10 mA 37 to 54 MHz everywhere; DC gain 17.5 dB at ff, hot, 1.62 V, fast 10 mA |
-| core (core_step) | fast undershoot 132 to 215 mV; VG pull-down within 1 ns of a 30 mV dip 0.07 to 0.20 mA; economy VG slews 10 to 26 mV/ns |
-| ffvf_buf (ffvf_loop) | buffer margin 27.5 deg at ss, cold, 1.98 V, fast 10 mA; VG resonance at 84 to 133 MHz, 2.65 times loop 1 at tt |
-| ea1, vset, ea2, bias, lvl | none; VB upper clamp at most 44.7 mV, bias start-up at most 0.30 us, highest lv terminal 1.261 V |
+| core (core_loop1) | loop 1 margin 47.2 to 87.7 deg in fast mode and 40.3 to 94.3 deg in economy mode; crossover at 10 mA 28 to 43 MHz, against the 150 MHz aimed at |
+| core (core_step) | fast undershoot 153 to 222 mV; VG slew in fast mode 147 to 195 mV/ns down and 80 to 264 mV/ns up; pull-down within 1 ns of a 30 mV dip 0.07 to 0.20 mA; economy VG slew 9 to 30 mV/ns |
+| ffvf_buf (ffvf_loop) | buffer margin 26.6 deg at ss, -20 C, 1.98 V, fast 10 mA, and 39.8 deg or more elsewhere |
+| ea1, vset, ea2, bias, lvl | no miss; VB upper clamp 27.9 to 44.7 mV above VREF, bias start-up 0.23 to 0.30 us, highest lv terminal 1.261 V |
 
-VSET must reach 0.136 V at ss, cold, fast 10 mA, where the vset block was checked only down to about
-0.25 V. None of these misses is mended yet, and they stand in signoff/pending.
+The misses are the buffer margin at ss, cold and high supply, the VG rise at ff, hot and low supply
+(79.8 mV/ns against 150) and at ss with bcs passives (122 mV/ns), the economy slews below 30 mV/ns, the
+pull-down within 1 ns, the loop 1 crossover and the block bench's undershoot. None is mended yet, and
+they stand in signoff/pending. VSET reaches 0.136 V at ss, cold, fast 10 mA.
+
+The buffer's miss does not appear in the whole regulator at that crossing. A bench run of stb_fast at
+ss_cold with VIN at 1.98 V (`signoff sim ... stb_fast --corner ss_cold --at vdd=1.98`, extracted
+core) gives the buffer 41.8 deg and loop 1 41.7 deg, the worst of 0, 1 and 10 mA. The block bench
+holds VSET and the bias lines from ideal sources, and the difference between the two was not traced.
 
 ## Results
 
@@ -389,6 +396,21 @@ Each entry gives what was seen, its cause and the fix.
 42. **ngspice ignores a small itl1 in the op.** It runs at least 100 Newton iterations whatever itl1
     says, so the first iterates of a failing op cannot be read that way. The PSP trace of entry 30
     was made by logging the model's own evaluations.
+43. **VOUT fell by 146 mV when MODE fell at 10 mA.** The mode switch cut M15's current into VMIR
+    sixfold at once, while M6 kept sinking the fast current until ea1 had moved EAO, so VSET and VOUT
+    were pulled down. M6 now has a fast share of five sixths behind an NMOS switch driven by the same
+    mode line as the PB leg, so both currents change together at the same EAO. A switch at the fast
+    share's drain left its gate in full inversion on EAO in economy mode and cost 10 deg of the ea1
+    loop. At the source the idle share cuts itself off, and the ea1 loop in economy mode loses 3.6
+    deg at tt (47.3 to 43.7) and 4.8 deg at ff_hot (42.8 to 38.0). The excursion is 65.7, 41.8 and
+    91.0 mV at tt, ss_cold and ff_hot (bench runs of mode, extracted core), down from 147 mV at tt
+    and 192 mV at ff_hot.
+44. **Economy mode cycles after a 10 mA load is released.** The mode bench releases 10 mA in
+    economy mode at 20 us. VSET is then still at its 10 mA level, about 250 mV below its 0 mA level,
+    because M8's current rises with load. Loop 1 turns MP off and VOUT falls on M8's few microamperes
+    until ea1 has raised VSET, then overshoots to 1.29 V, and the cycle repeats every 4 us at tt
+    (bench run of mode, extracted core, waveforms read at 20 to 27 us). The step 1 us after MODE rises
+    starts from this cycle, which is why mode_step_undershoot reads 412 mV at tt. It is not mended.
 
 ## Attempts on rows missed at typical
 
