@@ -411,6 +411,26 @@ Each entry gives what was seen, its cause and the fix.
     until ea1 has raised VSET, then overshoots to 1.29 V, and the cycle repeats every 4 us at tt
     (bench run of mode, extracted core, waveforms read at 20 to 27 us). The step 1 us after MODE rises
     starts from this cycle, which is why mode_step_undershoot reads 412 mV at tt. It is not mended.
+45. **Nothing limited the current into a short.** With VOUT shorted, VG fell to VSS and MP delivered
+    62.8 mA at ff_hot. A 1:1000 limit replica of one MP finger now drains through a cascode held a
+    diode below VOUT, so it copies MP in triode too, and its current drops across R_T (47 kOhm rppd)
+    below VIN to turn on a pull-up on VG. The short current is 25.1, 21.7 and 27.3 mA at tt, ss_cold
+    and ff_hot, and the short release peaks at 1.21 V (bench runs of overload, extracted core). The
+    limit is soft: at ff_hot its pull-up already conducts a few microamperes at 10 mA and pulls
+    against the boost in the fast step.
+46. **VOUT overshot after a released short.** With VG pulled up by the limit and the boost on, the
+    rise after the short's release ran to 1.97 V. A copy of C_F's current into XMSLOPE trips two
+    inverters at about eight times its idle share and drives a 32 um pull-up on VG, which only that
+    rise reaches.
+47. **Start-up peaked at 1.84 V.** At enable the bias lines overshoot, VD jumps to VIN and C_AB
+    drives VG to 0.32 V within 5 ns (read on the waveform), before loop 1 takes hold. A start-up
+    window (BLANK, 0.6 to 1.2 us over the corners) now holds the boost and the class-AB pull-down
+    off, lowers VG through an 81 kOhm sink, and connects C_M (1.9 pF from VG to VOUT) to limit VOUT's
+    rise. A windowed 12 um push in ea2 brings VB to its lower clamp level, because the 0.1 uA reset
+    feed cannot charge C_R before enable. The peak is 1.237, 1.231 and 1.233 V at tt, ss_cold and
+    ff_hot (bench runs of startup, extracted core).
+48. **C_M coupled the VIN ramp into VOUT while disabled.** supplies_vout rose from 15 to 52 mV. A
+    NAND connects C_M only while enabled and inside the window.
 
 ## Attempts on rows missed at typical
 
@@ -449,6 +469,14 @@ Each entry gives what was seen, its cause and the fix.
 | undershoot_fast | VD push: an NMOS on BOOST into a PMOS diode whose 8 um mirror pushes current into VD, so that the pull-up lets go while the boost pulls (block bench, core alone with VSET held, schematic) | 189 to 191 mV at ss_cold, 102 to 148 mV at tt, 125 to 198 mV at ff_hot, but at tt and ff_hot a relaxation oscillation: the boost fires, VG collapses, VOUT rises to 1.5 to 1.7 V and the cycle repeats; not taken |
 | undershoot_fast | Trip node: the slope detector's common-gate drain into a high-impedance node loaded by a PMOS at 1.5 to 2 times its idle current, driving the boost through a PMOS (same block bench) | 25 uA less idle current, but 309 to 358 mV at ss_cold, 197 to 220 mV at tt, 191 to 225 mV at ff_hot, because the node moves only on microamperes of excess current after about 100 mV of dip; not taken |
 | undershoot_fast | Sense clamp: an NMOS from VIN into SENSE, its gate a wide diode below VBC, so that a fast fall of VG draws C_S's current from VIN and not from VD (same block bench) | 228 to 231 mV at ss_cold, 155 to 160 mV at tt, 182 to 192 mV at ff_hot; not taken |
+| overload_release_peak | Proportional pull-up from a copy of XMSLOPE through an 80 times PMOS mirror (schematic, tt) | 1.49 V; the mirror's gate node is too slow |
+| overload_release_peak | Trip from the slope detector's rising and falling currents compared, then two inverters (schematic, tt) | 1.34 V, but a limit cycle with the boost under 15 mA (VOUT 1.115 to 1.26 V every 20 to 30 ns); not taken |
+| overload_release_peak | Same trip gated by VA through a quarter-width copy of XMA, 8 um pull-up (schematic, then extracted) | 1.39/1.45/1.40 V on the schematic, 1.47/1.51/1.46 V extracted, with step_fast at 151.7 and 271.2 mV (tt, ss_cold); its push from BOOST_REF gave 1.57 V with the step at 135.1 mV; not taken |
+| overload_release_peak | Class-AB pull-down held off while pulling up; a wider VA gate; a 4 times pull-up; a 40 um shunt on VOUT | the first three oscillated, the shunt gave 1.55 V; not taken |
+| undershoot_fast with the limit | 0.6 pF on LIMIT_TRIP to filter the limit (extracted, ff_hot) | 139.2 mV from 129.5 mV; not taken |
+| startup_peak | Earlier ea2 push at 64 um, always on (extracted) | start-up met, but VOUT 8 mV high at ff_hot, 1.98 V (load regulation 0.061 mV/mA); replaced by the windowed push |
+| startup_peak | Start-up window with main's ea2 push (extracted) | settling missed at ss_cold, 10 mA, 1.98 V (VOUT 1.23 to 1.24 V at 6 us), because VB starts near 0.04 V and ea1 winds up; not taken |
+| startup_peak | Window without the GN hold; window with the boost enable on EN_H (extracted) | 1.56 to 1.58 V; 1.59 to 1.76 V; not taken |
 
 ## CI duration
 
