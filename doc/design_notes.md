@@ -410,7 +410,10 @@ Each entry gives what was seen, its cause and the fix.
     because M8's current rises with load. Loop 1 turns MP off and VOUT falls on M8's few microamperes
     until ea1 has raised VSET, then overshoots to 1.29 V, and the cycle repeats every 4 us at tt
     (bench run of mode, extracted core, waveforms read at 20 to 27 us). The step 1 us after MODE rises
-    starts from this cycle, which is why mode_step_undershoot reads 412 mV at tt. It is not mended.
+    starts from this cycle, which is why mode_step_undershoot reads 412 mV at tt. After the
+    overshoot VD falls to VSS and C_C must be recharged from the small economy fold current before
+    the pull-up lets go. A VD lower clamp shortened the cycle from 10 to about 4.5 us at tt on the
+    schematic but was not taken (see the iq_eco attempts). It is not mended.
 45. **Nothing limited the current into a short.** With VOUT shorted, VG fell to VSS and MP delivered
     62.8 mA at ff_hot. A 1:1000 limit replica of one MP finger now drains through a cascode held a
     diode below VOUT, so it copies MP in triode too, and its current drops across R_T (47 kOhm rppd)
@@ -477,6 +480,11 @@ Each entry gives what was seen, its cause and the fix.
 | startup_peak | Earlier ea2 push at 64 um, always on (extracted) | start-up met, but VOUT 8 mV high at ff_hot, 1.98 V (load regulation 0.061 mV/mA); replaced by the windowed push |
 | startup_peak | Start-up window with main's ea2 push (extracted) | settling missed at ss_cold, 10 mA, 1.98 V (VOUT 1.23 to 1.24 V at 6 us), because VB starts near 0.04 V and ea1 winds up; not taken |
 | startup_peak | Window without the GN hold; window with the boost enable on EN_H (extracted) | 1.56 to 1.58 V; 1.59 to 1.76 V; not taken |
+| iq_eco | Fixed 1 uA knee sink from VOUT on BOOST (extracted, tt) | fast undershoot 150.8 mV from 129.1 mV, because the knee sits where the boost turns on; not taken |
+| iq_eco | Economy detector in the buffer (half of NB against a fixed sink), a switched diode stack that halves the slope detector's idle current in economy mode, and a VD lower clamp gated from BOOST_REF (extracted, on the core before the current limit and the start-up window) | 23.5 uA at tt, boost rest current 0 in economy mode; but fast loop 1 lost 1.0 to 1.4 deg on the drawn core (36.1 deg at ff_hot), economy loop 1 fell to 31.0 and 26.4 deg at 1 mA (tt, ff_hot) and 30.9 deg at 3 mA (ff_hot), step_eco rose to 55 to 65 mV, and 4 accuracy samples at tt read 146 mV; not taken |
+| iq_eco | Slope detector off in economy mode (schematic) | 3 uA saved, but economy mode stayed in the cycle of entry 44 at tt and ff_hot; not taken |
+| iq_eco | Class-AB idle halved in economy mode (schematic and extracted) | 19.9 uA, but economy loop 1 at 1 mA lost 6 deg on the schematic and 9 deg extracted; not taken |
+| iq_eco | Fold's NB share halved in economy mode; a current-limited class-AB steal; M15 at 4:1 (schematic) | economy mode rang, too little effect, and 0.3 uA saved with the ea1 and loop 3 margins down; not taken |
 
 ## CI duration
 
