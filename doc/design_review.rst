@@ -33,17 +33,20 @@ or the figure is not met, and the item stands in signoff/pending.
        poles follow the bias.
      - high
      - The sink and the buffer take a share of the MP replica current on top of their fixed bias.
+       M6 in vset switches with the PB line, so VSET holds when MODE changes.
      - stb_eco at 3 and 10 mA (rows pm_*_eco_heavy); mode bench (MODE falling at 10 mA, a 0 to 10 mA
        step 1 us after MODE rises)
-     - benches yes; pm_buffer_eco_heavy and the mode rows open
+     - benches and mode_fall_excursion yes; mode_step_undershoot and the economy rows in
+       signoff/pending open
    * - R3
      - Loop 4 winds up during an overload and VOUT overshoots on release; nothing limits the current into
        a short.
      - high
      - VB is clamped to about VREF +- 150 mV; the replica sets a current limit near 25 mA.
-     - block bench ea2_clamp; overload bench (15 mA for 5 us, a 1 Ohm short), rows
+       A 1:1000 limit replica, cascoded to VOUT's level, pulls VG up through R_T.
+     - block benches ea2_clamp and core_limit; overload bench (15 mA for 5 us, a 1 Ohm short), rows
        overload_release_peak, short_release_peak, short_current
-     - clamp and bench yes; the replica current limit is not built and the release rows are open
+     - yes; overload_release_peak open
    * - R4
      - With VIN up and VDD_AO at 0 the level shifter is undefined, so EN_H and EN_HB can both be high.
      - medium
@@ -124,7 +127,7 @@ or the figure is not met, and the item stands in signoff/pending.
      - A second 10 mA burst soon after the first meets VB integrated low during the overshoot, and the
        undershoot exceeds 120 mV.
      - high
-     - A pull-down on VOUT during overshoot, and VB held while it acts (not built yet).
+     - A pull-down on VOUT during overshoot, and VB held while it acts (not built).
      - bursts bench (six bursts, gaps 2 to 0.1 us), row burst_undershoot
      - bench yes; row open
    * - C3
@@ -133,7 +136,7 @@ or the figure is not met, and the item stands in signoff/pending.
      - high
      - VMIR is clamped to 50 to 80 mV above VOUT in ea1, as well as VB in ea2.
      - block bench vmir_clamp; overload bench, rows overload_release_peak and short_release_peak
-     - clamp yes; release rows open
+     - clamp and short_release_peak yes; overload_release_peak open
    * - C4
      - An integrator that connects VDD_AO to VOUT never starts, because the detector holds the
        regulator off while VOUT is 0.
@@ -164,10 +167,11 @@ or the figure is not met, and the item stands in signoff/pending.
        feeding the pull-down bias.
      - high
      - VB is reset to about 0.85 V and ramps through ea2's tail into C_R, the VB upper clamp sits 29 to
-       44 mV above VREF, and VMIR is clamped to VOUT. The replica share of the pull-down bias stays,
-       because removing it cost loop 1 its margin.
+       44 mV above VREF, and VMIR is clamped to VOUT. A start-up window holds the boost and the
+       class-AB pull-down off and lowers VG through C_M. The replica share of the pull-down bias
+       stays, because removing it cost loop 1 its margin.
      - startup rows at both supply ends and loads, with bias_settle
-     - soft start and clamps yes; startup_peak open
+     - yes
    * - F4
      - Economy mode sits on its edge (29 deg at 0 mA, no operating point at two corners, 61 of 120
        mismatch samples lost, 23.9 uA).

@@ -71,7 +71,7 @@ on the schematic, and a one-off run of loop 1 on the extracted core is quoted be
 reads the core's netlists, places the kit's PCells from its tables and writes build/layout/core.gds
 and doc/core_layout.png. It stops with a message when `$PDK_ROOT` is unset or the PCell library is
 missing, and when its tables and the netlists differ. The GDS is never committed. The core takes
-26,612 um2.
+59,396 um2, over twice the 150 by 150 um of the plan.
 
 ## Use
 

@@ -170,19 +170,21 @@ operating point from a settled transient through scripts/acbench.py.
 scripts/layout_core.py reads the core's four netlists and places the kit's PCells from three tables:
 MP in two rows mirrored about a 6 um VOUT strap with 5 um VIN straps (3.9 mV of IR drop at 10 mA by its
 strap arithmetic), an NMOS row with XMA and XMF common-centroid as dABBAd, a PMOS row with XMPF and
-XMPL as dBBABBd, a row of the boost's small devices, and a row of resistors and MIMs. Each pin drops on
+XMPL as dBBABBd, a row of the boost's small devices, a row of resistors and MIMs with the start-up window's devices at its left, and a row for the current limit and the release pull-up. Each pin drops on
 Metal2 to a Metal3 track in the channel under its row, and nets that span channels get Metal4 trunks
 beside their pins. The script stops when the tables and the netlist differ.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 26,612 um2 (within the 150 by 150 um plan) | sign-off run of sigrail_core, --only drc,lvs |
+| area | 59,396 um2, over twice the 150 by 150 um (22,500 um2) of the plan | `signoff run signoff/sigrail_core.toml --only drc,lvs` |
 | DRC, LVS | clean | same |
 | VA_P / VA_B wiring capacitance | 15.7 / 6.0 fF | extracted before the boost was added |
 | VD wiring capacitance | 20.4 fF | same |
 | VG wiring capacitance | 177 fF (102 fF of it to VIN) | same |
 
-VD's wiring alone exceeds the 15 fF that the plan gives C_D. The layout picture is doc/core_layout.png.
+VD's wiring alone exceeds the 15 fF that the plan gives C_D. The area grew from 26,612 um2 with the
+start-up window's row, C_M and the current limit, and the rows were not packed again. The layout
+picture is doc/core_layout.png.
 
 ## Corner crossings
 
