@@ -22,18 +22,18 @@ iramp 0 gate pwl(0 0.5u 8u 0.5u 8.1u 15m 13u 15m 13.01u 0.5u 13.02u 0.5u 13.05u 
 xref gate 0 load_reference
 xload vout gate 0 load_sink
 
-* short: 1 Ohm from VOUT to ground through a switch of under 0.1 Ohm, from 21 to 26 us
-* The switch gate is driven to 3.3 V, the hv rating, to keep its own resistance small beside the 1 Ohm.
-vshort short_gate 0 pwl(0 0 21u 0 21.01u 3.3 26u 3.3 26.01u 0 26.02u 0 26.05u 0 26.1u 0 26.2u 0 26.4u 0)
-rshort vout short_drain 1
-xshort short_drain short_gate 0 0 sg13_hv_nmos w=20000u l=0.45u ng=2000
+* short: 1 Ohm from VOUT to ground from 21 to 26 us, switched in and out over 10 ns
+* A conductance ramped by the bench stands in for the switch. A 20,000 um NMOS switch stopped the
+* extracted run at its release with "Timestep too small" on its own internal nodes.
+vshort short_conductance 0 pwl(0 0 21u 0 21.01u 1 26u 1 26.01u 0 26.02u 0 26.05u 0 26.1u 0 26.2u 0 26.4u 0)
+bshort vout 0 i=v(vout)*v(short_conductance)
 
 .include "lv_stress.inc"
-.save v(vout) v(lv_stress) @n.xload.xn.nsg13_hv_nmos[ids] @n.xshort.nsg13_hv_nmos[ids]
+.save v(vout) v(lv_stress) v(short_conductance) @n.xload.xn.nsg13_hv_nmos[ids]
 .control
 tran 5n 34u uic
 let load = @n.xload.xn.nsg13_hv_nmos[ids]
-let short = @n.xshort.nsg13_hv_nmos[ids]
+let short = v(vout)*v(short_conductance)
 
 * overload and its release
 let vstart = 99

@@ -22,10 +22,9 @@ IRAMP 0 gate pwl(0 0.5u 2u 0.5u 42u 40m 43u 0.5u)
 XREF gate 0 load_reference
 XLOAD vout gate 0 load_sink
 
-* short: 1 Ohm to VSS from 50 to 55 us, through a switch of under 0.1 Ohm
-VSHORT short_gate 0 pwl(0 0 50u 0 50.01u 3.3 55u 3.3 55.01u 0 55.02u 0 55.05u 0 55.1u 0 55.2u 0 55.4u 0)
-RSHORT vout short_drain 1
-XSHORT short_drain short_gate 0 0 sg13_hv_nmos w=20000u l=0.45u ng=2000
+* short: 1 Ohm to VSS from 50 to 55 us, switched in and out over 10 ns by a ramped conductance
+VSHORT short_conductance 0 pwl(0 0 50u 0 50.01u 1 55u 1 55.01u 0 55.02u 0 55.05u 0 55.1u 0 55.2u 0 55.4u 0)
+BSHORT vout 0 i=v(vout)*v(short_conductance)
 
 .option reltol=1e-4 method=gear
 .control
@@ -53,10 +52,10 @@ let pullup_10 = 1
 let pullup_15 = 1
 
 * load ramp, then the short and its release
-save v(vout) v(xc.vg) @n.xload.xn.nsg13_hv_nmos[ids] @n.xshort.nsg13_hv_nmos[ids] @n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
+save v(vout) v(xc.vg) @n.xload.xn.nsg13_hv_nmos[ids] v(short_conductance) @n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
 tran 10n 60u 0 10n
 let load = @n.xload.xn.nsg13_hv_nmos[ids]
-let short = @n.xshort.nsg13_hv_nmos[ids]
+let short = v(vout)*v(short_conductance)
 let pullup = @n.xc.xpass.xmlpu.nsg13_hv_pmos[ids]
 meas tran vout_10 find v(vout) when load=10m rise=1
 meas tran vout_15 find v(vout) when load=15m rise=1
