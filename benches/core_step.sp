@@ -18,7 +18,7 @@ xbias vin vdd_ao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vse
 vset vset_source 0 0.6
 rset vset_source vset 1k
 
-xcore vin vout vset va va nb_core pb_core en_h 0 core
+xcore vin vout vset va va nb_core pb_core en_h fastr_h 0 core
 xcout vout 0 cout
 
 * load current: 0.5 uA idle, 10 mA from 300 ns, linear 10 ns edge

@@ -1,5 +1,5 @@
 * sigrail folded FVF gate buffer
-.subckt ffvf_buf VIN VOUT VA VG VD_O VD_I IREP NB PB EN_H VSS
+.subckt ffvf_buf VIN VOUT VA VG VD_O VD_I IREP NB PB EN_H FAST VSS
 
 * input diode and fold mirror
 XMA VA VA VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
@@ -74,6 +74,15 @@ XMRISEN RISE_UP RISE VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ weak, so the first 
 XMPULLP PULL_UP RISE_UP VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMPULLN PULL_UP RISE_UP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMPU2 VG PULL_UP VIN VIN sg13_hv_pmos w=32u l=0.4u ng=8 $ outpulls the boost, which is on while VOUT is shorted
+
+* economy knee
+* The NB lines carry a sixth of their fast current in economy mode, and the knee with them. So low
+* a knee lets go of VG 40 ns after VOUT has peaked, while the load pulls VOUT down, and at 3 mA in
+* economy mode the boost and the pull-up then kept VOUT swinging between 0.45 and 1.7 V. This leg
+* brings the economy knee back to its fast-mode current. The switch sits at RISE, so that in fast
+* mode the leg's charge does not feed RISE as it falls and delay the trip.
+XMRISEKNEE2 RISE_ECO BOOST_REF VIN VIN sg13_hv_pmos w=17u l=1u ng=10 $ five times XMRISEKNEE
+XMRISEECO RISE FAST RISE_ECO VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ on in economy mode only
 
 * boost enable
 * A falling VOUT after disable would otherwise fire the boost and pull VG down against the pull-up.

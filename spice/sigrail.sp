@@ -21,7 +21,7 @@ xlvl_mode VIN VDD_AO MODE fastr_h fastr_hb VSS lvl
 xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 VSS bias
 
 * drawn core, VA joined here
-xcore VIN VOUT vset va va nb_core pb_core en_h VSS core
+xcore VIN VOUT vset va va nb_core pb_core en_h fastr_h VSS core
 
 * VSET loop and DC loop
 xea1 VIN vb vmir VOUT eao nb_ea1 VSS ea1

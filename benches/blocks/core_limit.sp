@@ -8,12 +8,13 @@
 .include ../../spice/cout.sp
 .include ../../benches/fixture.sp
 
-.param vset=0.6 inb=2u ipb=2u
+.param vset=0.6 inb=2u ipb=2u fast=1
 VIN vin 0 {vin}
 VSET vset 0 {vset}
 INB vin nb {inb}
 IPB pb 0 {ipb}
-XC vin vout vset va va nb pb vin 0 core
+XC vin vout vset va va nb pb vin fast 0 core
+EFAST fast 0 vin 0 {fast} $ mode line at VIN in fast mode, at VSS in economy mode
 XCOUT vout 0 cout
 
 * load: 0.5 uA idle, then 0 to 40 mA over 40 us
@@ -85,5 +86,30 @@ echo "limit_ma = $&limit_ma"
 echo "short_ma = $&short_current_ma"
 echo "short_peak_ma = $&short_peak_ma"
 echo "short_release_peak_v = $&vpeak"
+
+* economy mode: the same ramp, short and release on the economy bias
+alterparam inb = 0.33u
+alterparam ipb = 0.32u
+alterparam fast = 0
+alterparam vset = 0.6
+reset
+let vsetx = -1
+dc VSET 0.05 1 0.005
+meas dc vsetx find v(vset) when v(vout)=1.2
+if vsetx lt 0
+  echo "VSET search found no 1.20 V point in economy mode"
+  quit 1
+end
+alterparam vset = $&vsetx
+reset
+let vpeak = 99
+let short_ma = 999
+tran 10n 60u 0 10n
+let short = v(vout)*v(short_conductance)
+meas tran short_ma avg short from=54u to=55u
+meas tran vpeak max v(vout) from=55u to=60u
+let short_current_ma = 1e3*short_ma
+echo "eco_short_ma = $&short_current_ma"
+echo "eco_short_release_peak_v = $&vpeak"
 .endc
 .end

@@ -7,12 +7,13 @@
 .include ../../spice/core.sp
 .include ../../spice/cout.sp
 
-.param vset=0.6 inb=2u ipb=2u istep=10m tedge=10n ton=100n toff=600n
+.param vset=0.6 inb=2u ipb=2u istep=10m tedge=10n ton=100n toff=600n fast=1
 VIN vin 0 {vin}
 VSET vset 0 {vset}
 INB vin nb {inb}
 IPB pb 0 {ipb}
-XC vin vout vset va va nb pb vin 0 core
+XC vin vout vset va va nb pb vin fast 0 core
+EFAST fast 0 vin 0 {fast} $ mode line at VIN in fast mode, at VSS in economy mode
 XCOUT vout 0 cout
 
 * load current, linear edges, read through the ammeter
@@ -24,6 +25,7 @@ ILOAD load 0 pwl(0 0 {ton} 0 {ton+tedge} {istep} {toff} {istep} {toff+tedge} 0)
 set modes = ( fast eco )
 set nbs = ( 2u 0.33u )
 set pbs = ( 2u 0.32u )
+set fasts = ( 1 0 )
 set steps = ( 10m 1m )
 set edges = ( 10n 100n )
 set onsets = ( 100n 200n )
@@ -39,6 +41,7 @@ while k le 2
   echo "running $mode"
   alterparam inb = $nbs[$n]
   alterparam ipb = $pbs[$n]
+  alterparam fast = $fasts[$n]
   alterparam istep = $steps[$n]
   alterparam tedge = $edges[$n]
   alterparam ton = $onsets[$n]

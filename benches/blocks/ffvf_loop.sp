@@ -6,7 +6,7 @@
 .include ../../spice/rc_net.sp
 .include ../../spice/cout.sp
 
-.param iload=0 inb=2u ipb=2u vset=0.6
+.param iload=0 inb=2u ipb=2u vset=0.6 fast=1
 VIN vin 0 {vin}
 VSET vset 0 {vset}
 INB vin nb {inb}
@@ -16,7 +16,8 @@ ILOAD vout 0 {iload}
 
 * core wiring with VD split at the buffer
 XPASS vin vout vset va vg irep vin 0 pass_fvf
-XBUF vin vout va vg vd_o vd_i irep nb pb vin 0 ffvf_buf
+XBUF vin vout va vg vd_o vd_i irep nb pb vin fast 0 ffvf_buf
+EFAST fast 0 vin 0 {fast} $ mode line at VIN in fast mode, at VSS in economy mode
 XZC vd_o 0 rc_net
 
 * Tian probe, series voltage then shunt current
@@ -30,6 +31,7 @@ set names = ( fast_0ma fast_1ma fast_10ma eco_0ma eco_1ma )
 set loads = ( 0 1m 10m 0 1m )
 set nbs = ( 2u 2u 2u 0.33u 0.33u )
 set pbs = ( 2u 2u 2u 0.32u 0.32u )
+set fasts = ( 1 1 1 0 0 )
 let i = 1
 while i le 5
   set k = "$&i"
@@ -38,6 +40,7 @@ while i le 5
   alterparam iload = $loads[$k]
   alterparam inb = $nbs[$k]
   alterparam ipb = $pbs[$k]
+  alterparam fast = $fasts[$k]
   alterparam vset = 0.6
   reset
 

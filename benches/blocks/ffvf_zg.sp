@@ -7,12 +7,13 @@
 .include ../../spice/core.sp
 .include ../../spice/cout.sp
 
-.param iload=0 inb=2u ipb=2u vset=0.6
+.param iload=0 inb=2u ipb=2u vset=0.6 fast=1
 VIN vin 0 {vin}
 VSET vset 0 {vset}
 INB vin nb {inb}
 IPB pb 0 {ipb}
-XC vin vout vset va_p va_b nb pb vin 0 core
+XC vin vout vset va_p va_b nb pb vin fast 0 core
+EFAST fast 0 vin 0 {fast} $ mode line at VIN in fast mode, at VSS in economy mode
 XCOUT vout 0 cout
 ILOAD vout 0 {iload}
 
@@ -27,6 +28,7 @@ set names = ( fast_10ma fast_0ma eco_1ma eco_0ma )
 set loads = ( 10m 0 1m 0 )
 set nbs = ( 2u 2u 0.33u 0.33u )
 set pbs = ( 2u 2u 0.32u 0.32u )
+set fasts = ( 1 1 0 0 )
 let i = 1
 while i le 4
   set k = "$&i"
@@ -35,6 +37,7 @@ while i le 4
   alterparam iload = $loads[$k]
   alterparam inb = $nbs[$k]
   alterparam ipb = $pbs[$k]
+  alterparam fast = $fasts[$k]
   alterparam vset = 0.6
   reset
 

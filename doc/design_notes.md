@@ -436,6 +436,29 @@ Each entry gives what was seen, its cause and the fix.
     ff_hot (bench runs of startup, extracted core).
 48. **C_M coupled the VIN ramp into VOUT while disabled.** supplies_vout rose from 15 to 52 mV. A
     NAND connects C_M only while enabled and inside the window.
+49. **The overload bench stopped at tt on the extracted core.** Its 1 Ohm short was a 20,000 um
+    NMOS switch, and at the release (26.007 us) ngspice stopped with "Timestep too small" on the
+    switch's own internal nodes while the regulator's nodes were quiet. The short is now a
+    conductance that ramps from 0 to 1 S and back over 10 ns, in the overload bench and in the
+    core_limit block bench. overload_lv_stress is 0 V at tt, ss_cold and ff_hot, and the short
+    figures did not move (bench runs of overload, extracted core).
+50. **Economy mode cycled at 3 mA from enable.** Every stb_eco run at 3 and 10 mA found no operating
+    point from its settled point, and each of their settling runs took about 16 minutes, most of
+    CI's 3804 s. On the settling waveform (tt, 3 mA, extracted core) VOUT swung between 0.45 and
+    1.7 V every 50 ns: the boost pulled VG to 0.2 V, MP's 25 mA overshot VOUT, the release pull-up
+    tripped at the peak and held VG at VIN for 37 ns while the load pulled VOUT down, and the boost
+    fired again. The hold is the time SLOPE takes to fall back through the knee, and it grows as the
+    knee's current falls, so in economy mode, where NB carries a sixth of its fast current, it was
+    six times longer. A leg switched on in economy mode (XMRISEKNEE2, five times XMRISEKNEE) brings
+    the knee back to its fast-mode current; the mode line joins the core as port FAST. With the
+    leg's switch at its source, its stored charge fed RISE in fast mode and the fast short release
+    rose from 1.301 to 1.333 V (core_limit block bench, schematic), so the switch sits at RISE. On
+    the core_limit block bench the short release peaks at 1.301 V in fast mode and 1.248 V in
+    economy mode, against 1.374 V in economy mode without the leg and 1.778 V with no pull-up. A
+    higher knee in both modes does not serve: four times the knee in fast mode let the fast short
+    release reach 1.74 V. stb_eco now settles at every load, pm_buffer_eco_heavy is 54.9 deg at
+    ff_hot, 10 mA (25.4 deg before), and the bench's 12 runs at three corners take 2 minutes
+    (bench runs of stb_eco, extracted core).
 
 ## Attempts on rows missed at typical
 
