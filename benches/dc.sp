@@ -25,7 +25,7 @@ xload vout gate 0 load_sink
 * Only nets are probed, because the drawn core's devices are renumbered in its extracted netlist.
 .save v(vout) v(xdut.xcore.vg) v(xdut.va) v(xdut.xcore.vd)
 .control
-tran 5n 50u uic
+tran 5n 50u 0 25n uic
 
 * fast 0
 let vout_fast_0 = 99
