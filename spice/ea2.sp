@@ -1,5 +1,5 @@
 * sigrail ea2 integrator with VB clamp
-.subckt ea2 VIN VREF VOUTS VB NB EN_H EN_HB VSS
+.subckt ea2 VIN VREF VOUTS VB NB EN_H EN_HB ECO VSS
 
 * bias, units of w=1u l=2u at a quarter of the NB line
 XMBIAS NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=4
@@ -23,11 +23,16 @@ XMFOLLOW VIN VREF SHIFT VSS sg13_hv_nmos w=2u l=2u ng=1
 * upper clamp
 * MCU is a weak copy of the follower. Its current, mirrored 4 times, must beat the threshold sink
 * before anything reaches the 16x sink, so VB stays free up to about 30 mV above VREF and is
-* held within 45 mV at every corner.
+* held within 45 mV at every corner. MCU sits in weak inversion while the follower does not, so at
+* the economy NB current the knee moved down to +4 mV at ff_hot, where ea1 needs VB about 4 mV above
+* VREF, and the clamp took loop 4's DC gain. A quarter-size threshold leg switched on in economy
+* mode puts the economy knee back near the fast one.
 XMCU UPPER VB SHIFT VSS sg13_hv_nmos w=0.5u l=7u ng=1
 XMUPPER UPPER UPPER VIN VIN sg13_hv_pmos w=2u l=2u ng=1
 XMUPCOPY EXCESS UPPER VIN VIN sg13_hv_pmos w=8u l=2u ng=4
 XMTHRESH EXCESS NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMTHRESHECO EXCESS NB THRESH_ECO VSS sg13_hv_nmos w=1u l=8u ng=1 $ a quarter of XMTHRESH
+XMTHRESHSW THRESH_ECO ECO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ on in economy mode only
 XMEXCESS EXCESS EXCESS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMSINK VB EXCESS VSS VSS sg13_hv_nmos w=16u l=2u ng=16
 
@@ -77,6 +82,7 @@ Cw_TAIL TAIL VSS 3f
 Cw_MIRROR MIRROR VSS 3f
 Cw_SHIFT SHIFT VSS 4f
 Cw_UPPER UPPER VSS 2f
+Cw_THRESH_ECO THRESH_ECO VSS 1f
 Cw_EXCESS EXCESS VSS 2f
 Cw_LOWER LOWER VSS 2f
 Cw_PUSHGATE PUSHGATE VSS 2f

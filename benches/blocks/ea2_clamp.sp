@@ -3,7 +3,7 @@
 .include ../../build/models/tt.inc
 .include ../../spice/ea2.sp
 
-.param inb=1u vouts=1.2 en=1 follow=0
+.param inb=1u vouts=1.2 en=1 follow=0 eco=0
 
 * supplies, bias line, VREF through 10 kOhm
 VVIN VIN 0 {vin}
@@ -16,24 +16,26 @@ EOUTS VOUTS FIXED VB 0 {follow}
 VFIXED FIXED 0 {vouts*(1-follow)}
 VEN EN_H 0 {vin*en}
 VENB EN_HB 0 {vin*(1-en)}
-X1 VIN VREF VOUTS VB NB EN_H EN_HB 0 ea2
+VECO ECO 0 {vin*eco} $ mode line, high in economy mode
+X1 VIN VREF VOUTS VB NB EN_H EN_HB ECO 0 ea2
 
 * start from the disabled state, VOUTS following VB as VOUT does under loop 1
 INBR VIN NBR pwl(0 0 0.2u 0 0.21u {inb})
 VENR EN_HR 0 pwl(0 0 0.2u 0 0.21u {vin})
 VENBR EN_HBR 0 pwl(0 {vin} 0.2u {vin} 0.21u 0)
 EOUTSR VOUTSR 0 VBR 0 1
-X2 VIN VREF VOUTSR VBR NBR EN_HR EN_HBR 0 ea2
+X2 VIN VREF VOUTSR VBR NBR EN_HR EN_HBR 0 0 ea2
 
 .control
 * fail values, kept where a case or a measure does not run
 set upper_clamp_mv = 999
+set eco_upper_clamp_mv = 999
 set lower_clamp_mv = -999
 set reset_v = 99
 set follower_error_mv = 999
 
 * clamp and reset levels
-let cases = 6
+let cases = 7
 let k = 0
 while k < cases
   alterparam follow=0
@@ -66,7 +68,15 @@ while k < cases
     alterparam follow=1
     alterparam en=1
     alterparam inb=0.25u
+    alterparam eco=1
     echo "case = unity follower, economy bias"
+  end
+  if k = 6
+    alterparam vouts=0.6
+    alterparam en=1
+    alterparam inb=0.25u
+    alterparam eco=1
+    echo "case = VOUTS far low, economy bias"
   end
   reset
   op
@@ -89,6 +99,9 @@ while k < cases
   if k = 4
     set follower_error_mv = "$&vb_minus_vref_mv"
   end
+  if k = 6
+    set eco_upper_clamp_mv = "$&vb_minus_vref_mv"
+  end
   let k = k + 1
 end
 
@@ -97,6 +110,7 @@ end
 alterparam follow=0
 alterparam en=1
 alterparam inb=1u
+alterparam eco=0
 reset
 tran 5n 4u
 let start_v = -1
@@ -109,6 +123,7 @@ let ramp_us = 1e6*(t_ramp - 0.2u)
 let peak_mv = 1000*(peak_v - 1.2)
 
 echo "upper_clamp_mv = $upper_clamp_mv"
+echo "eco_upper_clamp_mv = $eco_upper_clamp_mv"
 echo "lower_clamp_mv = $lower_clamp_mv"
 echo "reset_v = $reset_v"
 echo "follower_error_mv = $follower_error_mv"

@@ -23,6 +23,7 @@ X1 VIN VB VMIR VOUT EAO_A NB1 0 ea1
 VPROBE EAO_B EAO_A 0 AC 0
 IPROBE 0 EAO_A 0 AC 0
 EFAST FAST 0 VIN 0 {fast}
+EECO ECO 0 VIN 0 {1-fast}
 X2 VIN EAO_B VMIR VSET PB FAST 0 vset
 XM8A VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XM8B VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
@@ -40,7 +41,7 @@ CPOLE POLE 0 1p
 EOUT VOUT 0 POLE 0 1
 
 * loop 4, opened on the VB wire from ea2 to ea1
-X3 VIN VREF VOUT4 VB4_A NB2 VIN 0 0 ea2
+X3 VIN VREF VOUT4 VB4_A NB2 VIN 0 ECO 0 ea2
 VPROBE4 VB4_B VB4_A 0 AC 0
 IPROBE4 0 VB4_A 0 AC 0
 X4 VIN VB4_B VMIR4 VOUT4 EAO4 NB1B 0 ea1
