@@ -459,6 +459,31 @@ Each entry gives what was seen, its cause and the fix.
     release reach 1.74 V. stb_eco now settles at every load, pm_buffer_eco_heavy is 54.9 deg at
     ff_hot, 10 mA (25.4 deg before), and the bench's 12 runs at three corners take 2 minutes
     (bench runs of stb_eco, extracted core).
+51. **ea2's upper clamp took loop 4's DC gain in economy mode at ff_hot.** loop4_dc_gain_eco read
+    -13.0 dB at ff_hot, 0 mA: VB sat 3.7 mV above VREF, where ea1 needs it, and the clamp's sink
+    already drew about 20 nA there, while ea2's economy tail can push only 0.125 uA. MCU runs in
+    weak inversion and the follower does not, so the knee moves with the bias current: swept with
+    VB forced (private deck, schematic ea2), 10 nA of sink flowed at +4, +12 and +18 mV at ff_hot,
+    tt and ss_cold on the economy bias, and at +16, +26 and +32 mV on the fast bias. A mirror of 3
+    instead of 4 with a 32x sink moved the economy knee to +22 to +34 mV but left the fast clamp
+    above +50 mV at tt and ss_cold. A threshold leg of a quarter of XMTHRESH, switched on in economy
+    mode by the mode line (ea2 gains port ECO), puts the economy knee at +24, +28 and +32 mV and its
+    hold at 125 nA at +30 to +38 mV; the fast clamp is unchanged. loop4_dc_gain_eco is 46.5 dB at
+    ff_hot, and pm_ea1_eco rose from 38.1 to 42.5 deg and pm_loop4_eco from 49.7 to 69.4 deg (bench
+    runs of stb_eco, extracted core). The ea2_clamp block bench prints the economy clamp level:
+    33.3 mV at tt.
+52. **Economy loop 1 had 28 deg at 1 mA.** In economy mode PB, and with it the class-AB output's
+    bias, carries a sixth of its fast current, so at 1 mA the VG pole sat low while loop 1 already
+    crossed at 25 MHz: 28.1 deg at ff_hot and 32.3 deg at tt, and 32.8 deg at ff_hot, 3 mA. Adding
+    current to PB in proportion to the load, on a copy of the AC deck at ff_hot, 1 mA (extracted
+    core, solved from the run's settled point), gave loop 1 57.0 deg with one more IREP and 60.2 deg
+    with two, against 51.5 deg for a doubled sense share and 18.0 deg for doubled sense and fold
+    shares. A leg of one IREP, switched on in economy mode through a PMOS at PB, is kept: in the
+    whole regulator loop 1 reads 35.8 deg at tt, 1 mA, 45.0 deg at ff_hot, 1 mA, and 35.4 deg at
+    ff_hot, 3 mA, the buffer 49.2 and 44.4 deg (bench runs of stb_eco, extracted core). Two IREP
+    gave 34.4 deg at ff_hot, 1 mA, and was not taken. The cost is in the economy step:
+    undershoot_eco is 57.0 mV at ff_hot against 41.9 mV with the leg's gate tied off (bench runs of
+    step_eco, extracted core; limit 100 mV). At zero load IREP is off, so iq_eco does not move.
 
 ## Attempts on rows missed at typical
 
