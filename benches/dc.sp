@@ -25,6 +25,8 @@ xload vout gate 0 load_sink
 * Only nets are probed, because the drawn core's devices are renumbered in its extracted netlist.
 .save v(vout) v(xdut.xcore.vg) v(xdut.va) v(xdut.xcore.vd)
 .control
+* Steps of up to 25 ns on the plateaus: the figures are 2 to 3 us averages, and the same samples read
+* within 0.4 mV of a run held to 5 ns steps, at a third of the time.
 tran 5n 50u 0 25n uic
 
 * fast 0
