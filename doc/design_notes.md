@@ -13,12 +13,12 @@ same netlists.
 
 | Block | Topology | Key sizes |
 |---|---|---|
-| pass_fvf | hv PMOS pass array MP, 1:1000 replica, control device M8 (4 units of 2/0.4 um, body on VOUT), C_B from VOUT to VA, VG pull-up released through an RC | MP 1000/0.4 um in 100 fingers; C_B 0.6 pF; pull-up RC 0.54 MOhm and 0.6 pF |
-| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
+| pass_fvf | hv PMOS pass array MP, 1:1000 replica, a second 1:1000 replica cascoded to VOUT's level for the current limit, control device M8 (4 units of 2/0.4 um, body on VOUT), C_B from VOUT to VA, VG pull-up released through an RC | MP 1000/0.4 um in 100 fingers; C_B 0.6 pF; pull-up RC 0.54 MOhm and 0.6 pF |
+| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. A copy of the slope current trips a release pull-up on VG (XMPU2) after a released short. The mode line (port FAST) switches in, in economy mode only, a knee leg that keeps the release pull-up's knee at its fast current and one IREP into PB. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
 | rc_net | R_C (rppd) in series with C_C (cap_cmim), from VD to VSS | 26 kOhm, 1.9 pF, zero near 3 MHz |
 | ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output, VMIR clamp to 50 to 80 mV above VOUT that lifts EAO | input units 1/4 um, tail 5 uA fast |
 | vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VSET, VSET bypass to VSS | C_C 0.87 pF, R_Z 16 kOhm, bypass 1.9 pF |
-| ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower (upper knee at +29 to +44 mV, lower at -155 to -200 mV), VB reset to about 0.85 V while disabled, soft start through the tail current into C_R | pair 8/5 um (40 um2), C_R 2.6 pF, ramp 1.3 to 1.9 us |
+| ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower (upper knee at +29 to +44 mV, lower at -155 to -200 mV; a quarter threshold leg switched on in economy mode through port ECO), VB reset to about 0.85 V while disabled, soft start through the tail current into C_R | pair 8/5 um (40 um2), C_R 2.6 pF, ramp 1.3 to 1.9 us |
 | bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling, EN_HB = NAND(ENR_H, good) | core 0.5 uA, start-up 0.14 to 0.33 us |
 | lvl | lv input inverter on VDD_AO, hv pair with cross-coupled latch behind a current limiter, output buffers on VIN | limiter 0.3/48 um |
 | cout | 16 cap_cmim units of 64.5 by 64.5 um | 100.0 pF at typical |
@@ -88,6 +88,26 @@ The undershoot is now set by loop 1's speed and by how fast the boost engages. L
 slower main path leaves VOUT 200 mV down before the boost takes hold. The boost overshoots VG's 10 mA
 level, so VOUT rises 200 to 300 mV above its start for about 20 ns after the dip on the block bench.
 That overshoot is printed by core_step and gates nothing.
+
+The step's waveform at tt was read from a copy of the step_fast run's deck (extracted core, with the
+economy knee leg, before the economy PB leg, which is off in fast mode), with VOUT, VG, VA, VD, SENSE,
+SLOPE, BOOST, GN, VSET and LIMIT_TRIP written out from 5 ns before the edge to 60 ns after it. Three
+things set the 132 mV:
+
+- VG does not move for the first 2.7 ns. By then VOUT has fallen 26 mV, and only then does BOOST rise
+  from 0.51 V past 0.58 V. VG is at 1.23 V at 3.7 ns and 0.85 V at 6.1 ns, where VOUT has its minimum
+  of 1.069 V.
+- As VG falls at about 200 mV/ns, C_S draws its current through MS out of VD: SENSE goes from 0.43 V to
+  -0.03 V and VD from 0.85 V to 0.09 V within 7 ns. XMPU, whose gate is VD, then pulls VG up against
+  the boost, and VG stalls at 0.70 to 0.72 V, its 10 mA level, from 8 to 20 ns. MP delivers the load
+  but nothing more, so VOUT stays near 1.10 V for 15 ns. LIMIT_TRIP also falls to 1.25 to 1.29 V in
+  this time, so the current limit's pull-up conducts a little.
+- VD recovers only through the fold's current and reaches 0.73 V at 29 ns. The boost stays on until
+  32 ns, when VOUT is already above 1.23 V, and VOUT overshoots to 1.335 V at 44 ns.
+
+The first dip is the detection delay: about 2.5 ns at 100 mV/ns of fall. The long flat part after it
+is the sense path working against the boost, which is what the VD push and sense clamp attempts in the
+attempts table went after.
 
 The block bench core_step (schematic, ideal load, VSET held, tt, final netlists) gives the large-signal
 figures of the core. core_loop1 on the same netlists gives loop 1's crossover.
@@ -484,6 +504,14 @@ Each entry gives what was seen, its cause and the fix.
     gave 34.4 deg at ff_hot, 1 mA, and was not taken. The cost is in the economy step:
     undershoot_eco is 57.0 mV at ff_hot against 41.9 mV with the leg's gate tied off (bench runs of
     step_eco, extracted core; limit 100 mV). At zero load IREP is off, so iq_eco does not move.
+53. **The layout script shorted nets when devices were placed inside a row.** With XMRPECO placed
+    after XMRP in the first row and XMRPSW after XMPB in the third, LVS found FAST joined to
+    XPASS.SOFT_OFF; with XMRPSW moved to the end of its row, VD joined to GNB. A check added to a copy
+    of the script found no overlap between the route's own shapes of different nets, nor an M2 drop
+    over another net's pin, so the short lies between the route and a device's own metal and was not
+    traced further. Both devices now sit at the ends of their rows, and DRC and LVS are clean. The
+    router's weakness stays: a device inserted inside a row can short two nets, and LVS is the only
+    guard.
 
 ## Attempts on rows missed at typical
 
@@ -535,6 +563,13 @@ Each entry gives what was seen, its cause and the fix.
 | iq_eco | Slope detector off in economy mode (schematic) | 3 uA saved, but economy mode stayed in the cycle of entry 44 at tt and ff_hot; not taken |
 | iq_eco | Class-AB idle halved in economy mode (schematic and extracted) | 19.9 uA, but economy loop 1 at 1 mA lost 6 deg on the schematic and 9 deg extracted; not taken |
 | iq_eco | Fold's NB share halved in economy mode; a current-limited class-AB steal; M15 at 4:1 (schematic) | economy mode rang, too little effect, and 0.3 uA saved with the ea1 and loop 3 margins down; not taken |
+| pm_loop1_eco (economy 1 and 3 mA) | Doubled sense share, doubled sense and fold shares, one and two IREP into PB (copy of the AC deck, ff_hot, 1 mA, extracted core) | 51.5, 18.0, 57.0 and 60.2 deg from 28.4 deg; one IREP into PB taken (design failures, entry 52) |
+| pm_loop1_eco (economy 1 and 3 mA) | Two IREP into PB in the whole regulator (bench runs of stb_eco, extracted core) | 34.4 deg at ff_hot, 1 mA, against 45.0 deg with one; not taken |
+| loop4_dc_gain_eco | ea2's upper clamp mirror at 3 instead of 4 with a 32x sink (private deck, schematic ea2, VB forced) | economy knee at +22 to +34 mV, but the fast clamp no longer held within +50 mV at tt and ss_cold; not taken |
+| loop4_dc_gain_eco | Economy threshold legs of 1/2, 1/3 and 1/4 of XMTHRESH (same deck) | economy knee at +38 to +44, +28 to +38 and +24 to +32 mV; the quarter leg taken (entry 51): 46.5 dB at ff_hot |
+| accuracy | VD lower clamp in economy mode: a PMOS diode below VIN and an NMOS follower onto VD behind a mode switch, three sizes (copy of one dc sample, ss_cold, VIN 1.98 V, extracted core) | economy 0 mA after the released load still cycled; VOUT averaged 1.128 to 1.129 V against 1.136 V without; not taken |
+| accuracy | One IREP into PB in economy mode (entry 52; bench runs of dc at tt and ss_cold, extracted core) | 9 of 80 samples outside, worst 186 mV, against 11 of 120 over three corners before it; each added device draws the mismatch anew, so the samples are not the same draws; kept for loop 1 |
+| accuracy | VMIR clamp threshold from 1.2 to 1.6 and 2.0 units (block bench vmir_clamp, schematic, tt), after reading a sample at fast 0 mA whose VMIR sat on the clamp 60 mV above VOUT with VOUT at 1.076 V | at 1.6 units the clamp holds VMIR 117 mV above VOUT and the release level reaches 1.309 V, above 1.30 V; at 2.0 units it no longer holds; not taken |
 
 ## CI duration
 
