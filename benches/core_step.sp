@@ -12,13 +12,13 @@ vmode mode 0 {vdd_ao}
 * fast-mode bias from the regulator's own bias block
 xlvl_en vin vdd_ao en enr_h enr_hb 0 lvl
 xlvl_mode vin vdd_ao mode fastr_h fastr_hb 0 lvl
-xbias vin vdd_ao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 0 bias
+xbias vin vdd_ao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
 
 * VSET held through 1 kOhm, at the level found below
 vset vset_source 0 0.6
 rset vset_source vset 1k
 
-xcore vin vout vset va va nb_core pb_core en_h fastr_h 0 core
+xcore vin vout vset va va nb_core pb_core en_h fast_core 0 core
 xcout vout 0 cout
 
 * load current: 0.5 uA idle, 10 mA from 300 ns, linear 10 ns edge

@@ -17,10 +17,10 @@
 
 xlvl_en VIN VDD_AO EN enr_h enr_hb VSS lvl
 xlvl_mode VIN VDD_AO MODE fastr_h fastr_hb VSS lvl
-xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 VSS bias
+xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core VSS bias
 
 * core, loop 1 opened at VA and the buffer loop at VD
-xcore VIN VOUT vset va_pass probe_loop1 nb_core pb_core en_h fastr_h VSS vd_out probe_buffer core_open
+xcore VIN VOUT vset va_pass probe_loop1 nb_core pb_core en_h fast_core VSS vd_out probe_buffer core_open
 vprobe_loop1 probe_loop1 va_pass dc 0 ac 0
 iprobe_loop1 0 probe_loop1 dc 0 ac 0
 vprobe_buffer probe_buffer vd_out dc 0 ac 0

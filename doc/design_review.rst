@@ -33,11 +33,12 @@ or the figure is not met, and the item stands in signoff/pending.
        poles follow the bias.
      - high
      - The sink and the buffer take a share of the MP replica current on top of their fixed bias.
-       M6 in vset switches with the PB line, so VSET holds when MODE changes.
+       M6 in vset switches with the PB line, so VSET holds when MODE changes. In economy mode one
+       IREP more feeds PB and a second knee leg holds the release pull-up's knee at its fast current,
+       which ended a 3 mA economy cycle.
      - stb_eco at 3 and 10 mA (rows pm_*_eco_heavy); mode bench (MODE falling at 10 mA, a 0 to 10 mA
        step 1 us after MODE rises)
-     - benches and mode_fall_excursion yes; mode_step_undershoot and the economy rows in
-       signoff/pending open
+     - benches, the economy heavy-load rows and mode_fall_excursion yes; mode_step_undershoot open
    * - R3
      - Loop 4 winds up during an overload and VOUT overshoots on release; nothing limits the current into
        a short.
@@ -50,9 +51,11 @@ or the figure is not met, and the item stands in signoff/pending.
    * - R4
      - With VIN up and VDD_AO at 0 the level shifter is undefined, so EN_H and EN_HB can both be high.
      - medium
-     - A VDD_AO-good detector in bias forces the disabled state below about 0.8 V.
-     - bias block bench with VDD_AO and VIN ramps; supplies bench (rows supplies_vout,
-       supplies_enables, supplies_ivin)
+     - A VDD_AO-good detector in bias forces the disabled state below about 0.8 V. The core's mode
+       line is FASTR_H and EN_H, so a MODE change while disabled cannot couple into the drawn core's
+       floating nodes (design notes, failure 54).
+     - bias block benches bias_vddao and bias_lines (FAST_CORE with EN low and MODE high); supplies
+       bench (rows supplies_vout, supplies_enables, supplies_ivin)
      - yes
    * - R5
      - A loop whose gain never reaches 0 dB reports 180 degrees, so a dead loop passes the margin rows.
@@ -176,9 +179,11 @@ or the figure is not met, and the item stands in signoff/pending.
      - Economy mode sits on its edge (29 deg at 0 mA, no operating point at two corners, 61 of 120
        mismatch samples lost, 23.9 uA).
      - high
-     - The boost serves economy mode too. No economy section of MP was built.
+     - The boost serves economy mode too. In economy mode a second knee leg, one IREP more into PB and
+       a quarter threshold leg for ea2's upper clamp are switched in. No economy section of MP was
+       built.
      - stb_eco at 0, 1, 3 and 10 mA at every corner; step_eco; accuracy samples
-     - step_eco yes; the economy margins, accuracy and iq_eco open
+     - step_eco and the economy margins yes; accuracy and iq_eco open
    * - F5
      - The whole circuit has no operating point that ngspice finds unaided.
      - high

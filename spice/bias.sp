@@ -1,5 +1,5 @@
 * sigrail bias generator
-.subckt bias VIN VDD_AO ENR_H FASTR_H FASTR_HB EN_H EN_HB NB_CORE PB_CORE NB_EA1 PB_VSET NB_EA2 VSS
+.subckt bias VIN VDD_AO ENR_H FASTR_H FASTR_HB EN_H EN_HB NB_CORE PB_CORE NB_EA1 PB_VSET NB_EA2 FAST_CORE VSS
 
 * beta multiplier
 * M1 and M2 run in weak inversion, so the core current is close to n*Vt*ln(8)/R and tracks
@@ -61,6 +61,17 @@ XME7 EN_HB EN_H VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XME8 EN_HB EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 Cw_enable_n enable_n VSS 2f  $ estimated wire load
 Cw_enable_mid enable_mid VSS 1f  $ estimated wire load
+
+* mode line to the core, low while disabled
+* The core's FAST line couples 2.6 fF into SLOPE_GATE in the drawn core, which floats while the bias
+* is off. A mode change with EN low lifted it 0.19 V, and XMMIRO then drew 10 uA from VIN for 0.3 us.
+* FAST_CORE = FASTR_H and EN_H, so the line moves only while the core is biased.
+XMF1 fast_core_mid FASTR_HB VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1  $ series pair, small: it drives only the core's two switch gates
+XMF2 FAST_CORE EN_HB fast_core_mid VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMF3 FAST_CORE FASTR_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMF4 FAST_CORE EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+Cw_fast_core_mid fast_core_mid VSS 1f  $ estimated wire load
+Cw_fast_core FAST_CORE VSS 5f  $ estimated wire load, the run to the core
 
 * NB lines, economy leg plus switched fast leg
 * Leg widths are trimmed at tt. Fingers stay near the reference finger width, because the hv

@@ -28,7 +28,7 @@ XDM4 mode mode_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 * level shifters and bias
 XLEN vin_shift vddao en enr_h enr_hb 0 lvl
 XLMODE vin_shift vddao mode fastr_h fastr_hb 0 lvl
-XDUT vin_bias vddao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 0 bias
+XDUT vin_bias vddao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
 
 * consumer diodes with ammeters
 VANC nb_core nb_core_d 0
@@ -43,7 +43,7 @@ VAPV pb_vset_d pb_vset 0
 XLPV pb_vset_d pb_vset_d vin_load vin_load sg13_hv_pmos w=2u l=1u ng=1
 
 .control
-save en mode en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 i(VANC) i(VANE1) i(VANE2) i(VAPC) i(VAPV) i(VVINB)
+save en mode en_h en_hb fast_core fastr_h nb_core pb_core nb_ea1 pb_vset nb_ea2 i(VANC) i(VANE1) i(VANE2) i(VAPC) i(VAPV) i(VVINB)
 tran 2n 16u 0 2n
 
 * average the lines in each state
@@ -120,8 +120,24 @@ meas tran en_h_on min v(en_h) from=4u to=8.9u
 meas tran en_hb_on max v(en_hb) from=4u to=8.9u
 meas tran en_h_off max v(en_h) from=10u to=11.9u
 meas tran en_hb_off min v(en_hb) from=10u to=11.9u
+* the core's mode line (mid-rail 0.9 V at VIN 1.8 V): high only in fast mode while enabled, and low while EN is low with MODE high
+meas tran fast_core_eco max v(fast_core) from=1.1u to=4.9u
+meas tran fast_core_on min v(fast_core) from=5.1u to=8.9u
+meas tran fast_core_off max v(fast_core) from=9.1u to=11.9u
+let t_fastr = 1
+let t_fast_core = 2
+meas tran t_fastr when v(fastr_h)=0.9 rise=1
+meas tran t_fast_core when v(fast_core)=0.9 rise=1
+let fast_core_delay_ns = (t_fast_core - t_fastr)*1e9
+let fast_core_eco_v = fast_core_eco
+let fast_core_on_v = fast_core_on
+let fast_core_off_v = fast_core_off
 
 echo "i_nb_core_fast_ua = $&i_nb_core_fast_ua"
+echo "fast_core_eco_v = $&fast_core_eco_v"
+echo "fast_core_on_v = $&fast_core_on_v"
+echo "fast_core_off_v = $&fast_core_off_v"
+echo "fast_core_delay_ns = $&fast_core_delay_ns"
 echo "i_nb_core_eco_ua = $&i_nb_core_eco_ua"
 echo "i_pb_core_fast_ua = $&i_pb_core_fast_ua"
 echo "i_pb_core_eco_ua = $&i_pb_core_eco_ua"

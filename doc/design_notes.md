@@ -19,7 +19,7 @@ same netlists.
 | ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output, VMIR clamp to 50 to 80 mV above VOUT that lifts EAO | input units 1/4 um, tail 5 uA fast |
 | vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VSET, VSET bypass to VSS | C_C 0.87 pF, R_Z 16 kOhm, bypass 1.9 pF |
 | ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower (upper knee at +29 to +44 mV, lower at -155 to -200 mV; a quarter threshold leg switched on in economy mode through port ECO), VB reset to about 0.85 V while disabled, soft start through the tail current into C_R | pair 8/5 um (40 um2), C_R 2.6 pF, ramp 1.3 to 1.9 us |
-| bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling, EN_HB = NAND(ENR_H, good) | core 0.5 uA, start-up 0.14 to 0.33 us |
+| bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling, EN_HB = NAND(ENR_H, good), the core's mode line FAST_CORE = FASTR_H and EN_H (a NOR of FASTR_HB and EN_HB) | core 0.5 uA, start-up 0.14 to 0.33 us |
 | lvl | lv input inverter on VDD_AO, hv pair with cross-coupled latch behind a current limiter, output buffers on VIN | limiter 0.3/48 um |
 | cout | 16 cap_cmim units of 64.5 by 64.5 um | 100.0 pF at typical |
 
@@ -512,6 +512,23 @@ Each entry gives what was seen, its cause and the fix.
     traced further. Both devices now sit at the ends of their rows, and DRC and LVS are clean. The
     router's weakness stays: a device inserted inside a row can short two nets, and LVS is the only
     guard.
+54. **A mode change with EN low drew 1.5 uA from VIN.** In the supplies bench's VDD_AO ramp at VIN
+    1.98 V, with EN low and MODE following VDD_AO, the mode level shifter flips at 6.78 us and FAST
+    rises. Saving every node of a copy of the tt run (extracted core) showed SLOPE_GATE lifted from
+    0.57 to 0.76 V within 5 ns: the drawn core's FAST route couples 2.6 fF into it, and it floats
+    while the bias is off. XMCG then pulled SLOPE_MIRROR down, and XMMIRO drew up to 10 uA into BOOST,
+    decaying over about 0.3 us, so the core's supply averaged 1.54 uA over the next microsecond
+    (supplies_ivin 1.52 uA at tt, bench run of supplies after the economy legs were added; 0.81 uA
+    before them, when the core had no FAST line). Fix: the bias block gives the core its own
+    mode line, FAST_CORE = FASTR_H and EN_H, so FAST cannot move while the core is off; it rises
+    with EN_H in fast mode, inside the start-up window. supplies_ivin is 0.819 uA at tt (bench run of
+    supplies, extracted core), where the worst microsecond is now the VDD_AO-good detector's
+    crossing at 12 us; undershoot_fast at tt is 131.4 mV, as before (131.3 mV). On the bias_lines
+    block bench FAST_CORE stays below 1 nV with EN low and MODE high and follows FASTR_H within
+    0.1 ns. A first fix, a pull-up holding SLOPE_MIRROR at VIN while disabled (as XMRISEOFF holds
+    RISE), also met the row (0.820 uA at tt), but placing the device moved the script's routes:
+    EN_H gained 40 fF, SLOPE_MIRROR and SLOPE_GATE 4 fF each and VG 10 fF, and undershoot_fast at tt
+    went from 131.3 to 146.6 mV (bench runs of step_fast, extracted core). It was removed.
 
 ## Attempts on rows missed at typical
 
