@@ -8,10 +8,11 @@ FVF Voltage Regulator with Enhanced Load Regulation" (Manda, Pakala and Furth), 
 
 Every block is a hand-written SPICE subcircuit. The core (pass device, folded-FVF buffer and RC
 network) is drawn from the kit's PCells, is DRC and LVS clean, and is simulated as its extracted
-layout in every deck bench. The regulator meets its DC, function and fast-mode stability rows at every
-corner and its economy load step. The fast load step, the start-up peak, economy mode's margins and
-quiescent current, and the second-step benches are not met yet, and the model and the controller are
-not built (see signoff/pending).
+layout in every bench, the AC benches included. The regulator meets its DC, function, start-up,
+stability (both modes), economy load step, VDD_AO-loss, short and supply-ramp rows at every corner.
+The fast load step (127 to 240 mV against 120 mV), accuracy under mismatch, economy quiescent
+current, the release after an overload, the step after a mode change, bursts and the plain operating
+point are not met, and the model and the controller are not built (see signoff/pending).
 
 ## Block diagram
 
@@ -46,22 +47,28 @@ would keep the output at 0 V forever.
 
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Source | Status |
 |---|---|---|---|---|
-| VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.20 mV (0.25 mV at tt) | extracted core | met |
-| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0118 mV/mA | extracted core | met |
-| Output accuracy with mismatch, both modes | 20 mV | 384 mV (economy mode) | extracted core | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 237.9 mV (129.1 mV at tt) | extracted core | missed |
-| Undershoot, drawn core alone | 120 mV | 237.9 mV (128.4 mV at tt) | extracted core | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 38.8 mV | extracted core | met |
-| Quiescent current, fast / economy (tt) | 150 / 20 uA | 136.5 / 32.0 uA | extracted core | met / missed |
-| Start-up settling / peak | 5 us / 1.30 V | 4.22 us / 1.84 V | extracted core | met / missed |
-| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 48.4 deg (buffer, ss_cold) | schematic core | met |
-| Loop 1 in fast mode on the drawn core (one-off run) | 35 deg | 37.1 deg at ff_hot | extracted core | met there, not yet a sign-off figure |
-| Phase margins in economy mode | 35 deg | no operating point at ss_cold, 1 mA | schematic core | missed |
-| Supply rejection at 100 kHz (stretch) | 30 dB | 28.6 dB | schematic core | printed |
+| VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.19 mV (0.24 mV at tt) | extracted core | met |
+| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0115 mV/mA | extracted core | met |
+| Output accuracy with mismatch, both modes | 20 mV | 124.6 mV, 15 of 120 samples outside | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 240.2 mV (131.4 mV at tt) | extracted core | missed |
+| Undershoot, drawn core alone | 120 mV | 240.2 mV (130.8 mV at tt) | extracted core | missed |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 57.1 mV | extracted core | met |
+| Quiescent current, fast / economy (tt) | 150 / 20 uA | 137.4 / 32.3 uA | extracted core | met / missed |
+| Start-up settling / peak | 5 us / 1.30 V | 4.70 us / 1.238 V | extracted core | met |
+| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 38.97 deg (loop 1, ff_hot, 10 mA) | extracted core | met |
+| Phase margins in economy mode, 0 to 10 mA | 35 deg | 35.43 deg (loop 1, ff_hot, 3 mA) | extracted core | met |
+| VDD_AO lost at 10 mA, VOUT peak | 1.30 V | 1.235 V | extracted core | met |
+| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 16.4 mV / 0.99 uA | extracted core | met |
+| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.643 V / 1.257 V | extracted core | missed / met |
+| Short current | 30 mA | 27.3 mA | extracted core | met |
+| Step 1 us after MODE rises / excursion after MODE falls | 120 mV | 685.6 mV / 91.4 mV | extracted core | missed / met |
+| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 680.0 mV | extracted core | missed |
+| Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 38.97 deg / 28.6 dB | extracted core | printed |
 
-The figures come from the clean-clone CI run recorded in doc/design_notes.md, which holds every
-other row, the block-bench figures and the corner crossings. The AC benches still simulate the schematic core, so the stability rows are judged
-on the schematic, and a one-off run of loop 1 on the extracted core is quoted beside them.
+Every figure comes from the clean-clone CI run named under Results in doc/design_notes.md, which
+holds every row at each corner, the block-bench figures and the corner crossings. Every bench
+simulates the extracted core through the core cell's layout key; the drawn core alone runs in
+signoff/sigrail_core.toml.
 
 ## The drawn core
 
@@ -71,7 +78,7 @@ on the schematic, and a one-off run of loop 1 on the extracted core is quoted be
 reads the core's netlists, places the kit's PCells from its tables and writes build/layout/core.gds
 and doc/core_layout.png. It stops with a message when `$PDK_ROOT` is unset or the PCell library is
 missing, and when its tables and the netlists differ. The GDS is never committed. The core takes
-59,396 um2, over twice the 150 by 150 um of the plan.
+60,207 um2, over twice the 150 by 150 um of the plan.
 
 ## Use
 

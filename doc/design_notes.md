@@ -233,52 +233,61 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` recorded under CI duration, with the
-extracted core in every deck bench and the schematic core in the AC benches. The bench runs quoted in
-the sections above gave the same figures.
+The figures below come from the clean-clone run of `.ci/run` of the commit "Hold the core's mode line
+low while disabled, so that a MODE change with EN low no longer lifts the slope detector's floating
+gate", recorded under CI duration. Every bench, the AC benches included, simulated the extracted core;
+the drawn core's own step comes from signoff/sigrail_core.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function, worst VOUT error (mV) | 20 | 0.25 | 1.20 | 0.78 | met |
-| load regulation (mV/mA) | 0.3 | 0.0084 | 0.0067 | 0.0118 | met |
-| accuracy over line, load, corners and mismatch (mV) | 20 | 363 | 384 | 248 | missed |
-| fast undershoot (mV) | 120 | 129.1 | 237.9 | 123.8 | missed |
-| economy undershoot (mV) | 100 | 38.0 | 31.4 | 38.8 | met |
-| iq fast / economy (uA) | 150 / 20 | 136.5 / 32.0 | | | met / missed |
-| start-up settling (us) | 5 | 2.42 | 4.22 | 2.11 | met |
-| start-up peak (V) | 1.30 | 1.81 | 1.77 | 1.84 | missed |
-| drawn core alone, fast undershoot (mV) | 120 | 128.4 | 237.9 | 123.0 | missed |
-| bias start-up (us) | 0.5 | 0.17 | 0.32 | 0.15 | met |
-| fast loop margins | 35 deg | see Stability readings | | | met (schematic core) |
-| economy loop margins | 35 deg | met | no operating point at 1 mA | loop 4 DC gain -14 dB at 0 mA | missed |
-| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.21 | 1.23 | 1.22 | met |
-| supplies: VOUT / enables / I(VIN) | 0.1 V / 0 / 1 uA | 12 mV / 0 / 0.76 uA | 11 mV / 0 / 0.92 uA | 15 mV / 0 / 1.03 uA | I(VIN) missed at ff_hot |
-| overload release, short release (V) | 1.30 | 1.63, 1.79 | 1.61, 1.61 | 1.59, 1.97 | missed |
-| short current (mA) | 30 | | | 62.8 | missed |
-| mode step undershoot (mV) | 120 | 542 | 676 | 235 | missed |
-| burst undershoot (mV) | 120 | 503 | 681 | 421 | missed |
-| supply rejection at 100 kHz (dB, stretch) | 30 | | 28.6 | | printed |
+| function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
+| load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 100.0 (2 outside) | 124.6 (13 outside) | 15.1 | missed |
+| fast undershoot (mV) | 120 | 131.4 | 240.2 | 127.2 | missed |
+| drawn core alone, fast undershoot (mV) | 120 | 130.8 | 240.2 | 126.6 | missed |
+| economy undershoot (mV) | 100 | 41.2 | 26.7 | 57.1 | met |
+| iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
+| start-up settling (us) | 5 | 2.70 | 4.70 | 2.29 | met |
+| start-up peak (V) | 1.30 | 1.235 | 1.232 | 1.238 | met |
+| bias start-up (us) | 0.5 | 0.16 | 0.32 | 0.16 | met |
+| loop 1 margin, fast (deg) | 35 | 43.95 | 46.80 | 38.97 | met |
+| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 35.80 / 40.93 | 39.44 / 50.09 | 44.69 / 35.43 | met |
+| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 40.38 (buffer, fast 1 mA) | 42.83 | 40.81 | met |
+| loop 1 DC return ratio, both modes (dB) | 20 | 38.7 | 35.1 | 39.4 | met |
+| loop 4 DC return ratio, both modes (dB) | 40 | 49.5 | 49.9 | 42.6 | met |
+| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.206 | 1.235 | 1.210 | met |
+| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.7 / 0 / 0.82 | 8.9 / 0 / 0.88 | 16.4 / 0 / 0.99 | met |
+| overload release peak (V) | 1.30 | 1.643 | 1.609 | 1.610 | missed |
+| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.214 / 21.7 | 1.257 / 27.3 | met |
+| mode: step 1 us after MODE rises / excursion after MODE falls (mV) | 120 / 120 | 449.0 / 66.0 | 685.6 / 41.9 | 175.4 / 91.4 | missed / met |
+| burst undershoot (mV) | 120 | 486.6 | 680.0 | 421.8 | missed |
+| op converged by plain Newton | 1 | not measured | | | missed |
+| loop 1 margin of 50 deg (stretch) | 50 | 43.95 | 46.80 | 38.97 | printed |
+| supply rejection at 100 kHz (dB, stretch) | 30 | 36.0 | 28.6 | 38.2 | printed |
 
-The worst corner is given where only one is listed.
+Where a row has several loads or supply ends at a corner, the worst of them is given. The op bench
+prints no figure because ngspice finds no operating point (see Start-up and the operating point).
 
 ## Bench times
 
-| Bench | Time at tt on one thread |
-|---|---|
-| step_fast | 13 s (211 s before the time-step change) |
-| step_eco | 12 s |
-| function | 13 s |
-| dc | 18 s for each of its runs |
-| iq | 14 s |
-| vddao_loss | 16 s |
-| startup | 2 to 4 s for each of its 12 runs |
-| mode, overload | 11 s, 13 s |
-| supplies, bursts | 25 s each |
-| stb_fast, stb_eco | 9 s (settle and 18 AC runs) |
-| psrr | 7 s |
+| Bench | First cut, tt, two jobs at once | Last CI run, tt, eight jobs at once |
+|---|---|---|
+| step_fast | 13 s (211 s before the time-step change) | 42 s |
+| step_eco | 12 s | 39 s |
+| function | 13 s | 38 s |
+| dc | 18 s for each of its runs | 17 s (the run without mismatch) |
+| iq | 14 s | 35 s |
+| vddao_loss | 16 s | 58 s |
+| startup | 2 to 4 s for each of its 12 runs | 6 s for each run |
+| mode, overload | 11 s, 13 s | 37 s, 38 s |
+| supplies, bursts | 25 s each | 83 s, 69 s |
+| stb_fast, stb_eco | 9 s (settle and 18 AC runs) | not read |
+| psrr | 7 s | not read |
 
-These come from single runs with two jobs at once on the first-cut core. About three quarters of the
-sign-off run's simulation time is dc's mismatch samples.
+The first column comes from single runs on the first-cut core. The second is the time from each run
+deck's writing to its log's last write in the clean-clone CI run named under Results, one thread a
+run with eight runs at once on 8 cores, on the extracted core; the AC benches' times were not read
+from that run. No run was made on a machine with 2 cores.
 
 ## Design failures
 
@@ -528,7 +537,12 @@ Each entry gives what was seen, its cause and the fix.
     0.1 ns. A first fix, a pull-up holding SLOPE_MIRROR at VIN while disabled (as XMRISEOFF holds
     RISE), also met the row (0.820 uA at tt), but placing the device moved the script's routes:
     EN_H gained 40 fF, SLOPE_MIRROR and SLOPE_GATE 4 fF each and VG 10 fF, and undershoot_fast at tt
-    went from 131.3 to 146.6 mV (bench runs of step_fast, extracted core). It was removed.
+    went from 131.3 to 146.6 mV (bench runs of step_fast, extracted core). It was removed. Before
+    the cause was found, tying the economy PB switch's gate off in a copy gave 1.34 uA, and tying
+    off the ea2 and knee switches' gates changed nothing (bench runs of supplies at tt). In the last
+    CI run the row reads 0.82, 0.88 and 0.99 uA at tt, ss_cold and ff_hot, so at ff_hot it is met by
+    about 1%. There the worst microsecond is 10 to 11 us, near the top of the VDD_AO ramp, where
+    the ff_hot run's current was not broken down by block.
 
 ## Attempts on rows missed at typical
 
@@ -590,9 +604,18 @@ Each entry gives what was seen, its cause and the fix.
 
 ## CI duration
 
-The first-cut `.ci/run` took 578 to 594 s on a clean clone. This step added the drawn core, its
+The first-cut `.ci/run` took 578 to 594 s on a clean clone. The second step added the drawn core, its
 sign-off configuration, the second-step benches and the planted faults. One run of `.ci/run` on a
 clean clone of the commit "Give every pending row a full reason", with an empty HOME and 8 cores, took
 1403 s and ended in SIGNOFF OPEN on both configurations (sigrail: spec 1302 s, faults 45 s;
-sigrail_core: DRC 7 s, LVS 1 s, spec 45 s, faults 3 s). Every CI run prints its own duration on its
-last line.
+sigrail_core: DRC 7 s, LVS 1 s, spec 45 s, faults 3 s). A run on a clean clone of the commit "List
+the rows that the bench runs still miss, and the drawn core's area as a shortfall" took 1322 s and
+ended in SIGNOFF FAIL on sigrail.toml, whose only unlisted miss was supplies_ivin (1.52 uA, design
+failure 54); make stopped there, so sigrail_core.toml did not run.
+
+The last run, on a clean clone of the commit "Hold the core's mode line low while disabled, so that a
+MODE change with EN low no longer lifts the slope detector's floating gate", with an empty HOME, CI
+set and 8 cores, took 725 s and exited 0: 46 unit tests passed, the core was drawn, sigrail.toml
+ended in SIGNOFF OPEN (spec 40 of 53 items passed in 611 s, faults 44 s) and sigrail_core.toml in
+SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction 1 s, spec 1 of 2 items in 55 s, faults 3 s). The figures
+under Results come from it. Every CI run prints its own duration on its last line.
