@@ -134,10 +134,6 @@ let fast_core_on_v = fast_core_on
 let fast_core_off_v = fast_core_off
 
 echo "i_nb_core_fast_ua = $&i_nb_core_fast_ua"
-echo "fast_core_eco_v = $&fast_core_eco_v"
-echo "fast_core_on_v = $&fast_core_on_v"
-echo "fast_core_off_v = $&fast_core_off_v"
-echo "fast_core_delay_ns = $&fast_core_delay_ns"
 echo "i_nb_core_eco_ua = $&i_nb_core_eco_ua"
 echo "i_pb_core_fast_ua = $&i_pb_core_fast_ua"
 echo "i_pb_core_eco_ua = $&i_pb_core_eco_ua"
@@ -162,5 +158,9 @@ echo "en_h_on_min_v = $&en_h_on"
 echo "en_hb_on_max_v = $&en_hb_on"
 echo "en_h_off_max_v = $&en_h_off"
 echo "en_hb_off_min_v = $&en_hb_off"
+echo "fast_core_eco_v = $&fast_core_eco_v"
+echo "fast_core_on_v = $&fast_core_on_v"
+echo "fast_core_off_v = $&fast_core_off_v"
+echo "fast_core_delay_ns = $&fast_core_delay_ns"
 .endc
 .end
