@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff pending lvnodes blocks clean
+.PHONY: sim test unit signoff pending lvnodes blocks clean ctrl flow gates
 
 sim:
 	$(SIGNOFF) sim signoff/sigrail.toml function --corner tt
@@ -64,3 +64,15 @@ layout:
 	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set, so the SG13G2 kit cannot be found"; exit 1; }
 	@test -d "$(PCELL_LIBRARY)" || { echo "make layout: the SG13G2 PCell library is missing at $(PCELL_LIBRARY)"; exit 1; }
 	$(KLAYOUT_PYTHON) scripts/layout_core.py
+
+# Controller benches in Icarus: the self-checking bench around the model and the reset test
+ctrl:
+	bash benches/ctrl/run.sh
+
+# Controller through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# Controller's gate netlist for the transistor benches, from the RTL through Yosys
+gates:
+	$(PYTHON) scripts/ctrl_gates.py

@@ -14,7 +14,15 @@ vmode mode_drive 0 {vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
-xdut vin vout 0 vref vdd_ao en mode sigrail
+* controller: 16 MHz clock, reset released at 0.1 us
+vclock_control clock_control 0 0
+a_clock clock_control clk clock_16mhz
+.model clock_16mhz d_osc(cntl_array=[0 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0)
+vrst rst_drive 0 pwl(0 0 0.1u 0 0.101u {vdd_ao})
+xrst rst_drive rst_n vdd_drive 0 logic_driver
+
+xdut vin vout 0 vref vdd_ao en mode clk rst_n rdy sigrail
+crdy rdy 0 10f
 
 * load current: six bursts of 10 mA, 2 us long, with gaps of 2, 1, 0.5, 0.2 and 0.1 us, 10 ns edges
 * Bursts start at 10, 14, 17, 19.5, 21.7 and 23.8 us. The points after each edge are breakpoints

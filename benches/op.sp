@@ -18,7 +18,9 @@ vmode mode_drive 0 dc {fast*vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
-xdut vin vout 0 vref vdd_ao en mode sigrail
+* the analog regulator alone: the controller's XSPICE gates would decide the operating point's
+* first Newton step before the enables are known (design notes)
+xdut vin vout 0 vref vdd_ao en mode sigrail_analog
 iset 0 gate dc {iload}
 xref gate 0 load_reference
 xload vout gate 0 load_sink

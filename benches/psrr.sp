@@ -14,7 +14,9 @@ vmode mode_drive 0 {vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
-xdut vin vout 0 vref vdd_ao en mode sigrail
+* the analog regulator alone, because the controller's XSPICE gates stop ngspice's operating point
+* from converging at the settled point (design notes)
+xdut vin vout 0 vref vdd_ao en mode sigrail_analog
 
 * load, mirrored from the bench current
 iload_ref 0 gate dc {iload}

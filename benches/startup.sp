@@ -16,7 +16,15 @@ vmode mode_drive 0 {vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
-xdut vin vout 0 vref vdd_ao en mode sigrail
+* controller: 16 MHz clock, reset released at 0.1 us
+vclock_control clock_control 0 0
+a_clock clock_control clk clock_16mhz
+.model clock_16mhz d_osc(cntl_array=[0 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0)
+vrst rst_drive 0 pwl(0 0 0.1u 0 0.101u {vdd_ao})
+xrst rst_drive rst_n vdd_drive 0 logic_driver
+
+xdut vin vout 0 vref vdd_ao en mode clk rst_n rdy sigrail
+crdy rdy 0 10f
 vhalf half_ao 0 {vdd_ao/2}
 
 iset 0 gate {iload}
@@ -27,7 +35,7 @@ xload vout gate 0 load_sink
 .control
 * save only what is measured
 * The beta multiplier's M2 current shows the bias core itself, ahead of every line it feeds.
-save v(vout) v(en) v(half_ao) v(lv_stress) @n.xdut.xbias.xm2.nsg13_hv_nmos[ids]
+save v(vout) v(en) v(half_ao) v(lv_stress) @n.xdut.xanalog.xbias.xm2.nsg13_hv_nmos[ids]
 
 * Steps stay short at the PWL edges of the ramp and of EN, and the 20 ns ceiling serves the rest.
 tran 10n 6.5u 0 20n uic
@@ -56,7 +64,7 @@ end
 meas tran lv_stress_v max v(lv_stress) from=0 to=6.5u
 
 * bias core within 10 % of its final current
-let bias_current = @n.xdut.xbias.xm2.nsg13_hv_nmos[ids]
+let bias_current = @n.xdut.xanalog.xbias.xm2.nsg13_hv_nmos[ids]
 meas tran bias_final avg bias_current from=6u to=6.5u
 if bias_final gt 10n and t_enable lt 99
   let outside = (abs(bias_current/bias_final - 1) gt 0.1) * (time gt t_enable)

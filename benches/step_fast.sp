@@ -14,7 +14,15 @@ vmode mode_drive 0 {vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
-xdut vin vout 0 vref vdd_ao en mode sigrail
+* controller: 16 MHz clock, reset released at 0.1 us
+vclock_control clock_control 0 0
+a_clock clock_control clk clock_16mhz
+.model clock_16mhz d_osc(cntl_array=[0 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0)
+vrst rst_drive 0 pwl(0 0 0.1u 0 0.101u {vdd_ao})
+xrst rst_drive rst_n vdd_drive 0 logic_driver
+
+xdut vin vout 0 vref vdd_ao en mode clk rst_n rdy sigrail
+crdy rdy 0 10f
 
 * load current: 0.5 uA idle, 10 mA from 10 us, back at 13 us, both edges 10 ns
 * The idle current keeps the reference diode conducting, so its gate follows the ramp from the first nanosecond.

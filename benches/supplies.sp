@@ -4,7 +4,7 @@
 
 * Three regulators share the run, each started from zero (never from an operating point) with EN low.
 * xrise and xslow see VIN ramp in 1 us and in 15 us with VDD_AO at 0, and xao sees VDD_AO ramp
-* from 2 to 12 us at VIN 1.98 V.
+* from 2 to 12 us at VIN 1.98 V. Each controller's clock is stopped, and its reset follows VDD_AO.
 vrefs vref_source 0 1.2
 rref_rise vref_source vref_rise 10k
 rref_slow vref_source vref_slow 10k
@@ -15,14 +15,20 @@ vin_rise vin_rise 0 pwl(0 0 1u {vdd})
 vao_rise vdd_ao_rise 0 0
 xen_rise vdd_ao_rise en_rise vdd_ao_rise 0 logic_driver
 xmode_rise vdd_ao_rise mode_rise vdd_ao_rise 0 logic_driver
-xrise vin_rise vout_rise 0 vref_rise vdd_ao_rise en_rise mode_rise sigrail
+xrst_rise vdd_ao_rise rst_n_rise vdd_ao_rise 0 logic_driver
+a_clock_rise clk_rise clock_stopped
+xrise vin_rise vout_rise 0 vref_rise vdd_ao_rise en_rise mode_rise clk_rise rst_n_rise rdy_rise sigrail
+crdy_rise rdy_rise 0 10f
 
 * slow VIN ramp, VDD_AO at 0
 vin_slow vin_slow 0 pwl(0 0 15u {vdd})
 vao_slow vdd_ao_slow 0 0
 xen_slow vdd_ao_slow en_slow vdd_ao_slow 0 logic_driver
 xmode_slow vdd_ao_slow mode_slow vdd_ao_slow 0 logic_driver
-xslow vin_slow vout_slow 0 vref_slow vdd_ao_slow en_slow mode_slow sigrail
+xrst_slow vdd_ao_slow rst_n_slow vdd_ao_slow 0 logic_driver
+a_clock_slow clk_slow clock_stopped
+xslow vin_slow vout_slow 0 vref_slow vdd_ao_slow en_slow mode_slow clk_slow rst_n_slow rdy_slow sigrail
+crdy_slow rdy_slow 0 10f
 
 * VDD_AO ramp at VIN 1.98 V, MODE following VDD_AO
 vin_ao vin_ao 0 pwl(0 0 1u 1.98)
@@ -30,7 +36,12 @@ vao_ao vdd_ao_ao 0 pwl(0 0 2u 0 12u {vdd_ao})
 ven_ao en_drive_ao 0 0
 xen_ao en_drive_ao en_ao vdd_ao_ao 0 logic_driver
 xmode_ao vdd_ao_ao mode_ao vdd_ao_ao 0 logic_driver
-xao vin_ao vout_ao 0 vref_ao vdd_ao_ao en_ao mode_ao sigrail
+xrst_ao vdd_ao_ao rst_n_ao vdd_ao_ao 0 logic_driver
+a_clock_ao clk_ao clock_stopped
+xao vin_ao vout_ao 0 vref_ao vdd_ao_ao en_ao mode_ao clk_ao rst_n_ao rdy_ao sigrail
+crdy_ao rdy_ao 0 10f
+
+.model clock_stopped d_pulldown
 
 .save v(vin_rise) v(vin_slow) v(vin_ao) v(vout_rise) v(vout_slow) v(vout_ao) i(vin_rise) i(vin_slow) i(vin_ao)
 + v(xrise.en_h) v(xrise.en_hb) v(xslow.en_h) v(xslow.en_hb) v(xao.en_h) v(xao.en_hb)

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import netlist  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH_NODES = ["vin", "vout", "0", "vref", "vdd_ao", "en", "mode"]
+BENCH_NODES = ["vin", "vout", "0", "vref", "vdd_ao", "en", "mode", "clk", "rst_n", "rdy"]
 
 
 def voltage(node):

@@ -10,8 +10,17 @@
 .include "vset.sp"
 .include "ea2.sp"
 .include "cout.sp"
+.include "ctrl_logic.sp"
+.include "ctrl.sp"
 
-.subckt sigrail VIN VOUT VSS VREF VDD_AO EN MODE
+* controller and analog regulator
+.subckt sigrail VIN VOUT VSS VREF VDD_AO EN MODE CLK RST_N RDY
+xctrl VDD_AO CLK RST_N EN MODE en_a mode_a RDY VSS ctrl
+xanalog VIN VOUT VSS VREF VDD_AO en_a mode_a sigrail_analog
+.ends sigrail
+
+* analog regulator, EN and MODE from the controller
+.subckt sigrail_analog VIN VOUT VSS VREF VDD_AO EN MODE
 
 * enable and mode into the VIN domain
 xlvl_en VIN VDD_AO EN enr_h enr_hb VSS lvl
@@ -29,4 +38,4 @@ xvset VIN eao vmir vset pb_vset fastr_h VSS vset
 xea2 VIN VREF VOUT vb nb_ea2 en_h en_hb fastr_hb VSS ea2
 
 xcout VOUT VSS cout
-.ends sigrail
+.ends sigrail_analog

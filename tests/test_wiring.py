@@ -91,7 +91,7 @@ def same_wiring(reference, opened):
 @pytest.mark.parametrize("deck", DECKS)
 def test_stability_deck_wires_as_the_top_level(deck):
     print(f"comparing {deck} with spice/sigrail.sp")
-    reference = blocks(netlist.read(os.path.join(ROOT, "spice", "sigrail.sp")), "sigrail")
+    reference = blocks(netlist.read(os.path.join(ROOT, "spice", "sigrail.sp")), "sigrail_analog")
     cells = netlist.read(os.path.join(ROOT, "benches", deck))
     items = blocks(cells, "sigrail_open")
     opened, found = merge_probes(items)
@@ -120,7 +120,7 @@ def test_a_miswired_deck_is_caught(tmp_path, first, old, new):
     assert swapped != text
     path = tmp_path / "stb_open.inc"
     path.write_text(swapped.replace('"../spice/', f'"{ROOT}/spice/').replace('"core_open.inc"', f'"{ROOT}/benches/core_open.inc"'))
-    reference = blocks(netlist.read(os.path.join(ROOT, "spice", "sigrail.sp")), "sigrail")
+    reference = blocks(netlist.read(os.path.join(ROOT, "spice", "sigrail.sp")), "sigrail_analog")
     cells = netlist.read(str(path))
     items = blocks(cells, "sigrail_open")
     opened, _ = merge_probes(items)

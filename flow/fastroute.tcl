@@ -1,0 +1,6 @@
+# Global routing layers
+
+# Take 30% off every layer's capacity, against the platform's 5%, so that detailed routing
+# starts from guides with room to spare
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

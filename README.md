@@ -38,10 +38,40 @@ VOUT falls fast and M8 lets go, which carries the fast load step.
 | VDD_AO | supply | 1.08 to 1.32 V | logic supply for EN and MODE |
 | EN | input | VDD_AO logic | low disables every block and holds VG at VIN |
 | MODE | input | VDD_AO logic | high selects fast mode, low economy mode |
+| CLK | input | VDD_AO logic, up to 16 MHz | controller clock, the always-on clock |
+| RST_N | input | VDD_AO logic | controller reset, active low |
+| RDY | output | VDD_AO logic | high once the output has settled after EN |
 
 VDD_AO must come from a separate supply that is valid before EN rises. Never connect it to VOUT.
 While VDD_AO is below about 0.9 V the regulator holds itself disabled, so a VDD_AO taken from VOUT
 would keep the output at 0 V forever.
+
+## Controller
+
+The controller (rtl/sigrail_ctrl.sv) runs on VDD_AO from CLK and sits between the pins and the
+analog regulator. EN reaches the regulator without a clock, so start-up never waits for CLK. When
+MODE rises, fast mode is selected at once. Fast mode is left only after MODE has been low for
+N_HOLD + 2 cycles of CLK (two for the synchroniser), so a burst that is still drawing current keeps
+its bias. A MODE pulse shorter than a clock period starts the hold as well. RDY rises N_RDY + 2
+cycles after EN and falls as soon as EN falls. Any time with EN low, however short, restarts the
+count.
+
+| Parameter | Default | At 16 MHz |
+|---|---|---|
+| N_HOLD | 16 | fast mode held 1.1 us after MODE falls |
+| N_RDY | 96 | RDY 6.1 us after EN |
+
+Choose N_RDY so that N_RDY cycles last 5 us or more at the clock in use, because the output settles
+within 5 us of EN. While RST_N is low, EN still passes, RDY is low and fast mode is selected. Fast
+mode lasts for N_HOLD + 2 cycles after reset is released, because MODE is captured without a clock
+by registers that reset into the fast state. Economy mode therefore needs CLK running.
+
+In the transistor benches the controller runs as gates. scripts/ctrl_gates.py synthesises the RTL
+with Yosys and writes spice/ctrl_logic.sp, a netlist of XSPICE gates and flip-flops, and
+spice/ctrl.sp drives the regulator's enable and mode lines from it through hv inverters on VDD_AO.
+The benches drive CLK from a 16 MHz XSPICE clock. The AC benches (stb_fast, stb_eco, psrr) and the
+op bench drive the analog regulator (subcircuit sigrail_analog) directly, because ngspice's
+operating point fails from the settled point with the gates present (see the design notes).
 
 ## Results
 
@@ -83,7 +113,8 @@ missing, and when its tables and the netlists differ. The GDS is never committed
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout's Python module, Python 3 with NumPy
-and pytest, and the sign-off command `signoff`, which the project needs and does not contain.
+and pytest, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the
+sign-off command `signoff`, which the project needs and does not contain.
 `.ci/run` installs the Python packages and checks for the rest.
 
 | Command | What it does |
@@ -94,6 +125,9 @@ and pytest, and the sign-off command `signoff`, which the project needs and does
 | `make blocks` | runs the block benches in benches/blocks at typical with plain ngspice (outside sign-off) |
 | `make crossings` | runs each block's shortest block bench at the corner crossings and writes build/crossings/figures.txt (outside CI) |
 | `make lvnodes` | rewrites benches/lv_stress.inc from the netlists |
+| `make gates` | rewrites spice/ctrl_logic.sp, the controller's gates, from the RTL through Yosys |
+| `make ctrl` | runs the controller's self-checking bench around the model and its reset test in Icarus |
+| `make flow` | runs the controller through the kit's stock OpenROAD flow in build/flow and prints its slack and routing violations |
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints. signoff/sigrail.toml holds the whole
@@ -103,16 +137,20 @@ regulator and signoff/sigrail_core.toml the drawn core alone, with its DRC, LVS 
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file; sigrail.sp is the top level |
+| spice/ | one subcircuit a file; sigrail.sp is the top level, ctrl_logic.sp is generated |
+| rtl/ | the controller, sigrail_ctrl.sv |
+| model/ | the real-number model, sigrail_rnm.sv |
+| flow/ | the controller's OpenROAD flow script, its configuration and constraints |
 | benches/ | the sign-off testbenches, their fixtures and stb_open.inc, the top level opened at the probes |
 | benches/blocks/ | block benches run by `make blocks` and `make crossings` |
+| benches/ctrl/ | the controller's Icarus benches and the script that runs them |
 | scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), layout_core.py, crossings.py, netlist.py and lvnodes.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the stability decks' wiring; tests/faults holds the planted faults |
 | doc/ | design notes, the design review and the layout picture |
 
-benches/lv_stress.inc is generated by scripts/lvnodes.py from the netlists, and a unit test fails
-when it is out of date.
+benches/lv_stress.inc is generated by scripts/lvnodes.py from the netlists, and spice/ctrl_logic.sp
+by scripts/ctrl_gates.py from the RTL. CI fails when either is out of date.
 
 ## Checks not built here
 

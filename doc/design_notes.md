@@ -543,6 +543,41 @@ Each entry gives what was seen, its cause and the fix.
     CI run the row reads 0.82, 0.88 and 0.99 uA at tt, ss_cold and ff_hot, so at ff_hot it is met by
     about 1%. There the worst microsecond is 10 to 11 us, near the top of the VDD_AO ramp, where
     the ff_hot run's current was not broken down by block.
+55. **An analog clock slowed the benches sixfold.** The first controller in the benches was the RTL in
+    ngspice's d_cosim through Icarus, with CLK from a 16 MHz pulse source through the bench's logic
+    driver. A 4 us copy of the function run at tt took 78 s against 12 s with the clock stopped, and the
+    whole function run had not finished after 6 minutes. Each clock edge, every 31 ns, is an analog
+    breakpoint, and the cause was not traced further. Fix: CLK is a digital node, driven by the benches
+    from an XSPICE clock (d_osc), and reaches only the logic. The same copy took 15 s. This departs from
+    the rule that benches feed clocks with real edges, and is kept because the clock drives nothing
+    analog.
+56. **The Icarus co-simulation could not serve every bench.** The supplies bench, with three
+    regulators in one run, stopped with "mismatched XSPICE/co-simulator input counts: 4/0" for the
+    second instance, and the AC decks, which run an operating point before each of their AC runs,
+    printed "This VVP simulation has already run and can not be reused" and returned a dead buffer
+    loop (DC return ratio -76 dB, tt, 1 mA). Icarus runs one simulation a process, once. Fix: the
+    controller runs as gates. scripts/ctrl_gates.py synthesises the RTL with Yosys into generic gates
+    and flip-flops and writes them as XSPICE primitives (spice/ctrl_logic.sp), and the benches need
+    no compiled model.
+57. **The gates stopped the AC decks' operating point.** With the gates, stb_fast at tt and 0 mA
+    failed from its settled point: gmin stepping failed and ngspice fell back to a transient
+    operating point, which the AC runner refuses (bench run of stb_fast, extracted core). The same
+    AC deck converged at once with the controller replaced by wires, and also with its gates
+    replaced by controlled sources in front of the same hv drivers, so the event-driven operating
+    point is the cause. It solves the analog circuit with the enables at their initial digital
+    values first. Fix: the AC benches and the op bench instantiate the analog regulator
+    (sigrail_analog) without the controller. The top level sigrail now holds the controller and
+    sigrail_analog, so the transient benches probe inner nodes under xdut.xanalog. stb_fast,
+    stb_eco and psrr then met every row at tt that they met before.
+58. **The controller lost short MODE pulses and could glitch its mode line.** Its self-checking
+    bench showed that a MODE pulse between two clock edges left fast mode with the pulse, without
+    the hold, and that a pulse across one edge dropped fast mode for 42.5 ns, because nothing held
+    MODE without a clock (Icarus, 16 MHz). Fix: MODE clears two idle-state registers
+    asynchronously (the kit's flip-flops have a reset but no set), so fast mode starts its hold from
+    any pulse and also lasts through reset. Reading the routed netlist then showed the hold term
+    decoded from the count, which could glitch low where several bits change at once (16 to 15, 8
+    to 7). Fix: the hold term has its own register. The bench and the reset test pass on both
+    changes (ctrl.failures 0, ctrl.reset_unknowns 0, `make ctrl`).
 
 ## Attempts on rows missed at typical
 
