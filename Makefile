@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff pending lvnodes blocks clean ctrl flow gates
+.PHONY: sim test unit signoff pending lvnodes blocks clean ctrl flow gates plots
 
 sim:
 	$(SIGNOFF) sim signoff/sigrail.toml function --corner tt
@@ -76,3 +76,7 @@ flow:
 # Controller's gate netlist for the transistor benches, from the RTL through Yosys
 gates:
 	$(PYTHON) scripts/ctrl_gates.py
+
+# Datasheet plots at typical, from signoff sim runs in build/plots (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py
