@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff pending lvnodes blocks clean ctrl flow gates plots
+.PHONY: sim test unit signoff pending lvnodes blocks clean ctrl flow gates plots model
 
 sim:
 	$(SIGNOFF) sim signoff/sigrail.toml function --corner tt
@@ -68,6 +68,10 @@ layout:
 # Controller benches in Icarus: the self-checking bench around the model and the reset test
 ctrl:
 	bash benches/ctrl/run.sh
+
+# Long records on the real-number model in Icarus (enable, MODE sequence, 2 ms burst train), in build/model
+model:
+	bash benches/model/records.sh
 
 # Controller through the kit's stock OpenROAD flow, in build/flow
 flow:
