@@ -145,9 +145,11 @@ or the figure is not met, and the item stands in signoff/pending.
        regulator off while VOUT is 0.
      - medium
      - VDD_AO must come from a separate supply that is valid before EN and must never be connected to
-       VOUT; the pin table says so, the datasheet and model will too, and the model will flag it.
-     - README pin table; model check (not built yet)
-     - README yes; model open
+       VOUT; the README's and the datasheet's pin tables say so, and the model reports VDD_AO absent
+       or following VOUT as an error while EN is high.
+     - README and datasheet pin tables; tests/test_model_vddao.py runs the model's enable record and
+       requires both errors (vddao_faults 3), in CI
+     - yes
    * - F1
      - 0 to 10 mA in fast mode pulls VOUT to 0.18 V, because the sense path through C_S draws every
        pull-down of VG out of the folding node, so VG slews at about 20 mV/ns.

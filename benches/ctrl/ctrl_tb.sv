@@ -162,7 +162,21 @@ module ctrl_tb;
   endtask
 
   bit directed_done = 1'b0;
-  int gap_list[9] = '{N_HOLD - 4, N_HOLD - 1, N_HOLD, N_HOLD + 1, N_HOLD + 2, N_HOLD + 3, 2 * N_HOLD, 1, 0};
+  // Gaps between bursts in cycles, as a function: Icarus 12 has no array literals
+  localparam int N_GAPS = 9;
+  function automatic int gap_list(input int i);
+    case (i)
+      0: gap_list = N_HOLD - 4;
+      1: gap_list = N_HOLD - 1;
+      2: gap_list = N_HOLD;
+      3: gap_list = N_HOLD + 1;
+      4: gap_list = N_HOLD + 2;
+      5: gap_list = N_HOLD + 3;
+      6: gap_list = 2 * N_HOLD;
+      7: gap_list = 1;
+      default: gap_list = 0;
+    endcase
+  endfunction
 
   initial begin
     section("reset with the clock running");
@@ -283,14 +297,14 @@ module ctrl_tb;
     hold_out;
 
     section("bursts with gaps around N_HOLD");
-    foreach (gap_list[i]) begin
+    for (int i = 0; i < N_GAPS; i++) begin
       mode = 1'b1;
       cycles(1);
       iload = 10e-3;
       cycles(8);
       iload = 1e-3;
       mode = 1'b0;
-      cycles(gap_list[i]);
+      cycles(gap_list(i));
     end
     hold_out;
 

@@ -28,7 +28,10 @@ module reset_case #(
   bit   clock_run = 1'b1, checking = 1'b0;
   logic clock_level = 1'b0;
   int   phase = 0;
-  string output_names [3] = '{"EN_A", "MODE_A", "RDY"};
+  // Output names as a function: Icarus 12 has no array literals
+  function automatic string output_names(input int i);
+    output_names = i == 0 ? "EN_A" : i == 1 ? "MODE_A" : "RDY";
+  endfunction
   bit   seen [1:2][0:2];
 
   sigrail_ctrl #(.N_HOLD(N_HOLD), .N_RDY(N_RDY)) dut (
@@ -79,7 +82,7 @@ module reset_case #(
           seen[phase][i] = 1'b1;
           unknowns++;
           $display("reset test: FAIL at %0.3f ns, reset %0d: %s is %b (%s)", $realtime, phase,
-                   output_names[i], outputs[2 - i], combination());
+                   output_names(i), outputs[2 - i], combination());
         end
       end
   endtask

@@ -9,7 +9,16 @@ module bursts_tb;
   logic en = 1'b0, mode = 1'b1, clk = 1'b0, rst_n = 1'b0, rdy;
 
   real v_settled, v_low, dip_mv, worst_dip_mv, worst_gap_us, peak_mv, gap_us;
-  real gaps_us[5] = '{2.0, 1.0, 0.5, 0.2, 0.1};
+  // Gaps between bursts in us, as a function: Icarus 12 has no array literals
+  function automatic real gaps_us(input int k);
+    case (k)
+      0: gaps_us = 2.0;
+      1: gaps_us = 1.0;
+      2: gaps_us = 0.5;
+      3: gaps_us = 0.2;
+      default: gaps_us = 0.1;
+    endcase
+  endfunction
   real dip_by_gap[5];
   int  count_by_gap[5];
   int  bursts, over_limit, pick;
@@ -77,7 +86,7 @@ module bursts_tb;
       // Next gap, and the overshoot after this release
       pick = $urandom(seed) % 5;
       seed = seed + 1;
-      gap_us = gaps_us[pick];
+      gap_us = gaps_us(pick);
       v_low = 99.0;
       fork
         begin : watch_peak
@@ -94,7 +103,7 @@ module bursts_tb;
 
     $display("bursts = %0d", bursts);
     for (int k = 0; k < 5; k++)
-      $display("burst_undershoot_gap_%0dns_mv = %0.3f", $rtoi(gaps_us[k] * 1e3), dip_by_gap[k]);
+      $display("burst_undershoot_gap_%0dns_mv = %0.3f", $rtoi(gaps_us(k) * 1e3), dip_by_gap[k]);
     $display("burst_undershoot_mv = %0.3f", worst_dip_mv);
     $display("burst_worst_gap_us = %0.2f", worst_gap_us);
     $display("burst_overshoot_mv = %0.3f", peak_mv);

@@ -9,7 +9,12 @@ module enable_tb;
   logic en = 1'b0, mode = 1'b1, clk = 1'b0, rst_n = 1'b0, rdy;
   wire real vddao = tie ? vout : vddao_supply;
 
-  real t_enable, t_settled, v_peak, loads[3] = '{0.5e-6, 1e-3, 10e-3};
+  real t_enable, t_settled, v_peak;
+
+  // Loads in A, as a function: Icarus 12 has no array literals
+  function automatic real loads(input int k);
+    loads = k == 0 ? 0.5e-6 : k == 1 ? 1e-3 : 10e-3;
+  endfunction
   int failures = 0, faults_before;
 
   sigrail_rnm dut (
@@ -48,11 +53,11 @@ module enable_tb;
     #100 rst_n = 1'b1;
 
     // Enable in fast mode at three loads, then disable with the load still drawn
-    foreach (loads[k]) begin
-      iload = loads[k];
+    for (int k = 0; k < 3; k++) begin
+      iload = loads(k);
       start_up(settle_us, peak_v);
-      $display("start_settle_%0dua_us = %0.3f", $rtoi(loads[k] * 1e6), settle_us);
-      $display("start_peak_%0dua_v = %0.4f", $rtoi(loads[k] * 1e6), peak_v);
+      $display("start_settle_%0dua_us = %0.3f", $rtoi(loads(k) * 1e6), settle_us);
+      $display("start_peak_%0dua_v = %0.4f", $rtoi(loads(k) * 1e6), peak_v);
       check(settle_us <= 5.0, "start-up settles later than 5 us");
       check(peak_v <= 1.30, "start-up peak above 1.30 V");
       check(rdy, "RDY low after the start-up");
@@ -60,13 +65,13 @@ module enable_tb;
       en = 1'b0;
       #1 check(!rdy, "RDY still high after EN fell");
       #4000;
-      $display("disabled_vout_%0dua_v = %0.4f", $rtoi(loads[k] * 1e6), vout);
-      if (loads[k] >= 1e-3)
+      $display("disabled_vout_%0dua_v = %0.4f", $rtoi(loads(k) * 1e6), vout);
+      if (loads(k) >= 1e-3)
         check(vout < 0.01, "VOUT not at 0 V 4 us after disable under load");
       else
         check(vout <= v_start, "VOUT rose while disabled");
       iload = 1e-3;
-      #2000 iload = loads[k];
+      #2000 iload = loads(k);
     end
 
     // VDD_AO absent while EN is high

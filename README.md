@@ -6,13 +6,18 @@ IP. The MODE pin selects fast mode for 10 mA bursts or economy mode for 1 mA at 
 current. It is a multi-loop flipped-voltage-follower (FVF) regulator after "A Multi-Loop Low-Dropout
 FVF Voltage Regulator with Enhanced Load Regulation" (Manda, Pakala and Furth), Sections II and III.
 
-Every block is a hand-written SPICE subcircuit. The core (pass device, folded-FVF buffer and RC
+A controller on the always-on supply (rtl/sigrail_ctrl.sv) passes EN to the regulator, holds fast
+mode through the end of a burst and raises RDY once the output has settled. The datasheet,
+doc/datasheet.md, gives the pins, the operating conditions, the timing and every figure.
+
+Every analog block is a hand-written SPICE subcircuit. The core (pass device, folded-FVF buffer and RC
 network) is drawn from the kit's PCells, is DRC and LVS clean, and is simulated as its extracted
 layout in every bench, the AC benches included. The regulator meets its DC, function, start-up,
 stability (both modes), economy load step, VDD_AO-loss, short and supply-ramp rows at every corner.
 The fast load step (127 to 240 mV against 120 mV), accuracy under mismatch, economy quiescent
 current, the release after an overload, the step after a mode change, bursts and the plain operating
-point are not met, and the model and the controller are not built (see signoff/pending).
+point are not met (see signoff/pending). A real-number SystemVerilog model of the whole IP, for SoC
+simulations, takes its parameters from block runs at each corner and meets the model-agreement row.
 
 ## Block diagram
 
@@ -73,6 +78,30 @@ The benches drive CLK from a 16 MHz XSPICE clock. The AC benches (stb_fast, stb_
 op bench drive the analog regulator (subcircuit sigrail_analog) directly, because ngspice's
 operating point fails from the settled point with the gates present (see the design notes).
 
+## The model
+
+model/sigrail_rnm.sv is a real-number model of the whole IP for the SoC's simulations in a
+SystemVerilog simulator with real ports; it is run here in Icarus 12 and 13 with `-g2012`. It has the top
+level's pins, with VIN, VSS, VREF and VDD_AO as reals and the load current ILOAD (in A) as a real input, and
+it contains the controller's RTL, so compile it with rtl/sigrail_ctrl.sv:
+
+    iverilog -g2012 -o sim.vvp rtl/sigrail_ctrl.sv model/sigrail_rnm.sv my_tb.sv
+    vvp -n sim.vvp +FC_FAST=3.14e7 +IQ_FAST=137.4e-6
+
+It models VOUT's DC level with load regulation, loop 1 with its crossover, VG's slew limits and the
+pull-down boost, loop 4's slow trim, each mode's quiescent current, the enable ramp with its soft
+start, and the disabled state. It reports VDD_AO absent, or tied to VOUT, as an error while EN is
+high (review case C4). Each parameter can be set by a plusarg. The fast-mode defaults are the model
+bench's figures at the typical corner on the extracted core; the source marks the others as taken
+from block benches on the schematic core or chosen. The datasheet lists what the model leaves out.
+
+The `model` bench of signoff/sigrail.toml (scripts/model_bench.py) runs short block simulations of
+the core and the supply current at the corner that sign-off gives, sets the model's parameters from
+them, runs the model and the transistors on the same 0 to 10 mA step in 10 ns and prints the
+difference of their undershoots (row model_agreement, 20% or less). `make model` runs the records
+that are too long for the transistor benches: the enable and VDD_AO checks, a MODE sequence and a
+2 ms train of 10 mA bursts (benches/model). Their results, failures too, are in the design notes.
+
 ## Results
 
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Source | Status |
@@ -128,6 +157,8 @@ sign-off command `signoff`, which the project needs and does not contain.
 | `make gates` | rewrites spice/ctrl_logic.sp, the controller's gates, from the RTL through Yosys |
 | `make ctrl` | runs the controller's self-checking bench around the model and its reset test in Icarus |
 | `make flow` | runs the controller through the kit's stock OpenROAD flow in build/flow and prints its slack and routing violations |
+| `make model` | runs the model's long records in Icarus (enable, MODE sequence, 2 ms of bursts) and prints their figures |
+| `make plots` | runs the benches that the datasheet's plots need at typical and redraws doc/plot_*.png (needs matplotlib, which CI does not install because CI does not draw plots) |
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints. signoff/sigrail.toml holds the whole
@@ -144,10 +175,11 @@ regulator and signoff/sigrail_core.toml the drawn core alone, with its DRC, LVS 
 | benches/ | the sign-off testbenches, their fixtures and stb_open.inc, the top level opened at the probes |
 | benches/blocks/ | block benches run by `make blocks` and `make crossings` |
 | benches/ctrl/ | the controller's Icarus benches and the script that runs them |
-| scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), layout_core.py, crossings.py, netlist.py and lvnodes.py |
+| benches/model/ | the model bench's block decks and the model's Icarus records |
+| scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), model_bench.py, layout_core.py, crossings.py, netlist.py, lvnodes.py, ctrl_gates.py, plots.py and datasheet_table.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the stability decks' wiring; tests/faults holds the planted faults |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | the datasheet, its plots, the design notes, the design review and the layout picture |
 
 benches/lv_stress.inc is generated by scripts/lvnodes.py from the netlists, and spice/ctrl_logic.sp
 by scripts/ctrl_gates.py from the RTL. CI fails when either is out of date.

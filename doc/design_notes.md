@@ -206,6 +206,73 @@ VD's wiring alone exceeds the 15 fF that the plan gives C_D. The area grew from 
 start-up window's row, C_M and the current limit, and the rows were not packed again. The layout
 picture is doc/core_layout.png.
 
+## Real-number model
+
+model/sigrail_rnm.sv models the regulator as equations in real numbers, evaluated on a time step that
+shortens to 20 ps while the boost or the soft start runs: VOUT integrates the pass device's current
+less the load and the quiescent share on C_OUT; the pass device follows a square law on a smoothed
+overdrive; VG moves at loop 1's rate (its crossover at 1 mA, scaled by the pass device's gm, with the
+integrator zero below it) within the slew limits, and the boost adds its fall rate once VOUT has
+dipped V_BOOST for T_BOOST; loop 4 trims the set point at F_TRIM; EN ramps the set point over T_SOFT
+after T_BIAS; disabled, VG sits at VIN and only the load draws on VOUT.
+
+Where its parameters come from:
+
+| Parameters | Source |
+|---|---|
+| COUT, FC_FAST, ZERO_RATIO, VT_PASS, K_PASS, I_FVF, SR_BOOST_FAST, G_BOOST_FAST, V_BOOST, T_BOOST, IQ_FAST, IQ_ECO | the model bench's block decks at the corner that sign-off gives (benches/model: core_figures.sp, core_slew.sp, supply.sp), on the core that the configuration simulates; the defaults in the source are its figures at tt on the extracted core |
+| SLOPE_PASS | 2 n kT/q with n = 1.3, at the corner's temperature |
+| FC_ECO, ZERO_RATIO_ECO, I_FVF_ECO, SR_BOOST_ECO, SR_RISE_ECO | core block benches at typical on the schematic core |
+| SR_RISE_FAST | a forced VOUT ramp at tt on a core block bench |
+| RREG | the worst load regulation of a CI run (0.0115 mV/mA, ff_hot) |
+| VOS, IOFF, SR_FALL_FAST, SR_FALL_ECO, DVDT_BOOST, F_TRIM, T_SOFT, T_BIAS, VDDAO_GOOD, G_BOOST_ECO | chosen, not measured: VOS is 0, IOFF 0.5 uA, and T_SOFT is 3.5 us where the transistors settle in 1.6 to 2.7 us at tt |
+
+What it leaves out: loops 2 and 3 (the set point follows VREF at once), supply rejection, the current
+limit and the short, the clamps on VB and VMIR, mismatch (VOS is 0), the economy cycle after a released load (entry 44), and the temperature. It is a model of
+the fast step and the modes' DC and supply figures, not of the regulator's faults.
+
+Model bench, `signoff sim signoff/sigrail.toml model --corner C` on the working tree that became the
+commit "Add the real-number model, its model bench, its long records and the circuit fault that moves
+its figures", extracted core:
+
+| Corner | Model undershoot (mV) | Transistor undershoot (mV) | undershoot_err_pct | Time |
+|---|---|---|---|---|
+| tt | 150.8 | 130.9 | 15.24 | 108 s |
+| ss_cold | 240.17 | 240.15 | 0.01 | about 108 s |
+| ff_hot | 143.0 | 126.8 | 12.83 | about 108 s |
+
+The model reads the boost from a forced VOUT ramp at two rates (20 and 40 mV/ns) and fits its onset
+and fall rate as lines in the rate. Why it is 12 to 16 mV worse than the transistors at tt and ff_hot
+was not traced.
+
+The circuit fault nb_core_fast_leg_doubled (the fast leg of the core's NB line drawn at twice its
+width) run on a patched copy at tt: iq_fast 179.3 uA against 137.4 uA, caught by the iq_fast row; the
+model bench on the same copy read loop 1's crossover at 1 mA as 35.0 MHz (31.4 MHz without the
+fault) and the FVF branch current as 28.1 uA (17.2 uA), and gave 140.8 mV against 124.7 mV from the
+transistors, 12.93%. The fault moves the model's parameters and lowers both undershoots, so the model
+bench alone would not catch it; the quiescent current row does.
+
+Long records, `make model` (Icarus 13, the model's default parameters, which are tt's), run on the
+same working tree, results as printed:
+
+| Record | Figures | Result |
+|---|---|---|
+| enable | settles in 3.73 us at 0, 1 and 10 mA; peaks 1.2049, 1.2009 and 1.2003 V; disabled, VOUT stays at 1.18 V with 0.5 uA of load for 4 us and falls to 0 V under 1 and 10 mA; VDD_AO at 0 V with EN high and VDD_AO tied to VOUT each raised the error (vddao_faults 3) | PASS |
+| mode | MODE_A held 1087.5 ns after MODE falls; excursion 0.27 mV after MODE falls at 10 mA (transistors 66.0 mV at tt); economy 1 mA step 65.4 mV (transistors 41.2 mV); excursion 6.2 mV after MODE rises; step 1 us after MODE rises 152.1 mV; 10 mA released in economy mode peaks at 1.787 V and is back at 1.2000 V within 50 us; iq 137.4 and 32.3 uA | FAIL: the step after MODE rises (limit 120 mV) and the release in economy mode (1.30 V) |
+| bursts | 722 bursts of 2 us at 10 mA over 2 ms, gaps drawn from 2, 1, 0.5, 0.2 and 0.1 us with a fixed seed, in 2 minutes; worst dip 572.4 mV after a 2 us gap, 545.3, 495.7, 452.4 and 435.1 mV after 1, 0.5, 0.2 and 0.1 us; release overshoot 357.5 mV | FAIL: 722 of 722 bursts over 120 mV |
+
+Read from the model's waveforms (VOUT, VG, the set point and the trim printed every 100 ns over three
+bursts): at each release VG is at VIN by the first printed point, 100 ns later, VOUT overshoots to 1.54 V and
+falls at 0.18 V/us (17.7 uA on 100 pF: the FVF branch current and the 0.5 uA load), and through the whole gap loop 4 sees VOUT high and trims the set
+point down by up to 0.23 V. The next burst then regulates to the wound set point near 0.99 V and
+recovers at the trim's rate, so the dip grows with the gap. The model has no clamp on its trim; the
+transistors' VB has its clamps, and their burst row misses for the same reason read there (VB and VSET
+still recovering). The step after MODE rises, 152.1 mV, is the model's plain fast step (150.8 mV): the
+model has no economy cycle, so the transistors' 449 mV at tt comes from that cycle (entry 44), not
+from the mode change. The 10 mA release in economy mode is outside economy's 1 mA rating and was not
+run on the transistors. Read from the parameters, not from a waveform: VG rises at 15 mV/ns in economy
+mode against 23 mV/ns in fast mode, so VOUT overshoots further than after a fast release.
+
 ## Corner crossings
 
 `make crossings` ran each block's shortest block bench once at six crossings, outside CI: ss with hot
@@ -578,6 +645,15 @@ Each entry gives what was seen, its cause and the fix.
     decoded from the count, which could glitch low where several bits change at once (16 to 15, 8
     to 7). Fix: the hold term has its own register. The bench and the reset test pass on both
     changes (ctrl.failures 0, ctrl.reset_unknowns 0, `make ctrl`).
+59. **The Icarus benches needed Icarus 13.** The controller's benches and the model's records were
+    written and run with Icarus 13, but the distribution's package is Icarus 12, which stopped at each
+    array initialised from a literal list ("Assignment to an entire array or to an array slice is
+    not yet supported"): the gaps of the controller's burst section, the reset test's output names,
+    the model's burst gaps and enable loads. A clean machine that installs Icarus from its package
+    would have failed CI. Fix: each list is a function of its index. The changed benches, the mode
+    record and the model's step bench compile in both versions; in Icarus 12 the reset test printed
+    ctrl.reset_unknowns 0, the controller's bench ctrl.failures 0 (86 s) and the enable record the
+    same figures as in Icarus 13.
 
 ## Attempts on rows missed at typical
 
