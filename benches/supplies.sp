@@ -44,7 +44,7 @@ crdy_ao rdy_ao 0 10f
 .model clock_stopped d_pulldown
 
 .save v(vin_rise) v(vin_slow) v(vin_ao) v(vout_rise) v(vout_slow) v(vout_ao) i(vin_rise) i(vin_slow) i(vin_ao)
-+ v(xrise.en_h) v(xrise.en_hb) v(xslow.en_h) v(xslow.en_hb) v(xao.en_h) v(xao.en_hb)
++ v(xrise.xanalog.en_h) v(xrise.xanalog.en_hb) v(xslow.xanalog.en_h) v(xslow.xanalog.en_hb) v(xao.xanalog.en_h) v(xao.xanalog.en_hb)
 .control
 tran 5n 20u uic
 
@@ -58,9 +58,9 @@ meas tran vout_ao_max max v(vout_ao) from=0 to=20u
 let vout_max_v = max(max(vout_rise_max, vout_slow_max), vout_ao_max)
 
 * enables: EN_H low and EN_HB high once VIN is above 1.5 V
-let rise_fault = ((v(xrise.en_h) gt 0.5*v(vin_rise)) or (v(xrise.en_hb) lt 0.5*v(vin_rise))) and (v(vin_rise) ge 1.5)
-let slow_fault = ((v(xslow.en_h) gt 0.5*v(vin_slow)) or (v(xslow.en_hb) lt 0.5*v(vin_slow))) and (v(vin_slow) ge 1.5)
-let ao_fault = ((v(xao.en_h) gt 0.5*v(vin_ao)) or (v(xao.en_hb) lt 0.5*v(vin_ao))) and (v(vin_ao) ge 1.5)
+let rise_fault = ((v(xrise.xanalog.en_h) gt 0.5*v(vin_rise)) or (v(xrise.xanalog.en_hb) lt 0.5*v(vin_rise))) and (v(vin_rise) ge 1.5)
+let slow_fault = ((v(xslow.xanalog.en_h) gt 0.5*v(vin_slow)) or (v(xslow.xanalog.en_hb) lt 0.5*v(vin_slow))) and (v(vin_slow) ge 1.5)
+let ao_fault = ((v(xao.xanalog.en_h) gt 0.5*v(vin_ao)) or (v(xao.xanalog.en_hb) lt 0.5*v(vin_ao))) and (v(vin_ao) ge 1.5)
 let rise_faults = 1
 let slow_faults = 1
 let ao_faults = 1
@@ -71,9 +71,9 @@ let enable_faults = max(max(rise_faults, slow_faults), ao_faults)
 let en_h_rise_max = 99
 let en_h_slow_max = 99
 let en_h_ao_max = 99
-meas tran en_h_rise_max max v(xrise.en_h) from=0 to=20u
-meas tran en_h_slow_max max v(xslow.en_h) from=0 to=20u
-meas tran en_h_ao_max max v(xao.en_h) from=0 to=20u
+meas tran en_h_rise_max max v(xrise.xanalog.en_h) from=0 to=20u
+meas tran en_h_slow_max max v(xslow.xanalog.en_h) from=0 to=20u
+meas tran en_h_ao_max max v(xao.xanalog.en_h) from=0 to=20u
 let en_h_max_v = max(max(en_h_rise_max, en_h_slow_max), en_h_ao_max)
 
 * VIN current: the worst 1 us average once VIN is up, from 2 us on, and from 16 us on for the slow ramp

@@ -654,6 +654,14 @@ Each entry gives what was seen, its cause and the fix.
     record and the model's step bench compile in both versions; in Icarus 12 the reset test printed
     ctrl.reset_unknowns 0, the controller's bench ctrl.failures 0 (86 s) and the enable record the
     same figures as in Icarus 13.
+60. **The supplies bench lost its enable probes with the controller.** The clean-clone CI run of the
+    commit "Write down the model's agreement, records and parameters, add its datasheet section, mark
+    review case C4 covered, and make the Icarus benches compile in Icarus 12" stopped with no value
+    for the three supplies rows at every corner: ngspice found no vector xrise.en_h. The top level
+    sigrail now holds the controller and sigrail_analog (entry 57), so the level-shifted enables moved
+    under xanalog, and the supplies bench, which probes them in its three regulators, was not run after
+    that change. Fix: the bench probes xrise.xanalog.en_h and its like. A bench run of supplies at tt
+    then met its three rows (VOUT 11.7 mV, no enable fault, I(VIN) 0.82 uA).
 
 ## Attempts on rows missed at typical
 
