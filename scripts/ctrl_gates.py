@@ -7,6 +7,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import generated  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join("rtl", "sigrail_ctrl.sv")
 TARGET = os.path.join(ROOT, "spice", "ctrl_logic.sp")
@@ -102,17 +105,7 @@ def main():
     except GateError as error:
         print(f"ctrl_gates: {error}", file=sys.stderr)
         return 1
-    if "--check" in sys.argv:
-        current = open(TARGET).read() if os.path.isfile(TARGET) else ""
-        if current != text:
-            print("spice/ctrl_logic.sp is out of date: run scripts/ctrl_gates.py", file=sys.stderr)
-            return 1
-        print("spice/ctrl_logic.sp is up to date")
-        return 0
-    with open(TARGET, "w") as handle:
-        handle.write(text)
-    print(f"wrote {TARGET}")
-    return 0
+    return generated.write_or_check(TARGET, text, "scripts/ctrl_gates.py")
 
 
 if __name__ == "__main__":

@@ -74,8 +74,9 @@ def number(value):
 def table(limits, values, run):
     lines = ["| Row | Limit | Typical | Worst | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
     for name, row in limits.items():
+        about = row.get("about", name).replace("|", "\\|")  # a bare | would split the cell
         if name not in values:
-            lines.append(f"| {row.get('about', name)} | | | | | | not measured in {run} |")
+            lines.append(f"| {about} | | | | | | no figure in the {run}, so not met |")
             continue
         entries = values[name]
         unit = row.get("unit", "")
@@ -86,7 +87,7 @@ def table(limits, values, run):
         status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
         source = SOURCES.get(row["figure"].split(".")[0], "extracted core")
         typical_text = number(worst(row, typical)[1]) if typical else ""
-        lines.append(f"| {row.get('about', name)} | {bound} {unit} | {typical_text} | {number(worst_entry[1])} | "
+        lines.append(f"| {about} | {bound} {unit} | {typical_text} | {number(worst_entry[1])} | "
                      f"{worst_entry[0]} | {source} | {status} |")
     return "\n".join(lines)
 

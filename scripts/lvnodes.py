@@ -6,6 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import generated  # noqa: E402
 import netlist  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,17 +44,7 @@ def probes(cells):
 def main():
     target = os.path.join(ROOT, "benches", "lv_stress.inc")
     text = probes(netlist.read(os.path.join(ROOT, "spice", "sigrail.sp")))
-    if "--check" in sys.argv:
-        current = open(target).read() if os.path.isfile(target) else ""
-        if current != text:
-            print("benches/lv_stress.inc is out of date: run scripts/lvnodes.py", file=sys.stderr)
-            return 1
-        print("benches/lv_stress.inc is up to date")
-        return 0
-    with open(target, "w") as handle:
-        handle.write(text)
-    print(f"wrote {target}")
-    return 0
+    return generated.write_or_check(target, text, "scripts/lvnodes.py")
 
 
 if __name__ == "__main__":

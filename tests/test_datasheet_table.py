@@ -46,7 +46,7 @@ def test_sources_follow_the_bench(tmp_path):
 def test_unmeasured_row_is_written_down(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\nother,tt,1,mV,c\n")
     limits = {"step": {"name": "step", "figure": "step_fast.undershoot_mv", "max": 120, "about": "Step"}}
-    assert "not measured in run A" in datasheet_table.table(limits, datasheet_table.figures(path), "run A")
+    assert "no figure in the run A, so not met" in datasheet_table.table(limits, datasheet_table.figures(path), "run A")
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -56,3 +56,11 @@ def test_missing_and_garbled_files_fail(tmp_path):
         datasheet_table.figures(write(tmp_path, "row,where,value,unit\nstep,tt,fast,mV\n"))
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.figures(write(tmp_path, "name,value\nstep,1\n"))
+
+
+def test_bars_in_a_row_text_are_escaped(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nerr,tt,1,mV,c\n")
+    limits = {"err": {"name": "err", "figure": "dc.err", "max": 20, "unit": "mV", "about": "worst |VOUT - 1.20 V|"}}
+    line = datasheet_table.table(limits, datasheet_table.figures(path), "run A").split("\n")[2]
+    assert line.startswith("| worst \\|VOUT - 1.20 V\\| | at most 20 mV |")
+    assert line.replace("\\|", "").count("|") == 8

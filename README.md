@@ -108,26 +108,34 @@ that are too long for the transistor benches: the enable and VDD_AO checks, a MO
 |---|---|---|---|---|
 | VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.19 mV (0.24 mV at tt) | extracted core | met |
 | DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0115 mV/mA | extracted core | met |
-| Output accuracy with mismatch, both modes | 20 mV | 124.6 mV, 15 of 120 samples outside | extracted core | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 240.2 mV (131.4 mV at tt) | extracted core | missed |
+| Output accuracy with mismatch, both modes | 20 mV | 185.8 mV, 25 of 120 samples outside, all at economy 0 mA | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 240.1 mV (130.9 mV at tt) | extracted core | missed |
 | Undershoot, drawn core alone | 120 mV | 240.2 mV (130.8 mV at tt) | extracted core | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 57.1 mV | extracted core | met |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 56.5 mV | extracted core | met |
 | Quiescent current, fast / economy (tt) | 150 / 20 uA | 137.4 / 32.3 uA | extracted core | met / missed |
 | Start-up settling / peak | 5 us / 1.30 V | 4.70 us / 1.238 V | extracted core | met |
+| Bias start-up | 0.5 us | 0.33 us | extracted core | met |
 | Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 38.97 deg (loop 1, ff_hot, 10 mA) | extracted core | met |
 | Phase margins in economy mode, 0 to 10 mA | 35 deg | 35.43 deg (loop 1, ff_hot, 3 mA) | extracted core | met |
 | VDD_AO lost at 10 mA, VOUT peak | 1.30 V | 1.235 V | extracted core | met |
 | Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 16.4 mV / 0.99 uA | extracted core | met |
-| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.643 V / 1.257 V | extracted core | missed / met |
+| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.643 V / 1.259 V | extracted core | missed / met |
 | Short current | 30 mA | 27.3 mA | extracted core | met |
-| Step 1 us after MODE rises / excursion after MODE falls | 120 mV | 685.6 mV / 91.4 mV | extracted core | missed / met |
-| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 680.0 mV | extracted core | missed |
+| Step 1 us after MODE rises / excursion after MODE falls | 120 mV | 684.8 mV / 91.4 mV | extracted core | missed / met |
+| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 680.5 mV | extracted core | missed |
+| Operating point by plain Newton | converges | none found | extracted core | missed |
+| Model against transistors, fast step | 20% | 15.2% (tt; 0.01% at ss_cold, 12.8% at ff_hot) | model and extracted core | met |
+| Controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL in Icarus | met |
+| Controller setup / hold slack, slow and fast libraries, 5% derate | 0 ns | 3.80 / 0.124 ns | routed controller | met |
+| Controller routing and DRC violations | 0 | 0 | routed controller | met |
 | Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 38.97 deg / 28.6 dB | extracted core | printed |
 
-Every figure comes from the clean-clone CI run named under Results in doc/design_notes.md, which
-holds every row at each corner, the block-bench figures and the corner crossings. Every bench
-simulates the extracted core through the core cell's layout key; the drawn core alone runs in
-signoff/sigrail_core.toml.
+Every figure comes from the clean-clone CI run of the commit "Probe the level-shifted enables under
+the analog regulator in the supplies bench, and write down the last run's figures in the pending
+list", named under Results in doc/design_notes.md, which holds every row at each corner, the
+block-bench figures and the corner crossings. Every transistor bench simulates the extracted core
+through the core cell's layout key; the drawn core alone runs in signoff/sigrail_core.toml. The
+datasheet, doc/datasheet.md, has every row with its typical and worst figure.
 
 ## The drawn core
 
@@ -176,7 +184,7 @@ regulator and signoff/sigrail_core.toml the drawn core alone, with its DRC, LVS 
 | benches/blocks/ | block benches run by `make blocks` and `make crossings` |
 | benches/ctrl/ | the controller's Icarus benches and the script that runs them |
 | benches/model/ | the model bench's block decks and the model's Icarus records |
-| scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), model_bench.py, layout_core.py, crossings.py, netlist.py, lvnodes.py, ctrl_gates.py, plots.py and datasheet_table.py |
+| scripts/ | loopgain.py (Tian loop gain and margins), acbench.py (AC benches from a settled point), model_bench.py, layout_core.py, crossings.py, netlist.py, lvnodes.py, ctrl_gates.py, plots.py, datasheet_table.py and generated.py (writes or checks a generated file) |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | tests/ | unit tests of the measurements and of the stability decks' wiring; tests/faults holds the planted faults |
 | doc/ | the datasheet, its plots, the design notes, the design review and the layout picture |

@@ -300,23 +300,24 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` of the commit "Hold the core's mode line
-low while disabled, so that a MODE change with EN low no longer lifts the slope detector's floating
-gate", recorded under CI duration. Every bench, the AC benches included, simulated the extracted core;
-the drawn core's own step comes from signoff/sigrail_core.toml.
+The figures below come from the clean-clone run of `.ci/run` of the commit "Probe the level-shifted
+enables under the analog regulator in the supplies bench, and write down the last run's figures in
+the pending list", recorded under CI duration. Every bench, the AC benches included, simulated the
+extracted core, and the transient benches the controller as gates; the drawn core's own step comes
+from signoff/sigrail_core.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
 | load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
-| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 100.0 (2 outside) | 124.6 (13 outside) | 15.1 | missed |
-| fast undershoot (mV) | 120 | 131.4 | 240.2 | 127.2 | missed |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 94.8 (6 outside) | 185.8 (17 outside) | 26.6 (2 outside) | missed |
+| fast undershoot (mV) | 120 | 130.9 | 240.1 | 126.8 | missed |
 | drawn core alone, fast undershoot (mV) | 120 | 130.8 | 240.2 | 126.6 | missed |
-| economy undershoot (mV) | 100 | 41.2 | 26.7 | 57.1 | met |
+| economy undershoot (mV) | 100 | 41.5 | 42.0 | 56.5 | met |
 | iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
-| start-up settling (us) | 5 | 2.70 | 4.70 | 2.29 | met |
-| start-up peak (V) | 1.30 | 1.235 | 1.232 | 1.238 | met |
-| bias start-up (us) | 0.5 | 0.16 | 0.32 | 0.16 | met |
+| start-up settling (us) | 5 | 2.70 | 4.70 | 2.27 | met |
+| start-up peak (V) | 1.30 | 1.234 | 1.232 | 1.238 | met |
+| bias start-up (us) | 0.5 | 0.17 | 0.33 | 0.16 | met |
 | loop 1 margin, fast (deg) | 35 | 43.95 | 46.80 | 38.97 | met |
 | loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 35.80 / 40.93 | 39.44 / 50.09 | 44.69 / 35.43 | met |
 | loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 40.38 (buffer, fast 1 mA) | 42.83 | 40.81 | met |
@@ -325,36 +326,51 @@ the drawn core's own step comes from signoff/sigrail_core.toml.
 | VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.206 | 1.235 | 1.210 | met |
 | supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.7 / 0 / 0.82 | 8.9 / 0 / 0.88 | 16.4 / 0 / 0.99 | met |
 | overload release peak (V) | 1.30 | 1.643 | 1.609 | 1.610 | missed |
-| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.214 / 21.7 | 1.257 / 27.3 | met |
-| mode: step 1 us after MODE rises / excursion after MODE falls (mV) | 120 / 120 | 449.0 / 66.0 | 685.6 / 41.9 | 175.4 / 91.4 | missed / met |
-| burst undershoot (mV) | 120 | 486.6 | 680.0 | 421.8 | missed |
+| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.214 / 21.7 | 1.259 / 27.3 | met |
+| mode: step 1 us after MODE rises / excursion after MODE falls (mV) | 120 / 120 | 446.3 / 65.9 | 684.8 / 42.0 | 175.1 / 91.4 | missed / met |
+| burst undershoot (mV) | 120 | 487.0 | 680.5 | 422.4 | missed |
 | op converged by plain Newton | 1 | not measured | | | missed |
+| model against transistors, fast step (%) | 20 | 15.24 | 0.01 | 12.83 | met |
+| controller bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | met |
+| controller setup / hold slack (ns), routing violations | 0 / 0 / 0 | 3.80 / 0.124 / 0 | | | met |
 | loop 1 margin of 50 deg (stretch) | 50 | 43.95 | 46.80 | 38.97 | printed |
 | supply rejection at 100 kHz (dB, stretch) | 30 | 36.0 | 28.6 | 38.2 | printed |
 
 Where a row has several loads or supply ends at a corner, the worst of them is given. The op bench
 prints no figure because ngspice finds no operating point (see Start-up and the operating point).
+The controller's rows have no corner: its benches are RTL in Icarus, and the flow times the kit's
+slow and fast libraries itself and prints the worst. Every accuracy sample outside the limit is at
+economy 0 mA after the released 10 mA load (entry 44). Against the run before the controller, 15 of
+120 samples were outside and now 25 are: the dc bench now enters economy mode through the
+controller's hold, 1.1 us after MODE falls and the 10 mA load is released, where before it entered
+with the release.
 
 ## Bench times
 
-| Bench | First cut, tt, two jobs at once | Last CI run, tt, eight jobs at once |
-|---|---|---|
-| step_fast | 13 s (211 s before the time-step change) | 42 s |
-| step_eco | 12 s | 39 s |
-| function | 13 s | 38 s |
-| dc | 18 s for each of its runs | 17 s (the run without mismatch) |
-| iq | 14 s | 35 s |
-| vddao_loss | 16 s | 58 s |
-| startup | 2 to 4 s for each of its 12 runs | 6 s for each run |
-| mode, overload | 11 s, 13 s | 37 s, 38 s |
-| supplies, bursts | 25 s each | 83 s, 69 s |
-| stb_fast, stb_eco | 9 s (settle and 18 AC runs) | not read |
-| psrr | 7 s | not read |
+| Bench | First cut, tt, two jobs at once | CI run before the controller, tt, eight jobs | Last CI run, tt, eight jobs |
+|---|---|---|---|
+| step_fast | 13 s (211 s before the time-step change) | 42 s | 48 s |
+| step_eco | 12 s | 39 s | 40 s |
+| function | 13 s | 38 s | 43 s |
+| dc | 18 s for each of its runs | 17 s (the run without mismatch) | not read |
+| iq | 14 s | 35 s | 49 s |
+| vddao_loss | 16 s | 58 s | 61 s |
+| startup | 2 to 4 s for each of its 12 runs | 6 s for each run | not read |
+| mode, overload | 11 s, 13 s | 37 s, 38 s | 48 s, 52 s |
+| supplies, bursts | 25 s each | 83 s, 69 s | 87 s, 94 s |
+| model | | | about 122 s |
+| ctrl, flow | | | about 94 s, about 66 s |
+| stb_fast, stb_eco | 9 s (settle and 18 AC runs) | not read | not read |
+| psrr | 7 s | not read | not read |
 
-The first column comes from single runs on the first-cut core. The second is the time from each run
-deck's writing to its log's last write in the clean-clone CI run named under Results, one thread a
-run with eight runs at once on 8 cores, on the extracted core; the AC benches' times were not read
-from that run. No run was made on a machine with 2 cores.
+The first column comes from single runs on the first-cut core. The other two are the time from each
+run deck's writing to its run folder's last write in a clean-clone CI run, one thread a run with
+eight runs at once on 8 cores, on the extracted core: the run of the commit "Hold the core's mode
+line low while disabled, so that a MODE change with EN low no longer lifts the slope detector's
+floating gate", before the controller was added, and the run named under Results. The command benches (model, ctrl, flow)
+write no deck, so their times run from the folder's creation and are rougher. The AC benches' times
+were not read. No run was made on a machine with 2 cores; a bench run of supplies alone at tt took
+94 s on this machine with nothing else running.
 
 ## Design failures
 
@@ -736,5 +752,16 @@ The last run, on a clean clone of the commit "Hold the core's mode line low whil
 MODE change with EN low no longer lifts the slope detector's floating gate", with an empty HOME, CI
 set and 8 cores, took 725 s and exited 0: 46 unit tests passed, the core was drawn, sigrail.toml
 ended in SIGNOFF OPEN (spec 40 of 53 items passed in 611 s, faults 44 s) and sigrail_core.toml in
-SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction 1 s, spec 1 of 2 items in 55 s, faults 3 s). The figures
-under Results come from it. Every CI run prints its own duration on its last line.
+SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction 1 s, spec 1 of 2 items in 55 s, faults 3 s).
+
+The controller, the model and their benches came next. A run on a clean clone of the commit "Write
+down the model's agreement, records and parameters, add its datasheet section, mark review case C4
+covered, and make the Icarus benches compile in Icarus 12" took 1009 s and exited 2: sigrail.toml
+ended in SIGNOFF FAIL, because the supplies bench gave no value (entry 60), and make stopped there.
+The run on a clean clone of the commit after it, "Probe the level-shifted enables under the analog
+regulator in the supplies bench, and write down the last run's figures in the pending list", with an
+empty HOME, CI set and 8 cores, took 1099 s and exited 0: 135 unit tests passed, the core was drawn,
+sigrail.toml ended in SIGNOFF OPEN (spec 46 of 53 items passed in 898 s, faults 3 of 3 in 112 s) and
+sigrail_core.toml in SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction 1 s, spec 1 of 2 items in 54 s,
+faults 3 s). The figures under Results come from it. Every CI run prints its own duration on its last
+line. The 30 minutes that CI aims at hold on 8 cores; no run was made on 2 cores.
