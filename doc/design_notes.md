@@ -678,6 +678,30 @@ Each entry gives what was seen, its cause and the fix.
     under xanalog, and the supplies bench, which probes them in its three regulators, was not run after
     that change. Fix: the bench probes xrise.xanalog.en_h and its like. A bench run of supplies at tt
     then met its three rows (VOUT 11.7 mV, no enable fault, I(VIN) 0.82 uA).
+61. **MODE rising kicks VOUT up, and VMIR's clamp then drags it down.** Read from the mode bench's
+    waveforms at tt (VOUT, VG, VD, VSET, VMIR, VA and the bias lines, copy of the run deck with more
+    nodes saved, extracted core): at 26 us, with economy mode still recovering from the 10 mA
+    release of entry 44, MODE rises and the core's NB line jumps from 0.68 to 0.89 V in 20 ns. VG
+    dips from 1.3 to 1.1 V for about 60 ns before loop 1 can follow, and VOUT rises 250 mV to 1.46 V.
+    MP is then off, VOUT falls on M8's fast-mode current, and VMIR, held at its clamp 50 to 80 mV
+    above VOUT, pulls VSET down with it, so nothing stops the fall at 1.2 V until ea1 catches up:
+    VSET reaches 0.17 V at 26.7 us and VOUT 1.05 V at 27 us, where the 10 mA step begins and takes
+    VOUT to 0.76 V. Five attempts to slow the fast bias's arrival (table below) brought the step
+    to the fast step's own figure at tt or at every corner, but each broke another row; none is
+    taken, and the row stays missed. 4 pF on the core's NB line does it at every corner (158.4,
+    242.3 and 116.1 mV) and needs only a start-up that charges the line without slowing the bias
+    core or the start at ss_cold, 10 mA, VIN 1.62 V, which has 0.3 us of margin today.
+62. **Each release winds loop 3 while MP is off, and the next burst meets VG at the rail.** Read from
+    the bursts bench's waveforms at tt (VOUT, VG, VD, VSET, VMIR, VA, VB, EAO and the boost line,
+    copy of the run deck with more nodes saved, extracted core): at each 10 mA release VOUT
+    overshoots to 1.45 V and MP turns off (VG 1.75 V). VOUT then falls only on M8's current, while
+    ea1 sees VOUT high and lowers VSET from 0.24 to 0.10 V, so when VOUT passes 1.2 V loop 1's target
+    is lower still and MP stays off. After the 0.5 us gap the fourth burst begins with VOUT at 1.07 V
+    and VG at the rail, and VOUT falls to 0.71 V (487.0 mV); the bursts after 2 and 1 us gaps dip
+    128 and 121 mV, near the fast step's own 131 mV. Three attempts (table below) pulled VOUT back faster
+    or slowed loop 3; with VOUT pulled back, the bursts after 0.2 and 0.1 us gaps still met VG at the
+    rail, because VD sits near 0.25 V after the release and the buffer takes longer than the gap to
+    bring VG down. The row stays missed; a fix needs the buffer to leave the rail within 0.1 us.
 
 ## Attempts on rows missed at typical
 
@@ -736,6 +760,14 @@ Each entry gives what was seen, its cause and the fix.
 | accuracy | VD lower clamp in economy mode: a PMOS diode below VIN and an NMOS follower onto VD behind a mode switch, three sizes (copy of one dc sample, ss_cold, VIN 1.98 V, extracted core) | economy 0 mA after the released load still cycled; VOUT averaged 1.128 to 1.129 V against 1.136 V without; not taken |
 | accuracy | One IREP into PB in economy mode (entry 52; bench runs of dc at tt and ss_cold, extracted core) | 9 of 80 samples outside, worst 186 mV, against 11 of 120 over three corners before it; each added device draws the mismatch anew, so the samples are not the same draws; kept for loop 1 |
 | accuracy | VMIR clamp threshold from 1.2 to 1.6 and 2.0 units (block bench vmir_clamp, schematic, tt), after reading a sample at fast 0 mA whose VMIR sat on the clamp 60 mV above VOUT with VOUT at 1.076 V | at 1.6 units the clamp holds VMIR 117 mV above VOUT and the release level reaches 1.309 V, above 1.30 V; at 2.0 units it no longer holds; not taken |
+| mode_step_undershoot | The core NB line's fast-leg switch driven through about 1 MOhm of rhigh and 1 pF of cap_cmim, so the leg ramps in 0.4 to 0.8 us after MODE rises (bench run of mode at tt, extracted core; ideal R and C in copies of the run deck first) | 246.9 mV from 446.3 mV, rise excursion 78.0 mV; VSET still fell ahead of M8's current; with ideal parts, 137.2 mV at 1 MOhm and 1 pF, 168.6 mV at 0.5 pF, 437 mV at 0.5 MOhm and 0.5 pF, so the figure hangs on the timing; not taken |
+| mode_step_undershoot | The same RC on the core's NB fast leg, the VSET generator's PB fast leg and M6's fast share, so that VSET and M8's current move together (bench runs of mode, extracted core) | 146.5 mV at tt, 305.0 mV at ff_hot and 999.2 mV at ss_cold, where the slower switch left the fast bias off when the step came and VOUT fell to 0.19 V; not taken |
+| mode_step_undershoot | 4 pF of cap_cmim on the core's NB line, so the line itself ramps at C/gm with no dead time (bench runs of mode at three corners and of startup at ss_cold, extracted core; ideal caps first: 4 pF on NB and PB 141.5 mV, NB alone 158.7 mV, PB alone 424.8 mV at tt) | 158.4, 242.3 and 116.1 mV at tt, ss_cold and ff_hot, within 28 mV of the fast step's own 130.9, 240.1 and 126.8 mV; but start-up at ss_cold, 10 mA, VIN 1.62 V no longer settled, VOUT 1.07 V at 6.5 us; the line must charge 4 pF from about 2 uA, which was not read from a waveform; not taken |
+| burst_undershoot | ea1 loop's Miller capacitor in the VSET generator from 0.87 to about 1.7 pF, to slow loop 3's windup (copy of the bursts run deck at tt, extracted core) | 465.7 mV from 487.0 mV, and the burst after the 1 us gap rose from 121 to 196 mV; not taken |
+| burst_undershoot | Ideal 2 mA sink on VOUT above 1.25 V (a behavioural source with a 10 mV soft threshold, same deck), standing in for an overvoltage pull-down beside the core | 386.1 mV worst (0.2 us gap), 331.6 mV after the 0.5 us gap; not built |
+| burst_undershoot | Ideal 1 mA sink on VOUT while VG is within 0.1 V of VIN, that is while MP is off (same deck) | 133.3 mV after the 0.5 us gap, but 394.5 and 316.8 mV after the 0.2 and 0.1 us gaps, where VG was still at the rail when the burst came; not built |
+| mode_step_undershoot | The same 4 pF, precharged at enable by two NMOS followers on EN_H and the bias start-up's kick (bench runs of mode at three corners and of startup at tt and ss_cold, extracted core) | the mode step as with the bare 4 pF (158.4, 242.3 and 116.1 mV) and start-up at tt met (2.78 us), but at ss_cold, 10 mA, VIN 1.62 V the kick lasted about 50 ns and left the line at 0.67 V, the line then took about 1 us to reach 0.88 V, ea1 held VSET near 0 V, and VOUT sat at 1.05 V until 5.2 us (waveforms read); not taken |
+| mode_step_undershoot | The same 4 pF with a start leg of ten fast legs' current into the line for about 0.7 us after enable, through an RC on its switch (bench runs of startup at three corners, extracted core) | start-up at ss_cold missed at two of four runs, the bias start-up rose to 0.58 us at ss_cold against 0.5 us, and the start-up peak reached 1.291 V at ff_hot and the settling 4.30 us at tt; not taken |
 
 ## CI duration
 
