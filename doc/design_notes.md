@@ -128,6 +128,14 @@ meets its undershoot row with a slow VG, because a 100 ns edge leaves time. The 
 undershoot (163 mV) is higher than the whole regulator's (129 mV on the extracted core). The
 difference was not traced.
 
+Read again on the last CI run's netlists (bench run of step_fast at tt with VOUT, VG, VD, SENSE,
+the boost line, VA and VSET saved, extracted core): VG has moved 20 mV only 3.2 ns into the edge,
+when VOUT has already fallen 38.7 mV, and VD first rises from 0.85 to 0.93 V while the class-AB
+pull-up holds VG. The boost line passes 0.8 V at 4.3 ns (75.6 mV down); VG then falls at up to
+187 mV/ns, SENSE reaches 0 V and VD 0.05 V at 6 to 7 ns, and VOUT bottoms at 6.5 ns, 130.9 mV down,
+with VG at 0.81 V, before the load has finished its 10 ns edge. What limits the undershoot is the
+3 ns before VG moves, not its slew once it moves.
+
 ## Stability readings
 
 Each margin row reads the worse of two Tian readings: every other loop closed, and the loops that mask
@@ -795,5 +803,12 @@ regulator in the supplies bench, and write down the last run's figures in the pe
 empty HOME, CI set and 8 cores, took 1099 s and exited 0: 135 unit tests passed, the core was drawn,
 sigrail.toml ended in SIGNOFF OPEN (spec 46 of 53 items passed in 898 s, faults 3 of 3 in 112 s) and
 sigrail_core.toml in SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction 1 s, spec 1 of 2 items in 54 s,
-faults 3 s). The figures under Results come from it. Every CI run prints its own duration on its last
-line. The 30 minutes that CI aims at hold on 8 cores; no run was made on 2 cores.
+faults 3 s). The figures under Results come from it. A last run, on a clean clone of the commit
+"Write down the waveforms behind the mode step and burst misses, and the attempts made on each", with
+an empty HOME, CI set and 8 cores, took 1154 s and exited 0 with 139 unit tests passed and both
+configurations in SIGNOFF OPEN (sigrail spec 46 of 53 items in 950 s, faults 3 of 3 in 100 s;
+sigrail_core spec 1 of 2 items in 65 s). The datasheet's table of rows, written again from its
+figures, was equal to the one written from the run under Results, so every row's typical and worst
+figure was the same. Every CI
+run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no run
+was made on 2 cores.
