@@ -130,8 +130,8 @@ difference was not traced.
 
 Read again on the last CI run's netlists (bench run of step_fast at tt with VOUT, VG, VD, SENSE,
 the boost line, VA and VSET saved, extracted core): VG has moved 20 mV only 3.2 ns into the edge,
-when VOUT has already fallen 38.7 mV, and VD first rises from 0.85 to 0.93 V while the class-AB
-pull-up holds VG. The boost line passes 0.8 V at 4.3 ns (75.6 mV down); VG then falls at up to
+when VOUT has already fallen 38.7 mV, and VD first rises from 0.85 to 0.93 V while VG barely
+moves. The boost line passes 0.8 V at 4.3 ns (75.6 mV down); VG then falls at up to
 187 mV/ns, SENSE reaches 0 V and VD 0.05 V at 6 to 7 ns, and VOUT bottoms at 6.5 ns, 130.9 mV down,
 with VG at 0.81 V, before the load has finished its 10 ns edge. What limits the undershoot is the
 3 ns before VG moves, not its slew once it moves.
