@@ -37,8 +37,9 @@ or the figure is not met, and the item stands in signoff/pending.
        IREP more feeds PB and a second knee leg holds the release pull-up's knee at its fast current,
        which ended a 3 mA economy cycle.
      - stb_eco at 3 and 10 mA (rows pm_*_eco_heavy); mode bench (MODE falling at 10 mA, a 0 to 10 mA
-       step 1 us after MODE rises)
+       step 1 us after MODE rises); a MODE sequence on the model (`make model`, outside CI)
      - benches, the economy heavy-load rows and mode_fall_excursion yes; mode_step_undershoot open
+       (the MODE-rise kick of the design notes, entry 61)
    * - R3
      - Loop 4 winds up during an overload and VOUT overshoots on release; nothing limits the current into
        a short.
@@ -131,8 +132,9 @@ or the figure is not met, and the item stands in signoff/pending.
        undershoot exceeds 120 mV.
      - high
      - A pull-down on VOUT during overshoot, and VB held while it acts (not built).
-     - bursts bench (six bursts, gaps 2 to 0.1 us), row burst_undershoot
-     - bench yes; row open
+     - bursts bench (six bursts, gaps 2 to 0.1 us), row burst_undershoot; a 2 ms burst train on the
+       model (`make model`, outside CI, result in the design notes)
+     - bench and model record yes; row open
    * - C3
      - After an overload or short the VB clamp still asks for VOUT above 1.30 V, and ea1 drives VMIR and
        VSET high, so VOUT overshoots on release.
