@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only
-the requirements and the plan. They worked concrete cases through it by hand and reported only faults
-that they could show. A second reading of the plan and the specification added cases C1 to C4. Nothing
-in either review was simulated at the time. A review of the first transistor-level cut added F1 to F8,
-read from its netlists and from the waveform of the fast load step. The table gives each finding, the
-fix taken, and the test or run that covers it now. "Open" means that the test or run is not built yet
-or the figure is not met, and the item stands in signoff/pending.
+the requirements and the plan. They worked concrete cases through it by hand and reported only
+faults that they could show. A second reading of the plan and the specification added cases C1 to
+C4. Nothing in either review was simulated at the time. A review of the first transistor-level cut
+added F1 to F8, read from its netlists and from the waveform of the fast load step. Simulation of
+the landed regulator added S1 onward. The table gives each finding, the fix taken, and the test or
+run that covers it now. "Open" means that the test or run is not built yet or the figure is not met,
+and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -216,4 +217,11 @@ or the figure is not met, and the item stands in signoff/pending.
        block benches were mended and the impedance search starts at 10 kHz.
      - every deck and AC bench on the extracted core; tests/test_acbench.py; make blocks
      - yes
-
+   * - S1
+     - The datasheet gave 0.1 V for every disabled state, no figure for an ordinary 10 mA release,
+       and no start with MODE low.
+     - low
+     - The datasheet bounds the 0.1 V to the supply ramps, gives the 1.45 V release peak and rules
+       out starting in economy mode.
+     - supplies bench; bursts bench waveform at tt
+     - yes

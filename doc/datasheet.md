@@ -52,11 +52,13 @@ end of a burst never meets economy bias.
 While EN is low every block is off, the pass device's gate is held at VIN and the output falls with
 its load. To start the regulator:
 
-1. Bring up VIN and VDD_AO in any order. With EN low, VOUT stays below 0.1 V and VIN draws under
-   1 uA.
+1. Bring up VIN and VDD_AO in any order. While VIN and VDD_AO ramp with EN low, VOUT stays below
+   0.1 V and VIN draws under 1 uA. With EN low and no load, leakage through the pass device then
+   charges VOUT well above 0.1 V.
 2. Release RST_N with CLK running, or keep the controller running from an earlier start.
-3. Raise EN, with MODE high for fast mode. The bias starts within 0.5 us, and VOUT ramps under
-   soft start and settles within 2% of 1.20 V within 5 us, without rising above 1.30 V.
+3. Raise EN with MODE high. The start-up figures hold in fast mode only, and a start with MODE low
+   overshoots above 1.30 V. The bias starts within 0.5 us, and VOUT ramps under soft start and
+   settles within 2% of 1.20 V within 5 us, without rising above 1.30 V.
 4. Wait for RDY, which rises N_RDY + 2 cycles after EN, before the output is relied on. The
    start-up figures hold with a 0 or 10 mA load already present.
 
@@ -165,6 +167,11 @@ written by scripts/layout_core.py (`make layout`) beside the GDS that it draws.
 
 The fast 0 to 10 mA step dips 131 mV about 8 ns after the edge, against the specification's
 120 mV, and overshoots to about 1.33 V at 45 ns as the pull-down boost lets go.
+
+When an ordinary 10 mA load is released in 10 ns, VOUT rises to about 1.45 V at tt and the pass
+device turns off until the output has fallen back. This figure was read from the VOUT waveform of
+the bursts bench at tt, extracted core, on the sources of the commit "Write down the waveforms
+behind the mode step and burst misses, and the attempts made on each" (design notes, failure 62).
 
 ![Economy load step](plot_step_eco.png)
 
