@@ -2,9 +2,13 @@
 .include "../spice/sigrail.sp"
 .include "fixture.sp"
 
-.param iload=0
-* supplies ramp from zero, because the operating point of the whole circuit does not converge reliably
-vin vin 0 dc {vdd} pwl(0 0 0.5u {vdd})
+* asleep=0: EN rises 0.5 us after a supply ramp from zero, because the operating point of the whole
+* circuit does not converge reliably while enabled.
+* asleep=1: the run starts from the operating point with EN low and the supplies up, the state that a
+* long disable leaves, in which every node that floats has leaked to its DC level.
+.param iload=0 asleep=0
+.csparam asleep={asleep}
+vin vin 0 dc {vdd} pwl(0 {asleep*vdd} 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
@@ -38,7 +42,11 @@ xload vout gate 0 load_sink
 save v(vout) v(en) v(half_ao) v(lv_stress) @n.xdut.xanalog.xbias.xm2.nsg13_hv_nmos[ids]
 
 * Steps stay short at the PWL edges of the ramp and of EN, and the 20 ns ceiling serves the rest.
-tran 10n 6.5u 0 20n uic
+if asleep
+  tran 10n 6.5u 0 20n
+else
+  tran 10n 6.5u 0 20n uic
+end
 
 * fail values, kept where a measure finds no event
 let t_enable = 99

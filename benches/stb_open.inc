@@ -28,7 +28,7 @@ iprobe_buffer 0 probe_buffer dc 0 ac 0
 
 * ea1 opened at VMIR (loop 2), VOUTS (loop 3), VB (loop 4) and EAO (ea1 loop)
 xea1 VIN probe_loop4 probe_loop2 probe_loop3 eao_out nb_ea1 VSS ea1
-xvset VIN probe_ea1 vmir vset_out pb_vset fastr_h VSS vset
+xvset VIN probe_ea1 vmir vset_out pb_vset fastr_h en_hb VSS vset
 xea2 VIN VREF VOUT vb nb_ea2 en_h en_hb fastr_hb VSS ea2
 vprobe_loop2 probe_loop2 vmir dc 0 ac 0
 iprobe_loop2 0 probe_loop2 dc 0 ac 0

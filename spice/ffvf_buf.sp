@@ -25,6 +25,11 @@ XMSN SENSE NB VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 XMSR SENSE IREP VSS VSS sg13_hv_nmos w=16u l=0.45u ng=1 $ 8 IREP
 XCS VG SENSE cap_cmim w=36u l=36u m=1 $ 1.9 pF, holds loop 1 above 35 deg on the extracted core at ff_hot
 
+* sense node held at VIN while disabled
+* SENSE otherwise floats with VG at VIN and leaks down to about 0.2 V in a long disable. VG's descent
+* at the next enable then pulls SENSE below VSS, and VOUT overshot to 1.36 V at ss, -20 C, VIN 1.98 V.
+XMSENSEOFF SENSE EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
+
 * sense gate bias
 XMPC VBC PB VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1
 XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
@@ -50,6 +55,7 @@ XCAB VD_I GN cap_cmim w=8u l=8u m=1 $ 96 fF, part of C_D through the MPD gate
 * Its gate bias comes from NB through its own PMOS reference, because PB carries the replica share.
 XMREFN BOOST_REF NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMREFP BOOST_REF BOOST_REF VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMREFOFF BOOST_REF EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 $ holds the PMOS legs off BOOST_REF shut while disabled
 XMGATEFEED SLOPE_GATE BOOST_REF VIN VIN sg13_hv_pmos w=1u l=1u ng=1
 XMGATE SLOPE_GATE SLOPE_GATE SLOPE_BASE VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMBASE SLOPE_BASE SLOPE_BASE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -72,11 +78,13 @@ XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls V
 * BOOST_REF at about eight times its idle share, which only the rise after a released short reaches.
 * A lower knee would also catch the overshoot after a 10 mA step and fight the boost. A cascode from
 * SLOPE_GATE holds the copy's drain at XMSLOPE's level, so that the copy reads XMSLOPE's current.
-* Two inverters square the knee, so nothing flows at rest.
+* Two inverters square the knee, so nothing flows at rest. The trip is held off through the start-up
+* window, because MP's first current as VG descends can lift VOUT fast enough to trip it, and the
+* restarted descent then outlasted the window.
 XMRISE RISE_SOURCE SLOPE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half of XMSLOPE, 0.17 uA in economy mode
 XMRISEC RISE SLOPE_GATE RISE_SOURCE VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMRISEKNEE RISE BOOST_REF VIN VIN sg13_hv_pmos w=3.4u l=1u ng=2
-XMRISEOFF RISE EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 $ holds the inverters still while the bias is off
+XMRISEOFF RISE BLANK_B VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 $ holds the inverters still while disabled and in the start-up window
 XMRISEP RISE_UP RISE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMRISEN RISE_UP RISE VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 $ weak, so the first inverter switches early
 XMPULLP PULL_UP RISE_UP VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1

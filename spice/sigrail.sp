@@ -34,7 +34,7 @@ xcore VIN VOUT vset va va nb_core pb_core en_h fast_core VSS core
 
 * VSET loop and DC loop
 xea1 VIN vb vmir VOUT eao nb_ea1 VSS ea1
-xvset VIN eao vmir vset pb_vset fastr_h VSS vset
+xvset VIN eao vmir vset pb_vset fastr_h en_hb VSS vset
 xea2 VIN VREF VOUT vb nb_ea2 en_h en_hb fastr_hb VSS ea2
 
 xcout VOUT VSS cout

@@ -1,5 +1,5 @@
 * sigrail vset generator
-.subckt vset VIN EAO VMIR VSET PB FAST VSS
+.subckt vset VIN EAO VMIR VSET PB FAST EN_HB VSS
 
 * M15 source, 6:1 from the PB line
 XMPB PB PB VIN VIN sg13_hv_pmos w=4u l=2u ng=1
@@ -25,6 +25,13 @@ XCC ZC VSET cap_cmim w=24u l=24u m=1 $ 0.87 pF, ea1 loop at a third of loop 1 at
 * VSET bypass
 * Holds M8's gate still at loop 1's crossover, so that VOUT does not drag VSET through M8's gate capacitance.
 XCSET VSET VSS cap_cmim w=36u l=36u m=1 $ 1.9 pF
+
+* M6's gate and VSET held low while disabled
+* Both float otherwise. After a long disable EAO sat at 1.1 to 1.95 V and VOUT waited near 1.09 V at
+* the next enable until ea1 had slewed EAO down through CC. With EAO low VSET must be held too, or it
+* floats up toward VIN.
+XMEAOOFF EAO EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMVSETOFF VSET EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * estimated wire load
 Cw_ZC ZC VSS 2f

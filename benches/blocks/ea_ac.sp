@@ -24,7 +24,7 @@ VPROBE EAO_B EAO_A 0 AC 0
 IPROBE 0 EAO_A 0 AC 0
 EFAST FAST 0 VIN 0 {fast}
 EECO ECO 0 VIN 0 {1-fast}
-X2 VIN EAO_B VMIR VSET PB FAST 0 vset
+X2 VIN EAO_B VMIR VSET PB FAST 0 0 vset
 XM8A VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XM8B VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
 XM8C VA VSET VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1
@@ -45,7 +45,7 @@ X3 VIN VREF VOUT4 VB4_A NB2 VIN 0 ECO 0 ea2
 VPROBE4 VB4_B VB4_A 0 AC 0
 IPROBE4 0 VB4_A 0 AC 0
 X4 VIN VB4_B VMIR4 VOUT4 EAO4 NB1B 0 ea1
-X5 VIN EAO4 VMIR4 VSET4 PBB FAST 0 vset
+X5 VIN EAO4 VMIR4 VSET4 PBB FAST 0 0 vset
 XM8E VA4 VSET4 VOUT4 VOUT4 sg13_hv_pmos w=2u l=0.4u ng=1
 XM8F VA4 VSET4 VOUT4 VOUT4 sg13_hv_pmos w=2u l=0.4u ng=1
 XM8G VA4 VSET4 VOUT4 VOUT4 sg13_hv_pmos w=2u l=0.4u ng=1

@@ -15,7 +15,7 @@ IPB PB 0 {ipb}
 
 X1 VIN_EA1 VB VMIR VOUT EAO NB 0 ea1
 EFAST FAST 0 VIN_VSET 0 {fast}
-X2 VIN_VSET EAO VMIR VSET PB FAST 0 vset
+X2 VIN_VSET EAO VMIR VSET PB FAST 0 0 vset
 
 * FVF stand-in
 * Four M8 units drain into a fixed VA, and an ideal integrator moves VOUT until they carry isink.

@@ -25,7 +25,7 @@ xbias vin vdd_ao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vse
 vset vset 0 {vset_level}
 xcore vin vout vset va va nb_core pb_core en_h fast_core 0 core
 xea1 vin vb vmir vout eao nb_ea1 0 ea1
-xvset vin eao vmir vset_spare pb_vset fastr_h 0 vset
+xvset vin eao vmir vset_spare pb_vset fastr_h en_hb 0 vset
 xea2 vin vref vout vb nb_ea2 en_h en_hb fastr_hb 0 ea2
 xcout vout 0 cout
 
