@@ -374,37 +374,42 @@ def plot_psrr(plt):
 def plot_startup(plt):
     bench = "startup"
     runs = sorted(bench_runs(bench), key=lambda run: (run[0].get("vdd", 0), run[0].get("iload", 0)))
-    fig, axes = plt.subplots(figsize=(6.4, 4.4))
-    axes.axhspan(1.2 * 0.98, 1.2 * 1.02, color="C2", alpha=0.15, label="1.20 V ±2 %")
-    axes.axhline(1.30, color="C3", linestyle="--", linewidth=1, label="1.30 V limit")
+    fig, panels = plt.subplots(1, 2, figsize=(9.6, 4.4), sharey=True)
+    titles = {0: "Start-up after the supply ramp", 1: "Start-up after a long disable"}
     styles = {0: "-", 0.01: "--"}
+    for asleep, axes in enumerate(panels):
+        axes.axhspan(1.2 * 0.98, 1.2 * 1.02, color="C2", alpha=0.15, label="1.20 V ±2 %")
+        axes.axhline(1.30, color="C3", linestyle="--", linewidth=1, label="1.30 V limit")
+        axes.axvline(1.0, color="0.5", linewidth=0.8, linestyle=":")
+        axes.text(0.95, 0.5, "EN rises", fontsize=8, color="0.4", ha="right")
+        axes.set_title(titles[asleep], fontsize=10)
     colors = {}
     for settings, folder, figures in runs:
-        if "vdd" not in settings or settings.get("iload") not in styles:
-            raise PlotError(f"{folder}: expected a run with vdd set and iload 0 or 0.01")
+        asleep = settings.get("asleep", 0)
+        if "vdd" not in settings or settings.get("iload") not in styles or asleep not in titles:
+            raise PlotError(f"{folder}: expected a run with vdd set, iload 0 or 0.01 and asleep 0 or 1")
         columns = rerun(folder, "run.sp", "tran", ["v(vout)", "v(en)"], "time", figures)
         time, vout = columns["time"], columns["v(vout)"]
+
         # Check the peak after EN against signoff's
         peak = float(np.max(vout[time >= 1e-6]))
         reported = figure_value(figures, "vpeak_v", describe(bench, settings))
         if abs(peak - reported) > 1e-3:
             raise PlotError(f"{folder}: peak {peak:.4f} V here, {reported:.4f} V from signoff")
         load_ma = 1e3 * settings["iload"]
-        print(f"  start-up at VIN {settings['vdd']:g} V, {load_ma:g} mA: peak {peak:.3f} V, "
+        print(f"  {titles[asleep].lower()} at VIN {settings['vdd']:g} V, {load_ma:g} mA: peak {peak:.3f} V, "
               f"settled in {figure_value(figures, 'settle_us', bench):.2f} us after EN", flush=True)
         color = colors.setdefault(settings["vdd"], f"C{len(colors)}")
-        axes.plot(1e6 * time, vout, color=color, linestyle=styles[settings["iload"]],
-                  label=f"VIN {settings['vdd']:g} V, {load_ma:g} mA")
-    axes.axvline(1.0, color="0.5", linewidth=0.8, linestyle=":")
-    axes.text(0.95, 0.5, "EN rises", fontsize=8, color="0.4", ha="right")
-    axes.set_xlim(0, 6.5)
-    axes.set_ylim(0, 1.4)
-    axes.set_xlabel("time (µs)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("Start-up from EN, fast mode", fontsize=10)
-    axes.legend(fontsize=7, loc="lower right")
-    axes.grid(alpha=0.3)
-    fig.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.15)
+        panels[int(asleep)].plot(1e6 * time, vout, color=color, linestyle=styles[settings["iload"]],
+                                 label=f"VIN {settings['vdd']:g} V, {load_ma:g} mA")
+    for axes in panels:
+        axes.set_xlim(0, 6.5)
+        axes.set_ylim(0, 1.4)
+        axes.set_xlabel("time (µs)")
+        axes.legend(fontsize=7, loc="lower right")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("VOUT (V)")
+    fig.subplots_adjust(left=0.08, right=0.98, top=0.92, bottom=0.15, wspace=0.08)
     finish(plt, fig, bench, "startup")
 
 

@@ -107,11 +107,14 @@ XMBOOSTEN BOOST_SOURCE BLANK_B VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 
 * start-up window
 * BLANK stays high for 0.6 to 1.2 us after enable. The weak NMOS puts the inverter's threshold near
-* VIN - |Vtp|, so the window tracks the VG pull-up's release at both supply ends.
+* VIN - |Vtp|, so the window tracks the VG pull-up's release at both supply ends. EN_H low sets BLANK
+* at once, because after a disable under load the still-enabled boost pulled VG down as VOUT fell
+* and lifted VOUT to 1.30 V at ss_cold.
 XRSTART EN_H BLANK_DELAY VSS rhigh w=0.5u l=400u b=0 m=1 $ 1.1 MOhm
 XCSTART BLANK_DELAY VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
 XMSTARTP BLANK BLANK_DELAY VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMSTARTN BLANK BLANK_DELAY VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
+XMSTARTOFF BLANK EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 $ outpulls the weak NMOS until BLANK_DELAY has fallen
 XMRUNP BLANK_B BLANK VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ holds the boost enable stiff while BOOST_SOURCE swings
 XMRUNN BLANK_B BLANK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
