@@ -42,11 +42,12 @@ xload vout gate 0 load_sink
 save v(vout) v(en) v(half_ao) v(lv_stress) @n.xdut.xanalog.xbias.xm2.nsg13_hv_nmos[ids]
 
 * Steps stay short at the PWL edges of the ramp and of EN, and the 20 ns ceiling serves the rest.
+* The run after a long disable starts from its operating point, the run after the ramp from zero.
+set initial = uic
 if asleep
-  tran 10n 6.5u 0 20n
-else
-  tran 10n 6.5u 0 20n uic
+  set initial = ' '
 end
+tran 10n 6.5u 0 20n $initial
 
 * fail values, kept where a measure finds no event
 let t_enable = 99
