@@ -37,7 +37,9 @@ echo "iq_fast_ua = $&iq_fast_ua"
 echo "vout_fast_v = $&v(vout)"
 
 * economy mode by stepping MODE down from the fast point, which a fresh operating point does not reach
-dc vmode $&v(mode) 0 -0.05
+* Steps of 10 mV carry the level shifter's latch through its flip, where 50 mV steps lost the operating
+* point at ff_hot.
+dc vmode $&v(mode) 0 -0.01
 let last = length(v(vout)) - 1
 let iq_eco_ua = -1e6*(i(vin)[last] + i(vao)[last])
 let vout_eco = v(vout)[last]
