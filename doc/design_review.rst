@@ -218,10 +218,15 @@ and the item stands in signoff/pending.
      - every deck and AC bench on the extracted core; tests/test_acbench.py; make blocks
      - yes
    * - S1
-     - The datasheet gave 0.1 V for every disabled state, no figure for an ordinary 10 mA release,
-       and no start with MODE low.
+     - Datasheet: 0.1 V for any disabled state, no 10 mA release figure, MODE low start undefined.
      - low
-     - The datasheet bounds the 0.1 V to the supply ramps, gives the 1.45 V release peak and rules
-       out starting in economy mode.
-     - supplies bench; bursts bench waveform at tt
+     - 0.1 V bound to supply ramps, 1.45 V release peak given, MODE high required.
+     - supplies; bursts waveform at tt
+     - yes
+   * - S2
+     - Started after a long disable with SENSE, EAO and VSET at leaked levels: 1.364 V, over 5 us at
+       ss_cold.
+     - high
+     - SENSE, BOOST_REF, EAO and VSET held while disabled; release trip held off in the window.
+     - startup_asleep rows
      - yes

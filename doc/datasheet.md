@@ -60,7 +60,8 @@ its load. To start the regulator:
    overshoots above 1.30 V. The bias starts within 0.5 us, and VOUT ramps under soft start and
    settles within 2% of 1.20 V within 5 us, without rising above 1.30 V.
 4. Wait for RDY, which rises N_RDY + 2 cycles after EN, before the output is relied on. The
-   start-up figures hold with a 0 or 10 mA load already present.
+   start-up figures hold with a 0 or 10 mA load already present, both right after the supplies
+   come up and after any time spent disabled.
 
 Economy mode needs CLK running, because the controller leaves fast mode only through its clocked
 hold. During reset the controller selects fast mode.
@@ -86,9 +87,9 @@ the worst figure at the typical corner, and worst the worst over the typical cor
 (-20 C, VIN 1.62 V, VDD_AO 1.08 V) and ff_hot (85 C, VIN 1.98 V, VDD_AO 1.32 V), with mismatch
 and both supply ends where a row asks for them. Where names the case of the worst figure.
 
-The figures come from the clean-clone CI run of the commit "Probe the level-shifted enables under
-the analog regulator in the supplies bench, and write down the last run's figures in the pending
-list", on 8 cores; the CI run named above in the table. Every transistor figure simulates the whole
+The figures come from the clean-clone CI run of the commit "Give the controller's level bridges
+1 ns edges, and step MODE in 10 mV steps in the model's supply deck", on 8 cores; the CI run named
+above in the table. Every transistor figure simulates the whole
 regulator with the drawn core as its extracted layout, except the last row, which is the drawn core
 alone. The model row compares the model with those transistors; the controller rows come from its
 RTL in Icarus and from its routed layout. The operating-point row has no figure because ngspice
@@ -99,102 +100,106 @@ finds no operating point by plain Newton at any corner; it is counted as missed.
 |---|---|---|---|---|---|---|
 | Whole regulator from enable, fast mode, loads 0/1/10 mA: worst \|VOUT - 1.20 V\| (typical) | at most 20 mV | 0.242 | 0.242 | tt | extracted core | met |
 | Whole regulator from enable, fast mode, loads 0/1/10 mA: worst \|VOUT - 1.20 V\| | at most 20 mV | 0.242 | 1.185 | ss_cold | extracted core | met |
-| Fast mode, 0 to 10 mA transistor load step, 10 ns edge: undershoot (on the extracted core once drawn) | at most 120 mV | 130.9 | 240.1 | ss_cold | extracted core | missed |
-| Economy mode, 0 to 1 mA transistor load step, 100 ns edge: undershoot | at most 100 mV | 41.49 | 56.48 | ff_hot | extracted core | met |
+| Fast mode, 0 to 10 mA transistor load step, 10 ns edge: undershoot (on the extracted core once drawn) | at most 120 mV | 129.9 | 239.1 | ss_cold | extracted core | missed |
+| Economy mode, 0 to 1 mA transistor load step, 100 ns edge: undershoot | at most 100 mV | 43.08 | 57.73 | ff_hot | extracted core | met |
 | DC load regulation, fast mode, 0 to 10 mA | at most 0.3 mV/mA | 0.0072 | 0.0115 | ff_hot | extracted core | met |
-| Worst \|VOUT - 1.20 V\| over line, load (fast 0/1/10 mA, economy 0/1 mA), corners and mismatch, no trim | at most 20 mV | 94.85 | 185.8 | ss_cold vdd=1.98 sample 20 | extracted core | missed |
-| Loop 1 (FVF fast loop) phase margin, fast mode, Tian injection at VA | at least 35 deg | 43.95 | 38.97 | ff_hot iload=0.01 | extracted core | met |
+| Worst \|VOUT - 1.20 V\| over line, load (fast 0/1/10 mA, economy 0/1 mA), corners and mismatch, no trim | at most 20 mV | 22.48 | 46.34 | ss_cold vdd=1.98 sample 11 | extracted core | missed |
+| Loop 1 (FVF fast loop) phase margin, fast mode, Tian injection at VA | at least 35 deg | 43.44 | 39.57 | ff_hot iload=0.01 | extracted core | met |
 | Loop 2 (VSET generation) phase margin, fast mode, injection at VMIR | at least 35 deg | 87.39 | 87.13 | ff_hot iload=0 | extracted core | met |
-| Loop 3 (VOUT into the triple-input amplifier) phase margin, fast mode, injection at its VOUT sense | at least 35 deg | 83.66 | 78.53 | ff_hot iload=0 | extracted core | met |
+| Loop 3 (VOUT into the triple-input amplifier) phase margin, fast mode, injection at its VOUT sense | at least 35 deg | 83.64 | 78.52 | ff_hot iload=0 | extracted core | met |
 | Loop 4 (second amplifier and integrator) phase margin, fast mode, injection at VB | at least 35 deg | 67.97 | 67.21 | ff_hot iload=0.01 | extracted core | met |
-| Loop 1 phase margin, economy mode | at least 35 deg | 35.8 | 35.8 | tt iload=0.001 | extracted core | met |
+| Loop 1 phase margin, economy mode | at least 35 deg | 36.23 | 36.23 | tt iload=0.001 | extracted core | met |
 | Loop 2 phase margin, economy mode | at least 35 deg | 84.14 | 83.72 | ff_hot iload=0 | extracted core | met |
-| Loop 3 phase margin, economy mode | at least 35 deg | 59.94 | 57.16 | ff_hot iload=0 | extracted core | met |
-| Loop 4 phase margin, economy mode | at least 35 deg | 70.25 | 69.44 | ff_hot iload=0.001 | extracted core | met |
-| Folded-FVF buffer's local loop phase margin, fast mode | at least 35 deg | 40.38 | 40.38 | tt iload=0.001 | extracted core | met |
-| Folded-FVF buffer's local loop phase margin, economy mode | at least 35 deg | 58.72 | 49.2 | ff_hot iload=0.001 | extracted core | met |
+| Loop 3 phase margin, economy mode | at least 35 deg | 59.96 | 57.17 | ff_hot iload=0 | extracted core | met |
+| Loop 4 phase margin, economy mode | at least 35 deg | 70.25 | 69.43 | ff_hot iload=0.001 | extracted core | met |
+| Folded-FVF buffer's local loop phase margin, fast mode | at least 35 deg | 39.6 | 39.6 | tt iload=0.001 | extracted core | met |
+| Folded-FVF buffer's local loop phase margin, economy mode | at least 35 deg | 58.8 | 48.81 | ff_hot iload=0.001 | extracted core | met |
 | Quiescent current at zero load, fast mode, all supplies, from a transient | at most 150 uA | 137.4 | 137.4 | tt | extracted core | met |
-| Quiescent current at zero load, economy mode, all supplies, from a transient | at most 20 uA | 32.32 | 32.32 | tt | extracted core | missed |
-| From enable in fast mode to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.704 | 4.703 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
-| Highest VOUT after enable in fast mode, both supply ends, no load and full load | at most 1.3 V | 1.234 | 1.238 | ff_hot iload=0.01 vdd=1.98 | extracted core | met |
-| Real-number model's fast-mode undershoot against the transistors, parameters from block simulations at the same corner | at most 20 % | 15.24 | 15.24 | tt | model and extracted core | met |
+| Quiescent current at zero load, economy mode, all supplies, from a transient | at most 20 uA | 32.33 | 32.33 | tt | extracted core | missed |
+| From enable in fast mode to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.706 | 4.75 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
+| Highest VOUT after enable in fast mode, both supply ends, no load and full load | at most 1.3 V | 1.242 | 1.242 | tt iload=0.01 vdd=1.98 | extracted core | met |
+| Real-number model's fast-mode undershoot against the transistors, parameters from block simulations at the same corner | at most 20 % | 10.21 | 10.21 | tt | model and extracted core | met |
 | Self-checking bench of the control logic: failed checks | at most 0  | 0 | 0 | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0  | 0 | 0 | tt | RTL in Icarus | met |
 | Worst setup slack of the routed control logic at the kit's slow and fast libraries, 5% derate | at least 0 ns | 3.8 | 3.8 | tt | routed controller | met |
 | Worst hold slack of the routed control logic at the kit's slow and fast libraries, 5% derate | at least 0 ns | 0.1239 | 0.1239 | tt | routed controller | met |
 | Routing and DRC violations of the control logic after the stock flow | at most 0  | 0 | 0 | tt | routed controller | met |
-| Loop 1 phase margin of 50 degrees, fast mode | at least 50 deg | 43.95 | 38.97 | ff_hot iload=0.01 | extracted core | missed (stretch) |
-| Supply rejection at 100 kHz, fast mode | at least 30 dB | 36.02 | 28.59 | ss_cold iload=0.01 | extracted core | missed (stretch) |
+| Loop 1 phase margin of 50 degrees, fast mode | at least 50 deg | 43.44 | 39.57 | ff_hot iload=0.01 | extracted core | missed (stretch) |
+| Supply rejection at 100 kHz, fast mode | at least 30 dB | 36.03 | 28.59 | ss_cold iload=0.01 | extracted core | missed (stretch) |
 | Worst terminal difference of any sg13_lv device from enable through settling, both supply ends, no load and full load | at most 1.32 V | 0 | 0 | tt iload=0 vdd=1.62 | extracted core | met |
 | Loop 1 DC return ratio, fast mode | at least 20 dB | 42.77 | 35.1 | ss_cold iload=0.01 | extracted core | met |
 | Loop 1 DC return ratio, economy mode | at least 20 dB | 38.69 | 38.19 | ss_cold iload=0.001 | extracted core | met |
 | Loop 4 DC return ratio, fast mode | at least 40 dB | 49.47 | 42.59 | ff_hot iload=0 | extracted core | met |
-| Loop 4 DC return ratio, economy mode | at least 40 dB | 52.52 | 46.53 | ff_hot iload=0 | extracted core | met |
-| ea1 loop (loops 2, 3 and 4 at once) phase margin, fast mode, Tian injection on the EAO wire | at least 35 deg | 58.91 | 54.84 | ff_hot iload=0 | extracted core | met |
-| ea1 loop phase margin, economy mode, Tian injection on the EAO wire | at least 35 deg | 43.6 | 42.22 | ff_hot iload=0 | extracted core | met |
-| Highest VOUT after VDD_AO is lost at 10 mA in fast mode and the load then stops | at most 1.3 V | 1.206 | 1.235 | ss_cold | extracted core | met |
-| VIN - VG once VDD_AO is lost: the disabled state holds VG at VIN | at most 0.1 V | 3e-06 | 1.8e-05 | ss_cold | extracted core | met |
-| 0 to 10 mA step in 10 ns, 1 us after MODE rises from economy mode at no load: undershoot | at most 120 mV | 446.3 | 684.8 | ss_cold | extracted core | missed |
-| Largest VOUT excursion in the 8 us after MODE falls at 10 mA, held to the fast-mode undershoot limit | at most 120 mV | 65.95 | 91.38 | ff_hot | extracted core | met |
-| Loop 1 phase margin, economy mode above its rated load | at least 35 deg | 40.93 | 35.43 | ff_hot iload=0.003 | extracted core | met |
-| Loop 2 phase margin, economy mode above its rated load | at least 35 deg | 88.75 | 88.04 | ff_hot iload=0.003 | extracted core | met |
-| Loop 3 phase margin, economy mode above its rated load | at least 35 deg | 60.51 | 59.55 | ff_hot iload=0.01 | extracted core | met |
+| Loop 4 DC return ratio, economy mode | at least 40 dB | 52.52 | 46.54 | ff_hot iload=0 | extracted core | met |
+| ea1 loop (loops 2, 3 and 4 at once) phase margin, fast mode, Tian injection on the EAO wire | at least 35 deg | 58.9 | 54.84 | ff_hot iload=0 | extracted core | met |
+| ea1 loop phase margin, economy mode, Tian injection on the EAO wire | at least 35 deg | 43.59 | 42.21 | ff_hot iload=0 | extracted core | met |
+| Highest VOUT after VDD_AO is lost at 10 mA in fast mode and the load then stops | at most 1.3 V | 1.201 | 1.235 | ss_cold | extracted core | met |
+| VIN - VG once VDD_AO is lost: the disabled state holds VG at VIN | at most 0.1 V | 0 | 0 | tt | extracted core | met |
+| 0 to 10 mA step in 10 ns, 1 us after MODE rises from economy mode at no load: undershoot | at most 120 mV | 441.5 | 684.7 | ss_cold | extracted core | missed |
+| Largest VOUT excursion in the 8 us after MODE falls at 10 mA, held to the fast-mode undershoot limit | at most 120 mV | 66.38 | 92.01 | ff_hot | extracted core | met |
+| Loop 1 phase margin, economy mode above its rated load | at least 35 deg | 40.92 | 36.91 | ff_hot iload=0.003 | extracted core | met |
+| Loop 2 phase margin, economy mode above its rated load | at least 35 deg | 88.74 | 88.04 | ff_hot iload=0.003 | extracted core | met |
+| Loop 3 phase margin, economy mode above its rated load | at least 35 deg | 60.49 | 59.54 | ff_hot iload=0.01 | extracted core | met |
 | Loop 4 phase margin, economy mode above its rated load | at least 35 deg | 69.34 | 68.47 | ff_hot iload=0.01 | extracted core | met |
-| ea1 loop phase margin, economy mode above its rated load | at least 35 deg | 52.26 | 50.87 | ff_hot iload=0.01 | extracted core | met |
-| Folded-FVF buffer's local loop phase margin, economy mode above its rated load | at least 35 deg | 49.18 | 44.45 | ff_hot iload=0.003 | extracted core | met |
+| ea1 loop phase margin, economy mode above its rated load | at least 35 deg | 52.26 | 50.86 | ff_hot iload=0.01 | extracted core | met |
+| Folded-FVF buffer's local loop phase margin, economy mode above its rated load | at least 35 deg | 49.17 | 44.11 | ff_hot iload=0.003 | extracted core | met |
 | Highest VOUT after 15 mA for 5 us is released in 10 ns, fast mode | at most 1.3 V | 1.643 | 1.643 | tt | extracted core | missed |
-| Highest VOUT after a 1 Ohm short to ground for 5 us is released, fast mode | at most 1.3 V | 1.207 | 1.259 | ff_hot | extracted core | met |
+| Highest VOUT after a 1 Ohm short to ground for 5 us is released, fast mode | at most 1.3 V | 1.206 | 1.244 | ff_hot | extracted core | met |
 | Highest current into a 1 Ohm short, from 0.5 us after it starts, once the output capacitor has discharged | at most 30 mA | 25.07 | 27.32 | ff_hot | extracted core | met |
 | Worst terminal difference of any sg13_lv device through the overload, the short and their release | at most 1.32 V | 0 | 0 | tt | extracted core | met |
-| Highest VOUT with EN low while VIN ramps (1 us and 15 us) with VDD_AO at 0, and while VDD_AO ramps at VIN 1.98 V | at most 0.1 V | 0.01166 | 0.01642 | ff_hot | extracted core | met |
+| Highest VOUT with EN low while VIN ramps (1 us and 15 us) with VDD_AO at 0, and while VDD_AO ramps at VIN 1.98 V | at most 0.1 V | 0.009812 | 0.01433 | ff_hot | extracted core | met |
 | Any instant in those ramps, with VIN above 1.5 V, at which EN_H is not low or EN_HB not high (1 if so) | at most 0  | 0 | 0 | tt | extracted core | met |
-| Worst 1 us average of I(VIN) in those runs once VIN is up (from 2 us on, from 16 us for the 15 us ramp) | at most 1 uA | 0.8188 | 0.9889 | ff_hot | extracted core | met |
-| Worst undershoot of six 2 us bursts of 0 to 10 mA (10 ns edges) with gaps of 2, 1, 0.5, 0.2 and 0.1 us, fast mode | at most 120 mV | 487 | 680.5 | ss_cold | extracted core | missed |
-| From EN rising to the bias core's current within 10% of its final value: the self-biased block's start-up | at most 0.5 us | 0.1662 | 0.3255 | ss_cold iload=0.01 vdd=1.98 | extracted core | met |
-| The whole regulator's operating point converges by plain Newton from zero, with no gmin or source stepping, no transient fallback and no nodesets, and VOUT lies within 50 mV of 1.20 V (1 if so) | | | | | | no figure in the CI run named above, so not met |
-| Drawn core alone, extracted, fast-mode bias, 100 pF cap_cmim on VOUT: VOUT undershoot for a 0 to 10 mA load step with a 10 ns edge | at most 120 mV | 130.8 | 240.2 | ss_cold | extracted core | missed |
+| Worst 1 us average of I(VIN) in those runs once VIN is up (from 2 us on, from 16 us for the 15 us ramp) | at most 1 uA | 0.7212 | 0.9942 | ff_hot | extracted core | met |
+| Worst undershoot of six 2 us bursts of 0 to 10 mA (10 ns edges) with gaps of 2, 1, 0.5, 0.2 and 0.1 us, fast mode | at most 120 mV | 483.7 | 681.3 | ss_cold | extracted core | missed |
+| From enable in fast mode, after a disable long enough for every floating node to reach its DC level, to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.444 | 4.552 | ss_cold asleep=1 iload=0.01 vdd=1.62 | extracted core | met |
+| Highest VOUT after enable in fast mode from that long disable, both supply ends, no load and full load | at most 1.3 V | 1.242 | 1.242 | tt asleep=1 iload=0 vdd=1.62 | extracted core | met |
+| From EN rising to the bias core's current within 10% of its final value: the self-biased block's start-up | at most 0.5 us | 0.1685 | 0.3261 | ss_cold iload=0.01 vdd=1.98 | extracted core | met |
+| The whole regulator's operating point converges by plain Newton from zero, with no gmin or source stepping, no transient fallback and no nodesets, and VOUT lies within 50 mV of 1.20 V (1 if so) | | | | | | no figure in the the CI run named above, so not met |
+| Drawn core alone, extracted, fast-mode bias, 100 pF cap_cmim on VOUT: VOUT undershoot for a 0 to 10 mA load step with a 10 ns edge | at most 120 mV | 129.9 | 239.1 | ss_cold | extracted core | missed |
 <!-- end of rows -->
 
 ## Plots
 
 The plots are made by scripts/plots.py (`make plots`, which needs matplotlib) from `signoff sim`
 runs of step_fast, step_eco, stb_fast, psrr and startup at the typical corner, extracted core, on the
-sources of the commit "Add the controller: RTL, gates in the transistor benches, Icarus benches,
-reset test and OpenROAD flow"; the circuit has not changed since. The core layout picture is
+sources of the commit "Give the controller's level bridges 1 ns edges, and step MODE in 10 mV steps
+in the model's supply deck". The core layout picture is
 written by scripts/layout_core.py (`make layout`) beside the GDS that it draws.
 
 ![Fast load step](plot_step_fast.png)
 
-The fast 0 to 10 mA step dips 131 mV about 8 ns after the edge, against the specification's
+The fast 0 to 10 mA step dips 130 mV about 7 ns after the edge, against the specification's
 120 mV, and overshoots to about 1.33 V at 45 ns as the pull-down boost lets go.
 
 When an ordinary 10 mA load is released in 10 ns, VOUT rises to about 1.45 V at tt and the pass
-device turns off until the output has fallen back. This figure was read from the VOUT waveform of
-the bursts bench at tt, extracted core, on the sources of the commit "Write down the waveforms
-behind the mode step and burst misses, and the attempts made on each" (design notes, failure 62).
+device turns off until the output has fallen back. The bursts bench of the CI run named under
+Performance, run again at tt with VOUT written out (extracted core), peaks at 1.448 to 1.450 V about
+14 ns after each of its six releases.
 
 ![Economy load step](plot_step_eco.png)
 
-The economy 0 to 1 mA step in 100 ns dips 41.5 mV.
+The economy 0 to 1 mA step in 100 ns dips 43.1 mV.
 
 ![Loop 1](plot_loop1.png)
 
-Loop 1 crosses at 5.8, 31.4 and 47.7 MHz at 0, 1 and 10 mA, with 72, 44 and 46 degrees of
+Loop 1 crosses at 5.8, 31.5 and 47.8 MHz at 0, 1 and 10 mA, with 72, 44 and 47 degrees of
 margin, every other loop closed.
 
 ![Supply rejection](plot_psrr.png)
 
 Supply rejection is about 49 dB at 1 kHz and 36 to 42 dB at 100 kHz. Between 1 and 100 MHz it
-falls to a few dB, and at 10 mA VIN ripple near 50 MHz reaches VOUT amplified by 4.6 dB.
+falls to a few dB, and at 10 mA VIN ripple near 50 MHz reaches VOUT amplified by 4.7 dB.
 
 ![Start-up](plot_startup.png)
 
-From EN, the output settles within 2% in 1.6 to 2.7 us at both supply ends, with and without a
-10 mA load, and peaks at 1.234 V.
+Right after the supply ramp, the output settles within 2% in 1.6 to 2.7 us from EN at both supply
+ends, with and without a 10 mA load, and peaks at 1.242 V. After a long disable it settles in 1.4
+to 2.4 us and peaks at 1.242 V. With no load it then starts from about 0.24 V, to which the pass
+device's leakage has charged the output.
 
 ![The drawn core](core_layout.png)
 
-The drawn core (pass device, buffer and RC network) takes 60,207 um2.
+The drawn core (pass device, buffer and RC network) takes 62,948 um2.
 
 ## The model
 
@@ -231,17 +236,19 @@ takes 3.5 us, where the transistors settle in 1.6 to 2.7 us at the typical corne
 conservative there. Its economy-mode figures come from the schematic core at the typical corner
 only.
 
-Agreement on the fast 0 to 10 mA step in 10 ns, from bench runs of `model` on the sources of the
-commit "Add the real-number model, its model bench, its long records and the circuit fault that moves
-its figures", extracted core (row model_agreement, 20% or less):
+Agreement on the fast 0 to 10 mA step in 10 ns, from the `model` bench of the CI run named under
+Performance, extracted core (row model_agreement, 20% or less):
 
 | Corner | Model (mV) | Transistors (mV) | Difference |
 |---|---|---|---|
-| tt | 150.8 | 130.9 | 15.2% |
-| ss_cold | 240.2 | 240.2 | 0.01% |
-| ff_hot | 143.0 | 126.8 | 12.8% |
+| tt | 143.2 | 129.9 | 10.2% |
+| ss_cold | 239.0 | 239.1 | 0.03% |
+| ff_hot | 135.9 | 124.9 | 8.8% |
 
-Records on the model at its default parameters (`make model`, Icarus 13, same sources):
+Records on the model at its default parameters (`make model`, Icarus 13, on the sources of the commit
+"Add the real-number model, its model bench, its long records and the circuit fault that moves its
+figures"; since then the model has changed only where its arrays were rewritten for Icarus 12, design
+notes, failure 59):
 
 | Record | Result |
 |---|---|
@@ -259,13 +266,13 @@ notes record the attempts made on each.
 
 | Row | Figure | Limit |
 |---|---|---|
-| Fast 0 to 10 mA step in 10 ns | 130.9 mV at tt, 240.1 mV at ss_cold | 120 mV |
-| The drawn core alone on that step | 130.8 mV at tt, 240.2 mV at ss_cold | 120 mV |
-| Output accuracy with mismatch | 185.8 mV, 25 of 120 samples outside, every one at economy 0 mA after a released 10 mA load | 20 mV |
+| Fast 0 to 10 mA step in 10 ns | 129.9 mV at tt, 239.1 mV at ss_cold | 120 mV |
+| The drawn core alone on that step | 129.9 mV at tt, 239.1 mV at ss_cold | 120 mV |
+| Output accuracy with mismatch | 46.3 mV, 14 of 120 samples outside, every one at economy 0 mA after a released 10 mA load | 20 mV |
 | Quiescent current, economy mode | 32.3 uA | 20 uA |
-| Step 1 us after MODE rises | 446.3 mV at tt, 684.8 mV at ss_cold | 120 mV |
+| Step 1 us after MODE rises | 441.5 mV at tt, 684.7 mV at ss_cold | 120 mV |
 | Release after 15 mA for 5 us | 1.643 V | 1.30 V |
-| Bursts of 10 mA | 487.0 mV at tt, 680.5 mV at ss_cold | 120 mV |
+| Bursts of 10 mA | 483.7 mV at tt, 681.3 mV at ss_cold | 120 mV |
 | Operating point by plain Newton | none found | converges |
 
 When economy mode begins within about a microsecond of a 10 mA load's release, the output cycles,
@@ -273,5 +280,5 @@ about every 4 us at tt; in the accuracy samples outside the limit it had not set
 after the release. The accuracy and mode rows meet this cycle; the burst row meets the set-point
 lines still recovering after each release. How long MODE must stay high after a 10 mA load ends,
 for economy mode to begin without the cycle, has not been measured. Two stretch aims are
-also missed: loop 1's 50 degrees (38.97 deg at ff_hot) and 30 dB of supply rejection at 100 kHz
-(28.6 dB at ss_cold, 10 mA). The drawn core takes 60,207 um2, against 22,500 um2 in the plan.
+also missed: loop 1's 50 degrees (39.57 deg at ff_hot) and 30 dB of supply rejection at 100 kHz
+(28.6 dB at ss_cold, 10 mA). The drawn core takes 62,948 um2, against 22,500 um2 in the plan.

@@ -174,15 +174,20 @@ loop 4 reads -14 dB of DC return ratio at ff_hot, 0 mA, where VB sits on a clamp
 
 ## Start-up and the operating point
 
-After enable, VB starts from its reset level of about 0.85 V and ramps through ea2's tail current
-into C_R, and VMIR is clamped to 50 to 80 mV above VOUT, so VSET cannot run ahead of VOUT. The bias
-core settles within 0.14 to 0.33 us (row bias_settle, 0.5 us). In the start-up bench EN rises 0.5 us
-after the supply ramp, too soon for the 0.1 uA reset feed to charge C_R, so VB starts near 0 V and the
-settling at ss_cold takes 4.2 us of the 5 allowed.
+After enable, VB starts from its reset level and ramps through ea2's tail current into C_R, and VMIR
+is clamped to 50 to 80 mV above VOUT, so VSET cannot run ahead of VOUT. The bias core settles within
+0.14 to 0.33 us (row bias_settle, 0.5 us). Through the start-up window, 0.6 to 1.2 us after enable,
+the boost, the class-AB pull-down and the release trip are held off while a 20 uA sink and C_M bring
+VG down, so VOUT rises at about 10 V/us under loop 1.
 
-The start-up peak is still 1.38 to 1.84 V (bench run startup). At enable VD jumps from VSS, C_AB kicks
-the pull-down on and VG falls to about 0.5 V within 20 ns, before loop 1 can act, because M8 conducts
-only once VOUT passes VSET by a threshold.
+The startup bench starts the regulator in two states. In the first, EN rises 0.5 us after the supply
+ramp, too soon for the 0.1 uA reset feed to charge C_R, so VB starts near 0 V. In the second
+(asleep=1), the run starts from the operating point with EN low and the supplies up, which is what a
+long disable leaves: VB sits at its reset level of 0.99 V, the replica diode IREP at 0 V, and VOUT at
+up to 0.24 V from the pass device's leakage with no load (tt, 1.62 V). Every node that the start
+depends on has a defined level while disabled: VG, SENSE and BOOST_REF at VIN, EAO and VSET at VSS,
+VB at its reset level, and the window's blank set (entry 63). The slowest start in either state is at
+ss_cold, 10 mA, VIN 1.62 V, and the highest peak 1.24 V (figures under Results).
 
 The whole regulator has no operating point that plain Newton finds from zero (review finding F5).
 A trace of every PSP evaluation showed the cause in the kit's compiled PSP model, which has no Newton
@@ -204,7 +209,7 @@ beside their pins. The script stops when the tables and the netlist differ.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 59,396 um2, over twice the 150 by 150 um (22,500 um2) of the plan | `signoff run signoff/sigrail_core.toml --only drc,lvs` |
+| area | 62,948 um2, over twice the 150 by 150 um (22,500 um2) of the plan | `signoff run signoff/sigrail_core.toml --only drc,lvs` |
 | DRC, LVS | clean | same |
 | VA_P / VA_B wiring capacitance | 15.7 / 6.0 fF | extracted before the boost was added |
 | VD wiring capacitance | 20.4 fF | same |
@@ -308,66 +313,64 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` of the commit "Probe the level-shifted
-enables under the analog regulator in the supplies bench, and write down the last run's figures in
-the pending list", recorded under CI duration. Every bench, the AC benches included, simulated the
-extracted core, and the transient benches the controller as gates; the drawn core's own step comes
-from signoff/sigrail_core.toml.
+The figures below come from the clean-clone run of `.ci/run` of the commit "Give the controller's
+level bridges 1 ns edges, and step MODE in 10 mV steps in the model's supply deck", recorded under CI
+duration. Every bench, the AC benches included, simulated the extracted core, and the transient
+benches the controller as gates; the drawn core's own step comes from signoff/sigrail_core.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
 | load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
-| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 94.8 (6 outside) | 185.8 (17 outside) | 26.6 (2 outside) | missed |
-| fast undershoot (mV) | 120 | 130.9 | 240.1 | 126.8 | missed |
-| drawn core alone, fast undershoot (mV) | 120 | 130.8 | 240.2 | 126.6 | missed |
-| economy undershoot (mV) | 100 | 41.5 | 42.0 | 56.5 | met |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 22.5 (1 outside) | 46.3 (13 outside) | 12.7 | missed |
+| fast undershoot (mV) | 120 | 129.9 | 239.1 | 124.9 | missed |
+| drawn core alone, fast undershoot (mV) | 120 | 129.9 | 239.1 | 124.8 | missed |
+| economy undershoot (mV) | 100 | 43.1 | 38.3 | 57.7 | met |
 | iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
-| start-up settling (us) | 5 | 2.70 | 4.70 | 2.27 | met |
-| start-up peak (V) | 1.30 | 1.234 | 1.232 | 1.238 | met |
+| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.71 / 2.44 | 4.75 / 4.55 | 1.81 / 2.03 | met |
+| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.242 / 1.242 | 1.229 / 1.234 | 1.234 / 1.216 | met |
 | bias start-up (us) | 0.5 | 0.17 | 0.33 | 0.16 | met |
-| loop 1 margin, fast (deg) | 35 | 43.95 | 46.80 | 38.97 | met |
-| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 35.80 / 40.93 | 39.44 / 50.09 | 44.69 / 35.43 | met |
-| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 40.38 (buffer, fast 1 mA) | 42.83 | 40.81 | met |
+| loop 1 margin, fast (deg) | 35 | 43.44 | 47.03 | 39.57 | met |
+| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 36.23 / 40.92 | 39.03 / 49.64 | 46.12 / 36.91 | met |
+| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 39.60 (buffer, fast 1 mA) | 42.18 | 39.81 | met |
 | loop 1 DC return ratio, both modes (dB) | 20 | 38.7 | 35.1 | 39.4 | met |
 | loop 4 DC return ratio, both modes (dB) | 40 | 49.5 | 49.9 | 42.6 | met |
-| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.206 | 1.235 | 1.210 | met |
-| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.7 / 0 / 0.82 | 8.9 / 0 / 0.88 | 16.4 / 0 / 0.99 | met |
+| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.201 | 1.235 | 1.202 | met |
+| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 9.8 / 0 / 0.72 | 9.0 / 0 / 0.88 | 14.3 / 0 / 0.994 | met |
 | overload release peak (V) | 1.30 | 1.643 | 1.609 | 1.610 | missed |
-| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.214 / 21.7 | 1.259 / 27.3 | met |
-| mode: step 1 us after MODE rises / excursion after MODE falls (mV) | 120 / 120 | 446.3 / 65.9 | 684.8 / 42.0 | 175.1 / 91.4 | missed / met |
-| burst undershoot (mV) | 120 | 487.0 | 680.5 | 422.4 | missed |
+| short release peak (V) / short current (mA) | 1.30 / 30 | 1.206 / 25.1 | 1.214 / 21.7 | 1.244 / 27.3 | met |
+| mode: step 1 us after MODE rises / excursion after MODE falls (mV) | 120 / 120 | 441.5 / 66.4 | 684.7 / 42.3 | 176.4 / 92.0 | missed / met |
+| burst undershoot (mV) | 120 | 483.7 | 681.3 | 418.5 | missed |
 | op converged by plain Newton | 1 | not measured | | | missed |
-| model against transistors, fast step (%) | 20 | 15.24 | 0.01 | 12.83 | met |
+| model against transistors, fast step (%) | 20 | 10.21 | 0.03 | 8.84 | met |
 | controller bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | met |
 | controller setup / hold slack (ns), routing violations | 0 / 0 / 0 | 3.80 / 0.124 / 0 | | | met |
-| loop 1 margin of 50 deg (stretch) | 50 | 43.95 | 46.80 | 38.97 | printed |
+| loop 1 margin of 50 deg (stretch) | 50 | 43.44 | 47.03 | 39.57 | printed |
 | supply rejection at 100 kHz (dB, stretch) | 30 | 36.0 | 28.6 | 38.2 | printed |
 
 Where a row has several loads or supply ends at a corner, the worst of them is given. The op bench
 prints no figure because ngspice finds no operating point (see Start-up and the operating point).
 The controller's rows have no corner: its benches are RTL in Icarus, and the flow times the kit's
 slow and fast libraries itself and prints the worst. Every accuracy sample outside the limit is at
-economy 0 mA after the released 10 mA load (entry 44). Against the run before the controller, 15 of
-120 samples were outside and now 25 are: the dc bench now enters economy mode through the
-controller's hold, 1.1 us after MODE falls and the 10 mA load is released, where before it entered
-with the release.
+economy 0 mA after the released 10 mA load (entry 44). In the run before this one, 25 of 120 samples
+were outside, worst 185.8 mV. Each added device draws the mismatch anew, so the samples of the two
+runs are not the same draws, and the change was not traced further.
 
 ## Bench times
 
 | Bench | First cut, tt, two jobs at once | CI run before the controller, tt, eight jobs | Last CI run, tt, eight jobs |
 |---|---|---|---|
-| step_fast | 13 s (211 s before the time-step change) | 42 s | 48 s |
-| step_eco | 12 s | 39 s | 40 s |
-| function | 13 s | 38 s | 43 s |
+| step_fast | 13 s (211 s before the time-step change) | 42 s | 45 s |
+| step_eco | 12 s | 39 s | 39 s |
+| function | 13 s | 38 s | 40 s |
 | dc | 18 s for each of its runs | 17 s (the run without mismatch) | not read |
-| iq | 14 s | 35 s | 49 s |
-| vddao_loss | 16 s | 58 s | 61 s |
-| startup | 2 to 4 s for each of its 12 runs | 6 s for each run | not read |
-| mode, overload | 11 s, 13 s | 37 s, 38 s | 48 s, 52 s |
-| supplies, bursts | 25 s each | 83 s, 69 s | 87 s, 94 s |
-| model | | | about 122 s |
-| ctrl, flow | | | about 94 s, about 66 s |
+| iq | 14 s | 35 s | 41 s |
+| vddao_loss | 16 s | 58 s | 60 s |
+| startup | 2 to 4 s for each of its 12 runs | 6 s for each run | 11 s after the ramp, 15 s after a long disable (10 mA, 1.62 V) |
+| mode, overload | 11 s, 13 s | 37 s, 38 s | 47 s, 51 s |
+| supplies, bursts | 25 s each | 83 s, 69 s | 109 s, 100 s |
+| model | | | about 195 s |
+| ctrl, flow | | | about 93 s, about 67 s |
 | stb_fast, stb_eco | 9 s (settle and 18 AC runs) | not read | not read |
 | psrr | 7 s | not read | not read |
 
@@ -711,6 +714,41 @@ Each entry gives what was seen, its cause and the fix.
     rail, because VD sits near 0.25 V after the release and the buffer takes longer than the gap to
     bring VG down. The row stays missed; a fix needs the buffer to leave the rail within 0.1 us.
 
+63. **A start after a long disable missed 5 us and peaked at 1.364 V at ss_cold.** The startup bench's
+    asleep=1 runs, from the operating point with EN low (bench runs of startup on the sources of the
+    commit "Bound the datasheet's 0.1 V to the supply ramps, give the 10 mA release peak, and rule out
+    a start in economy mode", extracted core), did not settle within 5.5 us at ss_cold, 10 mA, at either
+    supply end, and peaked at 1.364 V at VIN 1.98 V. In that state SENSE had leaked to 0.19 V, EAO sat at
+    1.1 to 1.95 V and IREP at 0 V, where a start right after a supply ramp finds SENSE near VIN, EAO near
+    0 V and IREP at 0.55 V, charge left by the ramp. Forcing the nodes of a copy of the run deck one group
+    at a time (ss_cold, 1.98 V, 10 mA) showed the chain: with IREP at 0 V, MP's first current lifted VOUT
+    0.45 V in 25 ns and tripped the release pull-up, VG went back to VIN, VOUT was at 0.6 V when the
+    window closed at 2.2 us, and the boost, now enabled while M8 was still off, swung VG between 0.2 and
+    1.9 V for 0.3 us. EAO, wound up high, then held VSET at 0 V until about 5 us. Fix: SENSE is held at
+    VIN and EAO and VSET at VSS while disabled, and the release trip is held off by BLANK_B, that is
+    while disabled and through the window. Each of the four is needed (attempts below). Two side
+    effects of drawing them were found and mended. The redrawn routes left BOOST_REF at 1.41 V instead
+    of 1.53 V after a VIN ramp, XMGATEFEED lifted the floating SLOPE_GATE to 0.8 V, and the disabled
+    I(VIN) at tt rose from 0.82 to 0.97 uA, so BOOST_REF is held at VIN while disabled as well. After a
+    disable under load the boost then stayed enabled until BLANK_DELAY had fallen through its RC, pulled
+    VG down as VOUT fell, and lifted VOUT to 1.274 to 1.298 V after VDD_AO loss at ss_cold (1.235 V
+    before), so EN_H low now sets the blank at once. The fast step at tt went from 130.1 to 135.0 mV
+    while the BOOST_REF hold sat at the right of the PMOS row, where its EN_H route added 8 fF to VG;
+    the holds now sit beside the window's other EN_H devices, and VG, VD and BOOST are within 1 fF of
+    their capacitance before the change. Bench runs of the final core (extracted) met both new rows at
+    every corner, with the slowest start 4.55 us and the highest peak 1.242 V.
+
+64. **Two runs gave no value after the disable holds were drawn.** The clean-clone CI run of the commit
+    "Draw the start-up plot in two panels, after the supply ramp and after a long disable, and redraw
+    the datasheet's plots on the present core" ended in SIGNOFF FAIL. Two mismatch runs of the dc bench
+    at ff_hot, VIN 1.62 V, stopped at 6.219 us with a time step too small at the VDD_AO source. That is
+    RDY's edge, which the controller's bridge drove in 0.2 ns, while the regulator sat settled (VOUT
+    1.196 V). A bench run of mode and overload at ff_hot had stopped at the same instant with one of the
+    core's trial placements. Fix: the controller's level bridges take 1 ns edges, and the same run of
+    sample 7 then passed. In the same CI run the model bench's supply deck lost its operating point at
+    ff_hot, where the mode level shifter's latch flips in the DC sweep of MODE (at 0.42 V, 50 mV steps).
+    Fix: 10 mV steps, which reach economy mode (53.8 uA at ff_hot).
+
 ## Attempts on rows missed at typical
 
 | Row (typical) | Attempt | Result |
@@ -776,6 +814,10 @@ Each entry gives what was seen, its cause and the fix.
 | burst_undershoot | Ideal 1 mA sink on VOUT while VG is within 0.1 V of VIN, that is while MP is off (same deck) | 133.3 mV after the 0.5 us gap, but 394.5 and 316.8 mV after the 0.2 and 0.1 us gaps, where VG was still at the rail when the burst came; not built |
 | mode_step_undershoot | The same 4 pF, precharged at enable by two NMOS followers on EN_H and the bias start-up's kick (bench runs of mode at three corners and of startup at tt and ss_cold, extracted core) | the mode step as with the bare 4 pF (158.4, 242.3 and 116.1 mV) and start-up at tt met (2.78 us), but at ss_cold, 10 mA, VIN 1.62 V the kick lasted about 50 ns and left the line at 0.67 V, the line then took about 1 us to reach 0.88 V, ea1 held VSET near 0 V, and VOUT sat at 1.05 V until 5.2 us (waveforms read); not taken |
 | mode_step_undershoot | The same 4 pF with a start leg of ten fast legs' current into the line for about 0.7 us after enable, through an RC on its switch (bench runs of startup at three corners, extracted core) | start-up at ss_cold missed at two of four runs, the bias start-up rose to 0.58 us at ss_cold against 0.5 us, and the start-up peak reached 1.291 V at ff_hot and the settling 4.30 us at tt; not taken |
+| startup_asleep_settle, startup_asleep_peak | SENSE held at VIN and EAO at VSS while disabled (copy of the asleep run deck, ss_cold, 1.98 V, 10 mA, extracted core, devices added to the copy) | 1.365 V, 5.57 us; VSET floated up to 1.6 V with EAO held |
+| startup_asleep_settle, startup_asleep_peak | VSET held at VSS as well (same deck) | 1.365 V, 5.13 us |
+| startup_asleep_settle, startup_asleep_peak | The release trip held off through the start-up window as well (same deck) | 1.234 V, 3.82 us; taken, with the three holds; each hold left out in turn gave 1.365 V (SENSE), 6.21 us (EAO and VSET) and 4.31 us (VSET) |
+| startup_asleep_settle, startup_asleep_peak | A weaker SENSE hold (0.3 by 8 um) against the disabled I(VIN) rise at tt (bench run of supplies, extracted core) | 0.974 uA against 0.968 uA; the rise came from BOOST_REF, not the hold; not taken |
 
 ## CI duration
 
@@ -803,12 +845,22 @@ regulator in the supplies bench, and write down the last run's figures in the pe
 empty HOME, CI set and 8 cores, took 1099 s and exited 0: 135 unit tests passed, the core was drawn,
 sigrail.toml ended in SIGNOFF OPEN (spec 46 of 53 items passed in 898 s, faults 3 of 3 in 112 s) and
 sigrail_core.toml in SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction 1 s, spec 1 of 2 items in 54 s,
-faults 3 s). The figures under Results come from it. A last run, on a clean clone of the commit
+faults 3 s). A last run, on a clean clone of the commit
 "Write down the waveforms behind the mode step and burst misses, and the attempts made on each", with
 an empty HOME, CI set and 8 cores, took 1154 s and exited 0 with 139 unit tests passed and both
 configurations in SIGNOFF OPEN (sigrail spec 46 of 53 items in 950 s, faults 3 of 3 in 100 s;
 sigrail_core spec 1 of 2 items in 65 s). The datasheet's table of rows, written again from its
-figures, was equal to the one written from the run under Results, so every row's typical and worst
-figure was the same. Every CI
+figures, was equal to the one written from the run before it, so every row's typical and worst
+figure was the same.
+
+The disable holds and the start after a long disable came next. A run on a clean clone of the commit
+"Draw the start-up plot in two panels, after the supply ramp and after a long disable, and redraw the
+datasheet's plots on the present core" took 1143 s and exited 2: sigrail.toml ended in SIGNOFF FAIL,
+because two dc runs and the model bench gave no value at ff_hot (entry 64). The run on a clean clone
+of the commit after it, "Give the controller's level bridges 1 ns edges, and step MODE in 10 mV steps
+in the model's supply deck", with an empty HOME, CI set and 8 cores, took 1237 s and exited 0: 139
+unit tests passed, the core was drawn, sigrail.toml ended in SIGNOFF OPEN (spec 48 of 55 items passed
+in 1049 s, faults 3 of 3 in 104 s) and sigrail_core.toml in SIGNOFF OPEN (DRC 6 s, LVS 1 s,
+extraction 1 s, spec 1 of 2 items in 54 s, faults 3 s). The figures under Results come from it. Every CI
 run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no run
 was made on 2 cores.
