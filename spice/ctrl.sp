@@ -12,8 +12,8 @@ a_inputs [RST_N EN MODE] [rst_n_d en_d mode_d] ctrl_inputs
 xlogic CLK rst_n_d en_d mode_d en_a_d mode_a_d rdy_d ctrl_logic
 
 * logic levels, then real drivers on VDD_AO
-* The bridges take 1 ns edges. With 0.2 ns, the RDY edge stopped two mismatch runs of the dc bench at
-* ff_hot with a time step too small at the VDD_AO source, while the regulator sat settled.
+* The bridges take 1 ns edges, because at 0.2 ns the RDY edge stopped some mismatch runs with a time
+* step too small at the VDD_AO source while the regulator sat settled.
 a_levels [en_a_d mode_a_d rdy_d] [en_a_l mode_a_l rdy_l] ctrl_levels
 .model ctrl_levels dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n)
 xdrive_en en_a_l EN_A VDD_AO VSS ctrl_driver

@@ -26,8 +26,8 @@ XMSR SENSE IREP VSS VSS sg13_hv_nmos w=16u l=0.45u ng=1 $ 8 IREP
 XCS VG SENSE cap_cmim w=36u l=36u m=1 $ 1.9 pF, holds loop 1 above 35 deg on the extracted core at ff_hot
 
 * sense node held at VIN while disabled
-* SENSE otherwise floats with VG at VIN and leaks down to about 0.2 V in a long disable. VG's descent
-* at the next enable then pulls SENSE below VSS, and VOUT overshot to 1.36 V at ss, -20 C, VIN 1.98 V.
+* SENSE otherwise floats with VG at VIN and leaks toward VSS in a long disable. VG's descent at the
+* next enable would then pull SENSE below VSS and overshoot VOUT.
 XMSENSEOFF SENSE EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * sense gate bias
@@ -79,8 +79,8 @@ XMPD2 VG BOOST BOOST_SOURCE VSS sg13_hv_nmos w=16u l=0.45u ng=4 $ larger pulls V
 * A lower knee would also catch the overshoot after a 10 mA step and fight the boost. A cascode from
 * SLOPE_GATE holds the copy's drain at XMSLOPE's level, so that the copy reads XMSLOPE's current.
 * Two inverters square the knee, so nothing flows at rest. The trip is held off through the start-up
-* window, because MP's first current as VG descends can lift VOUT fast enough to trip it, and the
-* restarted descent then outlasted the window.
+* window, because MP's first current as VG descends can lift VOUT fast enough to trip it and restart
+* the descent.
 XMRISE RISE_SOURCE SLOPE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half of XMSLOPE, 0.17 uA in economy mode
 XMRISEC RISE SLOPE_GATE RISE_SOURCE VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMRISEKNEE RISE BOOST_REF VIN VIN sg13_hv_pmos w=3.4u l=1u ng=2
@@ -108,8 +108,7 @@ XMBOOSTEN BOOST_SOURCE BLANK_B VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 * start-up window
 * BLANK stays high for 0.6 to 1.2 us after enable. The weak NMOS puts the inverter's threshold near
 * VIN - |Vtp|, so the window tracks the VG pull-up's release at both supply ends. EN_H low sets BLANK
-* at once, because after a disable under load the still-enabled boost pulled VG down as VOUT fell
-* and lifted VOUT to 1.30 V at ss_cold.
+* at once, so that a disable under load does not leave the boost enabled to pull VG down as VOUT falls.
 XRSTART EN_H BLANK_DELAY VSS rhigh w=0.5u l=400u b=0 m=1 $ 1.1 MOhm
 XCSTART BLANK_DELAY VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
 XMSTARTP BLANK BLANK_DELAY VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1

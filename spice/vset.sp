@@ -27,9 +27,8 @@ XCC ZC VSET cap_cmim w=24u l=24u m=1 $ 0.87 pF, ea1 loop at a third of loop 1 at
 XCSET VSET VSS cap_cmim w=36u l=36u m=1 $ 1.9 pF
 
 * M6's gate and VSET held low while disabled
-* Both float otherwise. After a long disable EAO sat at 1.1 to 1.95 V and VOUT waited near 1.09 V at
-* the next enable until ea1 had slewed EAO down through CC. With EAO low VSET must be held too, or it
-* floats up toward VIN.
+* Both float otherwise, and EAO left high by a long disable holds VSET low at the next enable until ea1
+* has slewed it down through CC. With EAO held low, VSET must be held too, or it floats up toward VIN.
 XMEAOOFF EAO EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMVSETOFF VSET EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
