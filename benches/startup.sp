@@ -43,9 +43,12 @@ save v(vout) v(en) v(half_ao) v(lv_stress) @n.xdut.xanalog.xbias.xm2.nsg13_hv_nm
 
 * Steps stay short at the PWL edges of the ramp and of EN, and the 20 ns ceiling serves the rest.
 * The run after a long disable starts from its operating point, the run after the ramp from zero.
+* The disabled operating point may use gmin and source stepping, but never the transient fallback,
+* which would start the run from some other state and say nothing.
 set initial = uic
 if asleep
   set initial = ' '
+  optran 1 1 1 0 1u 0
 end
 tran 10n 6.5u 0 20n $initial
 
