@@ -1,4 +1,4 @@
-* sigrail load step, economy mode, 0 to 1 mA in 100 ns
+* sigrail load step, economy mode, 0 to 1 mA in 100 ns, from reset in economy mode or after MODE falls
 .include "../spice/sigrail.sp"
 .include "fixture.sp"
 
@@ -9,8 +9,17 @@ vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
 rref vref_source vref 10k
 
+* entry = 0: economy mode from reset, the step at 12 us.
+* entry > 0: fast mode from reset, settled at no load when MODE falls at 8 us, the step entry later.
+.param entry=0
+.param tfall=8u
+.param tstep={entry > 0 ? tfall + entry : 12u}
+.csparam tfall={tfall}
+.csparam tstep={tstep}
+.csparam entry={entry}
+
 ven en_drive 0 {vdd_ao}
-vmode mode_drive 0 0
+vmode mode_drive 0 pwl(0 {vdd_ao*(entry > 0)} {tfall} {vdd_ao*(entry > 0)} {tfall+1n} 0)
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
@@ -24,18 +33,22 @@ xrst rst_drive rst_n vdd_drive 0 logic_driver
 xdut vin vout 0 vref vdd_ao en mode clk rst_n rdy sigrail
 crdy rdy 0 10f
 
-* load current: 0.5 uA idle, 1 mA from 12 us, back at 22 us, both edges 100 ns
+* load current: 0.5 uA idle, 1 mA from tstep, back 10 us later, both edges 100 ns
 * The idle current keeps the reference diode conducting, so its gate follows the ramp from the first nanosecond.
 * The points after each edge are breakpoints that hold the time step short while VOUT moves.
-iramp 0 gate pwl(0 0.5u 12u 0.5u 12.1u 1m 12.2u 1m 12.5u 1m 13u 1m 14u 1m
-+ 22u 1m 22.1u 0.5u 22.2u 0.5u 22.5u 0.5u 23u 0.5u 24u 0.5u)
+iramp 0 gate pwl(0 0.5u {tstep} 0.5u {tstep+0.1u} 1m {tstep+0.2u} 1m {tstep+0.5u} 1m {tstep+1u} 1m {tstep+2u} 1m
++ {tstep+10u} 1m {tstep+10.1u} 0.5u {tstep+10.2u} 0.5u {tstep+10.5u} 0.5u {tstep+11u} 0.5u {tstep+12u} 0.5u)
 xref gate 0 load_reference
 xload vout gate 0 load_sink
 
 .save v(vout) @n.xload.xn.nsg13_hv_nmos[ids]
 .control
-tran 5n 30u uic
+let t_stop = tstep + 18u
+tran 5n $&t_stop uic
 let load = @n.xload.xn.nsg13_hv_nmos[ids]
+let t_before = tstep - 1u
+let t_on = tstep + 10u
+let t_off_end = t_on - 1u
 
 * output before, during and after the step
 let vstart = 99
@@ -43,23 +56,30 @@ let vquiet = 99
 let vlow = -99
 let vheld = -99
 let vhigh = 99
-meas tran vstart avg v(vout) from=11u to=12u
-meas tran vquiet pp v(vout) from=11u to=12u
-meas tran vlow min v(vout) from=12u to=22u
-meas tran vheld avg v(vout) from=21u to=22u
-meas tran vhigh max v(vout) from=22u to=30u
+meas tran vstart avg v(vout) from=$&t_before to=$&tstep
+meas tran vquiet pp v(vout) from=$&t_before to=$&tstep
+meas tran vlow min v(vout) from=$&tstep to=$&t_on
+meas tran vheld avg v(vout) from=$&t_off_end to=$&t_on
+meas tran vhigh max v(vout) from=$&t_on to=$&t_stop
+
+* lowest and highest VOUT between MODE falling and the step (from 8 us with economy mode from reset)
+let vmode_low = -99
+let vmode_high = 99
+meas tran vmode_low min v(vout) from=$&tfall to=$&tstep
+meas tran vmode_high max v(vout) from=$&tfall to=$&tstep
 
 * load current and its 10 to 90% time
 let load_idle = 1
 let load_on = 0
-meas tran load_idle avg load from=11u to=12u
-meas tran load_on avg load from=21u to=22u
+meas tran load_idle avg load from=$&t_before to=$&tstep
+meas tran load_on avg load from=$&t_off_end to=$&t_on
 let level_10 = 0.1*load_on
 let level_90 = 0.9*load_on
 let t10 = -1
 let t90 = -1
-meas tran t10 when load=$&level_10 rise=1 td=11.9u
-meas tran t90 when load=$&level_90 rise=1 td=11.9u
+let t_edge = tstep - 0.1u
+meas tran t10 when load=$&level_10 rise=1 td=$&t_edge
+meas tran t90 when load=$&level_90 rise=1 td=$&t_edge
 let load_rise_ns = 999
 if t10 gt 0 and t90 gt t10 and load_on gt 0
   let load_rise_ns = 1e9*(t90-t10)
@@ -71,7 +91,7 @@ let overshoot_mv = 1000*(vhigh-vheld)
 let held_drop_mv = 1000*(vstart-vheld)
 let load_idle_ua = 1e6*load_idle
 let load_ma = 1e3*load_on
-print vstart settle_drift_mv undershoot_mv overshoot_mv held_drop_mv
+print vstart settle_drift_mv undershoot_mv overshoot_mv held_drop_mv vmode_low vmode_high
 print load_rise_ns load_idle_ua load_ma
 .endc
 .end

@@ -18,19 +18,24 @@ XM6F VSET EAO m6_source VSS sg13_hv_nmos w=120u l=2u ng=60
 XM6S m6_source FAST VSS VSS sg13_hv_nmos w=10u l=0.45u ng=5 $ a few hundred ohms below the fast share
 
 * Miller compensation
+* M6 drives VMIR through M7, so CC closes M6's Miller loop on VMIR.
 * RZ of about 16 kOhm, above 1/gm6 in fast mode, moves M6's RHP zero clear of both crossovers.
 XRZ EAO ZC VSS rppd w=1u l=60u b=0 m=1
-XCC ZC VSET cap_cmim w=24u l=24u m=1 $ 0.87 pF, ea1 loop at a third of loop 1 at 0 mA
+XCC ZC VMIR cap_cmim w=24u l=24u m=1 $ 0.87 pF, ea1 loop at a third of loop 1 at 0 mA
 
-* VSET bypass
+* VSET bypass across M7
 * Holds M8's gate still at loop 1's crossover, so that VOUT does not drag VSET through M8's gate capacitance.
-XCSET VSET VSS cap_cmim w=36u l=36u m=1 $ 1.9 pF
+* It spans M7 and not VSET to VSS, and the Miller capacitor holds VMIR: a mode change moves M7's VSG as it
+* moves M8's, so VSET takes that step within tens of ns while VMIR stays, and VOUT = VSET + VSG8 stays.
+XCSET VSET VMIR cap_cmim w=25u l=25u m=1 $ 0.9 pF, small enough that VSET's step keeps pace with the fold's
 
-* M6's gate and VSET held low while disabled
-* Both float otherwise, and EAO left high by a long disable holds VSET low at the next enable until ea1
-* has slewed it down through CC. With EAO held low, VSET must be held too, or it floats up toward VIN.
+* M6's gate, VSET and VMIR held low while disabled
+* All three float otherwise, and EAO left high by a long disable holds VSET low at the next enable until
+* ea1 has slewed it down through CC. With EAO held low, VSET must be held too, or it floats up toward
+* VIN, and VMIR, tied to both through CC and C_SET, with them.
 XMEAOOFF EAO EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMVSETOFF VSET EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMVMIROFF VMIR EN_HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * estimated wire load
 Cw_ZC ZC VSS 2f
