@@ -40,15 +40,15 @@ PASS = [('XPASS.XMP', 20, 0), ('XPASS.XMP', 30, 0), ('XPASS.XMP', 50, 1)]
 ROWS = [
     ['XBUF.XMNB', 'XBUF.XMRD', 'XBUF.XMNF', 'XBUF.XMRF', 'XBUF.XMSR', 'XBUF.XMSN', 'XBUF.XMBC',
      'XBUF.XMRP', 'XBUF.XMGB', 'XBUF.XMPD', 'XBUF.XMS', (('XBUF.XMA', 'XBUF.XMF'), 'dABBAd'),
-     'XBUF.XMKNEE', 'XBUF.XMBOOSTD', 'XBUF.XMPD2', 'XBUF.XMBOOSTEN', 'XBUF.XMRPECO'],
+     'XBUF.XMKNEE', 'XBUF.XMBOOSTD', 'XBUF.XMPD2', 'XBUF.XMBOOSTEN'],
     ['XBUF.XMREFN', 'XBUF.XMGATE', 'XBUF.XMBASE', 'XBUF.XMCG', 'XBUF.XMSLOPE'],
     ['XPASS.XMREP', 'XPASS.XMOFF', 'XBUF.XMSENSEOFF', 'XBUF.XMPB', 'XBUF.XMPC', 'XBUF.XMPG', 'XBUF.XMPU',
      (('XBUF.XMPF', 'XBUF.XMPL'), 'dBBABBd'), 'XZC.XRC', 'XBUF.XCAB', 'XPASS.XM8A', 'XPASS.XM8B',
-     'XPASS.XM8C', 'XPASS.XM8D', 'XBUF.XMREFP', 'XBUF.XMGATEFEED', 'XBUF.XMMIRD', 'XBUF.XMMIRO', 'XBUF.XMRPSW'],
+     'XPASS.XM8C', 'XPASS.XM8D', 'XBUF.XMREFP', 'XBUF.XMGATEFEED', 'XBUF.XMMIRD', 'XBUF.XMMIRO'],
     ['XBUF.XCMILLER', 'XBUF.XCSTART', 'XBUF.XRSTART', 'XBUF.XRSTARTSINK', 'XBUF.XMSTARTP', 'XBUF.XMSTARTOFF', 'XBUF.XMRUNP', 'XBUF.XMREFOFF',
      'XBUF.XMMILLERP1', 'XBUF.XMMILLERP2', 'XBUF.XMSTARTN', 'XBUF.XMRUNN', 'XBUF.XMMILLERN2',
      'XBUF.XMMILLERN1', 'XBUF.XMSTARTENABLE', 'XBUF.XMGNHOLD', 'XPASS.XRSOFT', 'XBUF.XRGN',
-     'XPASS.XCSOFT', 'XBUF.XMSTARTSINK', 'XBUF.XMMILLER', 'XBUF.XCS', 'XPASS.XCB'],
+     'XPASS.XCSOFT', 'XBUF.XMSTARTSINK', 'XBUF.XMMILLER', 'XBUF.XCS', 'XPASS.XCB', 'XBUF.XMRPECO', 'XBUF.XMRPSW', 'XBUF.XMFASTBN', 'XBUF.XMFASTBP'],
     ['XPASS.XMLREP', 'XPASS.XMLPU', 'XBUF.XMRISEKNEE', 'XBUF.XMRISEKNEE2', 'XBUF.XMRISEECO', 'XBUF.XMRISEOFF',
      'XBUF.XMRISEP', 'XBUF.XMPULLP', 'XBUF.XMPU2', 'XPASS.XMLCAS', 'XPASS.XMLLEVEL', 'XPASS.XMLD',
      'XPASS.XMLS', 'XPASS.XMLT', 'XBUF.XMRISE', 'XBUF.XMRISEC', 'XBUF.XMRISEN', 'XBUF.XMPULLN', 'XPASS.XRT'],
@@ -555,9 +555,12 @@ def route(row_pins, power, ports):
             reach[net] = max(reach.get(net, x), x)
 
     # trunk columns, clear of each other and of the pass array's gate exits
-    taken = [(x, min(y, track[net]), max(y, track[net]))
+    # an M4 pin's span reaches past its track by the M3-M4 via's landing pad
+    taken = [(x, min(y, track[net]) - 0.45, max(y, track[net]) + 0.45)
              for (channel, pins), track in zip(row_pins, tracks) for net, x, y, kind in pins if kind == 'M4']
     limit = power['trunk_vin'] - 0.8
+    # M4 already drawn (the capacitors' exit vias pass through it), which a trunk must clear as well
+    drawn = db.Region(top.begin_shapes_rec(ly.layer(*LAYERS['Metal4'])))
     for net in sorted(spans, key=lambda n: -len(set(spans[n]))):
         if net in trunk or len(set(spans[net])) < 2:
             continue
@@ -565,7 +568,9 @@ def route(row_pins, power, ports):
         start = min(reach[net] + 0.8, limit)
         for step in range(400):
             x = start - 0.5 * step
-            if all(abs(x - other) >= TRUNK or high < bottom or low > top_ for other, bottom, top_ in taken):
+            clear = db.Region(db.DBox(x - 0.5, low - 0.3, x + 0.5, high + 0.3).to_itype(ly.dbu))
+            if all(abs(x - other) >= TRUNK or high < bottom or low > top_ for other, bottom, top_ in taken) \
+                    and clear.interacting(drawn).is_empty():
                 break
         trunk[net] = x
         taken.append((x, low, high))

@@ -40,10 +40,13 @@ XMRP PB IREP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ IREP/2, more drops VD and 
 * economy replica share of the output bias
 * In economy mode PB carries a sixth of its fast current, so at 1 mA the class-AB output sat on a
 * low bias while loop 1 already crossed at 25 MHz, and loop 1 had 28 deg at ff_hot. One more IREP
-* into PB in economy mode moves the VG pole up with the load. The switch sits at PB, so that in fast
-* mode the leg adds only a junction to PB.
-XMRPECO RP_ECO IREP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ one IREP
-XMRPSW RP_ECO FAST PB VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ on in economy mode only
+* into PB in economy mode moves the VG pole up with the load. The switch sits below the leg with its
+* gate at VIN, because PB lies only about 0.8 V above VSS at VIN 1.62 V and a PMOS switch at PB, its
+* well at VIN, would starve the leg there. In fast mode the leg adds only a junction to PB.
+XMRPECO PB IREP RP_ECO VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ one IREP
+XMRPSW RP_ECO FAST_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ on in economy mode only
+XMFASTBP FAST_B FAST VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMFASTBN FAST_B FAST VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPG GNB PB VIN VIN sg13_hv_pmos w=1u l=1u ng=1
 XMGB GNB GNB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XRGN GNB GN VSS rhigh w=0.5u l=74u b=0 m=1
