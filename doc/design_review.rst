@@ -230,3 +230,16 @@ and the item stands in signoff/pending.
      - SENSE, BOOST_REF, EAO and VSET held while disabled; release trip held off in the window.
      - startup_asleep rows
      - yes
+   * - S3
+     - MODE falling at no load: VD collapsed, VOUT rang 1.07 to 1.31 V for 10 us; a step 8 us later
+       dipped 327 mV.
+     - high
+     - C_SET across M7, Miller capacitor on VMIR; VG still briefly reaches VIN.
+     - undershoot_eco_entry
+     - yes
+   * - S4
+     - Economy loop 1 had 33.5 deg at ff, 85 C, VIN 1.62 V: the PB leg's PMOS switch starved.
+     - medium
+     - NMOS switch below the leg, capped near its 1 mA level by a cascode from NB.
+     - pm_loopN_eco_supply_temp
+     - yes

@@ -260,7 +260,11 @@ def finish(plt, fig, bench, name):
 
 
 def plot_step(plt, bench, title, edge, before, after):
-    (settings, folder, figures), = bench_runs(bench)
+    # step_eco also runs the step after MODE falls (entry > 0); the plot shows the plain step
+    plain = [run for run in bench_runs(bench) if not run[0]]
+    if len(plain) != 1:
+        raise PlotError(f"{bench}: {len(plain)} runs without settings at {CORNER}, expected one")
+    (settings, folder, figures), = plain
     columns = rerun(folder, "run.sp", "tran", ["v(vout)", LOAD], "time", figures)
     time, vout, load = columns["time"], columns["v(vout)"], columns[LOAD]
 

@@ -15,7 +15,7 @@ network) is drawn from the kit's PCells, is DRC and LVS clean, and is simulated 
 layout in every bench, the AC benches included. The regulator meets its DC, function, start-up,
 stability (both modes), economy load step, VDD_AO-loss, short and supply-ramp rows at every corner,
 and starts within 5 us both right after the supplies come up and after a long disable. The fast load
-step (125 to 239 mV against 120 mV), accuracy under mismatch, economy quiescent
+step (122 to 225 mV against 120 mV), accuracy under mismatch, economy quiescent
 current, the release after an overload, the step after a mode change, bursts and the plain operating
 point are not met (see signoff/pending). A real-number SystemVerilog model of the whole IP, for SoC
 simulations, takes its parameters from block runs at each corner and meets the model-agreement row.
@@ -70,7 +70,9 @@ count.
 Choose N_RDY so that N_RDY cycles last 5 us or more at the clock in use, because the output settles
 within 5 us of EN. While RST_N is low, EN still passes, RDY is low and fast mode is selected. Fast
 mode lasts for N_HOLD + 2 cycles after reset is released, because MODE is captured without a clock
-by registers that reset into the fast state. Economy mode therefore needs CLK running.
+by registers that reset into the fast state. Economy mode therefore needs CLK running. When the hold
+ends at no load, VOUT stays within 1.164 and 1.235 V as the bias changes and is back within 10 mV of
+1.20 V within 4 us; the datasheet gives the figures and the run that made them.
 
 In the transistor benches the controller runs as gates. scripts/ctrl_gates.py synthesises the RTL
 with Yosys and writes spice/ctrl_logic.sp, a netlist of XSPICE gates and flip-flops, and
@@ -109,31 +111,33 @@ that are too long for the transistor benches: the enable and VDD_AO checks, a MO
 |---|---|---|---|---|
 | VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.19 mV (0.24 mV at tt) | extracted core | met |
 | DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0115 mV/mA | extracted core | met |
-| Output accuracy with mismatch, both modes | 20 mV | 46.3 mV, 14 of 120 samples outside, all at economy 0 mA | extracted core | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 239.1 mV (129.9 mV at tt) | extracted core | missed |
-| Undershoot, drawn core alone | 120 mV | 239.1 mV (129.9 mV at tt) | extracted core | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 57.7 mV | extracted core | met |
+| Output accuracy with mismatch, both modes | 20 mV | 26.7 mV, 1 of 120 samples outside, at economy 0 mA | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 224.9 mV (124.5 mV at tt) | extracted core | missed |
+| Undershoot, drawn core alone | 120 mV | 224.3 mV (123.7 mV at tt) | extracted core | missed |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 48.7 mV | extracted core | met |
+| The same, 8 and 11 us after MODE falls at no load | 100 mV | 48.1 mV | extracted core | met |
 | Quiescent current, fast / economy (tt) | 150 / 20 uA | 137.4 / 32.3 uA | extracted core | met / missed |
-| Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 4.75 us / 1.242 V | extracted core | met |
-| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.55 us / 1.242 V | extracted core | met |
+| Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 4.13 us / 1.235 V | extracted core | met |
+| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.49 us / 1.232 V | extracted core | met |
 | Bias start-up | 0.5 us | 0.33 us | extracted core | met |
-| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 39.57 deg (loop 1, ff_hot, 10 mA) | extracted core | met |
-| Phase margins in economy mode, 0 to 10 mA | 35 deg | 36.23 deg (loop 1, tt, 1 mA) | extracted core | met |
+| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 37.90 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
+| Phase margins in economy mode, 0 to 10 mA | 35 deg | 40.45 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
+| Phase margins of loops 1 to 4 in economy mode, 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C, each corner's process | 35 deg | 40.45 deg (loop 1, ff, 85 C, 1.98 V, 1 mA) | extracted core | met |
 | VDD_AO lost at 10 mA, VOUT peak | 1.30 V | 1.235 V | extracted core | met |
-| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 14.3 mV / 0.994 uA | extracted core | met |
-| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.643 V / 1.244 V | extracted core | missed / met |
+| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.982 uA | extracted core | met |
+| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.648 V / 1.272 V | extracted core | missed / met |
 | Short current | 30 mA | 27.3 mA | extracted core | met |
-| Step 1 us after MODE rises / excursion after MODE falls | 120 mV | 684.7 mV / 92.0 mV | extracted core | missed / met |
-| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 681.3 mV | extracted core | missed |
+| Step 1 us after MODE rises / excursion after MODE falls at 10 mA | 120 mV | 261.4 mV / 63.6 mV | extracted core | missed / met |
+| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 683.3 mV | extracted core | missed |
 | Operating point by plain Newton | converges | none found | extracted core | missed |
-| Model against transistors, fast step | 20% | 10.2% (tt; 0.03% at ss_cold, 8.8% at ff_hot) | model and extracted core | met |
+| Model against transistors, fast step | 20% | 16.6% (tt; 4.7% at ss_cold, 11.8% at ff_hot) | model and extracted core | met |
 | Controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL in Icarus | met |
 | Controller setup / hold slack, slow and fast libraries, 5% derate | 0 ns | 3.80 / 0.124 ns | routed controller | met |
 | Controller routing and DRC violations | 0 | 0 | routed controller | met |
-| Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 39.57 deg / 28.6 dB | extracted core | printed |
+| Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 37.90 deg / 28.6 dB | extracted core | printed |
 
-Every figure comes from the clean-clone CI run of the commit "Give the controller's level bridges
-1 ns edges, and step MODE in 10 mV steps in the model's supply deck", named under Results in
+Every figure comes from the clean-clone CI run of the commit "Cap the economy PB leg near its 1 mA
+level with a cascode from NB, and list the accuracy row again", named under Results in
 doc/design_notes.md, which holds every row at each corner, the
 block-bench figures and the corner crossings. Every transistor bench simulates the extracted core
 through the core cell's layout key; the drawn core alone runs in signoff/sigrail_core.toml. The
@@ -147,7 +151,7 @@ datasheet, doc/datasheet.md, has every row with its typical and worst figure.
 reads the core's netlists, places the kit's PCells from its tables and writes build/layout/core.gds
 and doc/core_layout.png. It stops with a message when `$PDK_ROOT` is unset or the PCell library is
 missing, and when its tables and the netlists differ. The GDS is never committed. The core takes
-62,948 um2, over twice the 150 by 150 um of the plan.
+70,506 um2, over three times the 150 by 150 um of the plan.
 
 ## Use
 

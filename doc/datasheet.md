@@ -66,6 +66,12 @@ its load. To start the regulator:
 Economy mode needs CLK running, because the controller leaves fast mode only through its clocked
 hold. During reset the controller selects fast mode.
 
+When the hold ends the bias takes the economy level. At no load VOUT then stays within 1.164 and
+1.235 V and is back within 10 mV of 1.20 V 1.6 us (ff_hot) to 3.9 us (ss_cold) later, while the pass
+device's gate comes within 50 mV of VIN for 0.25 to 0.48 us (copies of the CI run's step_eco decks
+with MODE falling, extracted core, nodes written out). A 0 to 1 mA step 8 or 11 us after MODE falls
+dips 48.1 mV or less, as from settled economy mode.
+
 ## Controller timing
 
 | Parameter | Default | At 16 MHz | Rule |
@@ -87,8 +93,8 @@ the worst figure at the typical corner, and worst the worst over the typical cor
 (-20 C, VIN 1.62 V, VDD_AO 1.08 V) and ff_hot (85 C, VIN 1.98 V, VDD_AO 1.32 V), with mismatch
 and both supply ends where a row asks for them. Where names the case of the worst figure.
 
-The figures come from the clean-clone CI run of the commit "Give the controller's level bridges
-1 ns edges, and step MODE in 10 mV steps in the model's supply deck", on 8 cores; the CI run named
+The figures come from the clean-clone CI run of the commit "Cap the economy PB leg near its 1 mA
+level with a cascode from NB, and list the accuracy row again", on 8 cores; the CI run named
 above in the table. Every transistor figure simulates the whole
 regulator with the drawn core as its extracted layout, except the last row, which is the drawn core
 alone. The model row compares the model with those transistors; the controller rows come from its
@@ -100,95 +106,102 @@ finds no operating point by plain Newton at any corner; it is counted as missed.
 |---|---|---|---|---|---|---|
 | Whole regulator from enable, fast mode, loads 0/1/10 mA: worst \|VOUT - 1.20 V\| (typical) | at most 20 mV | 0.242 | 0.242 | tt | extracted core | met |
 | Whole regulator from enable, fast mode, loads 0/1/10 mA: worst \|VOUT - 1.20 V\| | at most 20 mV | 0.242 | 1.185 | ss_cold | extracted core | met |
-| Fast mode, 0 to 10 mA transistor load step, 10 ns edge: undershoot (on the extracted core once drawn) | at most 120 mV | 129.9 | 239.1 | ss_cold | extracted core | missed |
-| Economy mode, 0 to 1 mA transistor load step, 100 ns edge: undershoot | at most 100 mV | 43.08 | 57.73 | ff_hot | extracted core | met |
+| Fast mode, 0 to 10 mA transistor load step, 10 ns edge: undershoot (on the extracted core once drawn) | at most 120 mV | 124.5 | 224.9 | ss_cold | extracted core | missed |
+| Economy mode, 0 to 1 mA transistor load step, 100 ns edge: undershoot | at most 100 mV | 48.05 | 48.68 | ss_cold | extracted core | met |
 | DC load regulation, fast mode, 0 to 10 mA | at most 0.3 mV/mA | 0.0072 | 0.0115 | ff_hot | extracted core | met |
-| Worst \|VOUT - 1.20 V\| over line, load (fast 0/1/10 mA, economy 0/1 mA), corners and mismatch, no trim | at most 20 mV | 22.48 | 46.34 | ss_cold vdd=1.98 sample 11 | extracted core | missed |
-| Loop 1 (FVF fast loop) phase margin, fast mode, Tian injection at VA | at least 35 deg | 43.44 | 39.57 | ff_hot iload=0.01 | extracted core | met |
-| Loop 2 (VSET generation) phase margin, fast mode, injection at VMIR | at least 35 deg | 87.39 | 87.13 | ff_hot iload=0 | extracted core | met |
-| Loop 3 (VOUT into the triple-input amplifier) phase margin, fast mode, injection at its VOUT sense | at least 35 deg | 83.64 | 78.52 | ff_hot iload=0 | extracted core | met |
-| Loop 4 (second amplifier and integrator) phase margin, fast mode, injection at VB | at least 35 deg | 67.97 | 67.21 | ff_hot iload=0.01 | extracted core | met |
-| Loop 1 phase margin, economy mode | at least 35 deg | 36.23 | 36.23 | tt iload=0.001 | extracted core | met |
-| Loop 2 phase margin, economy mode | at least 35 deg | 84.14 | 83.72 | ff_hot iload=0 | extracted core | met |
-| Loop 3 phase margin, economy mode | at least 35 deg | 59.96 | 57.17 | ff_hot iload=0 | extracted core | met |
-| Loop 4 phase margin, economy mode | at least 35 deg | 70.25 | 69.43 | ff_hot iload=0.001 | extracted core | met |
-| Folded-FVF buffer's local loop phase margin, fast mode | at least 35 deg | 39.6 | 39.6 | tt iload=0.001 | extracted core | met |
-| Folded-FVF buffer's local loop phase margin, economy mode | at least 35 deg | 58.8 | 48.81 | ff_hot iload=0.001 | extracted core | met |
+| Worst \|VOUT - 1.20 V\| over line, load (fast 0/1/10 mA, economy 0/1 mA), corners and mismatch, no trim | at most 20 mV | 4.857 | 26.72 | ss_cold vdd=1.98 sample 14 | extracted core | missed |
+| Loop 1 (FVF fast loop) phase margin, fast mode, Tian injection at VA | at least 35 deg | 41.49 | 37.9 | ff_hot iload=0.001 | extracted core | met |
+| Loop 2 (VSET generation) phase margin, fast mode, injection at VMIR | at least 35 deg | 89.2 | 89.03 | ff_hot iload=0 | extracted core | met |
+| Loop 3 (VOUT into the triple-input amplifier) phase margin, fast mode, injection at its VOUT sense | at least 35 deg | 98.91 | 97.98 | ff_hot iload=0 | extracted core | met |
+| Loop 4 (second amplifier and integrator) phase margin, fast mode, injection at VB | at least 35 deg | 69.13 | 68.46 | ff_hot iload=0.01 | extracted core | met |
+| Loop 1 phase margin, economy mode | at least 35 deg | 44.92 | 40.45 | ff_hot iload=0.001 | extracted core | met |
+| Loop 2 phase margin, economy mode | at least 35 deg | 87.7 | 87.43 | ff_hot iload=0 | extracted core | met |
+| Loop 3 phase margin, economy mode | at least 35 deg | 87.93 | 85.39 | ff_hot iload=0 | extracted core | met |
+| Loop 4 phase margin, economy mode | at least 35 deg | 71.62 | 70.86 | ff_hot iload=0.001 | extracted core | met |
+| Folded-FVF buffer's local loop phase margin, fast mode | at least 35 deg | 39.46 | 39.46 | tt iload=0.001 | extracted core | met |
+| Folded-FVF buffer's local loop phase margin, economy mode | at least 35 deg | 52.67 | 52.67 | tt iload=0.001 | extracted core | met |
 | Quiescent current at zero load, fast mode, all supplies, from a transient | at most 150 uA | 137.4 | 137.4 | tt | extracted core | met |
-| Quiescent current at zero load, economy mode, all supplies, from a transient | at most 20 uA | 32.33 | 32.33 | tt | extracted core | missed |
-| From enable in fast mode to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.706 | 4.75 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
-| Highest VOUT after enable in fast mode, both supply ends, no load and full load | at most 1.3 V | 1.242 | 1.242 | tt iload=0.01 vdd=1.98 | extracted core | met |
-| Real-number model's fast-mode undershoot against the transistors, parameters from block simulations at the same corner | at most 20 % | 10.21 | 10.21 | tt | model and extracted core | met |
+| Quiescent current at zero load, economy mode, all supplies, from a transient | at most 20 uA | 32.27 | 32.27 | tt | extracted core | missed |
+| From enable in fast mode to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.808 | 4.127 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
+| Highest VOUT after enable in fast mode, both supply ends, no load and full load | at most 1.3 V | 1.235 | 1.235 | tt iload=0.01 vdd=1.98 | extracted core | met |
+| Real-number model's fast-mode undershoot against the transistors, parameters from block simulations at the same corner | at most 20 % | 16.64 | 16.64 | tt | model and extracted core | met |
 | Self-checking bench of the control logic: failed checks | at most 0  | 0 | 0 | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0  | 0 | 0 | tt | RTL in Icarus | met |
 | Worst setup slack of the routed control logic at the kit's slow and fast libraries, 5% derate | at least 0 ns | 3.8 | 3.8 | tt | routed controller | met |
 | Worst hold slack of the routed control logic at the kit's slow and fast libraries, 5% derate | at least 0 ns | 0.1239 | 0.1239 | tt | routed controller | met |
 | Routing and DRC violations of the control logic after the stock flow | at most 0  | 0 | 0 | tt | routed controller | met |
-| Loop 1 phase margin of 50 degrees, fast mode | at least 50 deg | 43.44 | 39.57 | ff_hot iload=0.01 | extracted core | missed (stretch) |
-| Supply rejection at 100 kHz, fast mode | at least 30 dB | 36.03 | 28.59 | ss_cold iload=0.01 | extracted core | missed (stretch) |
+| Loop 1 phase margin of 50 degrees, fast mode | at least 50 deg | 41.49 | 37.9 | ff_hot iload=0.001 | extracted core | missed (stretch) |
+| Supply rejection at 100 kHz, fast mode | at least 30 dB | 35.74 | 28.59 | ss_cold iload=0.01 | extracted core | missed (stretch) |
 | Worst terminal difference of any sg13_lv device from enable through settling, both supply ends, no load and full load | at most 1.32 V | 0 | 0 | tt iload=0 vdd=1.62 | extracted core | met |
 | Loop 1 DC return ratio, fast mode | at least 20 dB | 42.77 | 35.1 | ss_cold iload=0.01 | extracted core | met |
-| Loop 1 DC return ratio, economy mode | at least 20 dB | 38.69 | 38.19 | ss_cold iload=0.001 | extracted core | met |
+| Loop 1 DC return ratio, economy mode | at least 20 dB | 38.89 | 38.42 | ss_cold iload=0.001 | extracted core | met |
 | Loop 4 DC return ratio, fast mode | at least 40 dB | 49.47 | 42.59 | ff_hot iload=0 | extracted core | met |
-| Loop 4 DC return ratio, economy mode | at least 40 dB | 52.52 | 46.54 | ff_hot iload=0 | extracted core | met |
-| ea1 loop (loops 2, 3 and 4 at once) phase margin, fast mode, Tian injection on the EAO wire | at least 35 deg | 58.9 | 54.84 | ff_hot iload=0 | extracted core | met |
-| ea1 loop phase margin, economy mode, Tian injection on the EAO wire | at least 35 deg | 43.59 | 42.21 | ff_hot iload=0 | extracted core | met |
-| Highest VOUT after VDD_AO is lost at 10 mA in fast mode and the load then stops | at most 1.3 V | 1.201 | 1.235 | ss_cold | extracted core | met |
+| Loop 4 DC return ratio, economy mode | at least 40 dB | 52.52 | 46.53 | ff_hot iload=0 | extracted core | met |
+| ea1 loop (loops 2, 3 and 4 at once) phase margin, fast mode, Tian injection on the EAO wire | at least 35 deg | 70.83 | 66.72 | ff_hot iload=0 | extracted core | met |
+| ea1 loop phase margin, economy mode, Tian injection on the EAO wire | at least 35 deg | 61.38 | 60.23 | ff_hot iload=0 | extracted core | met |
+| Highest VOUT after VDD_AO is lost at 10 mA in fast mode and the load then stops | at most 1.3 V | 1.2 | 1.235 | ss_cold | extracted core | met |
 | VIN - VG once VDD_AO is lost: the disabled state holds VG at VIN | at most 0.1 V | 0 | 0 | tt | extracted core | met |
-| 0 to 10 mA step in 10 ns, 1 us after MODE rises from economy mode at no load: undershoot | at most 120 mV | 441.5 | 684.7 | ss_cold | extracted core | missed |
-| Largest VOUT excursion in the 8 us after MODE falls at 10 mA, held to the fast-mode undershoot limit | at most 120 mV | 66.38 | 92.01 | ff_hot | extracted core | met |
-| Loop 1 phase margin, economy mode above its rated load | at least 35 deg | 40.92 | 36.91 | ff_hot iload=0.003 | extracted core | met |
-| Loop 2 phase margin, economy mode above its rated load | at least 35 deg | 88.74 | 88.04 | ff_hot iload=0.003 | extracted core | met |
-| Loop 3 phase margin, economy mode above its rated load | at least 35 deg | 60.49 | 59.54 | ff_hot iload=0.01 | extracted core | met |
-| Loop 4 phase margin, economy mode above its rated load | at least 35 deg | 69.34 | 68.47 | ff_hot iload=0.01 | extracted core | met |
-| ea1 loop phase margin, economy mode above its rated load | at least 35 deg | 52.26 | 50.86 | ff_hot iload=0.01 | extracted core | met |
-| Folded-FVF buffer's local loop phase margin, economy mode above its rated load | at least 35 deg | 49.17 | 44.11 | ff_hot iload=0.003 | extracted core | met |
-| Highest VOUT after 15 mA for 5 us is released in 10 ns, fast mode | at most 1.3 V | 1.643 | 1.643 | tt | extracted core | missed |
-| Highest VOUT after a 1 Ohm short to ground for 5 us is released, fast mode | at most 1.3 V | 1.206 | 1.244 | ff_hot | extracted core | met |
+| 0 to 10 mA step in 10 ns, 1 us after MODE rises from economy mode at no load: undershoot | at most 120 mV | 127.7 | 261.4 | ss_cold | extracted core | missed |
+| Largest VOUT excursion in the 8 us after MODE falls at 10 mA, held to the fast-mode undershoot limit | at most 120 mV | 60.27 | 63.59 | ss_cold | extracted core | met |
+| Economy mode, 0 to 1 mA step in 100 ns, 8 us and 11 us after MODE falls from fast mode settled at no load: undershoot (the bench prints VOUT's lowest and highest between MODE falling and the step) | at most 100 mV | 48.05 | 48.05 | tt entry=1.1e-05 | extracted core | met |
+| Loop 1 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 41.76 | 40.45 | ff_hot iload=0.001 temp=85 vdd=1.98 | extracted core | met |
+| Loop 2 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 87.58 | 87.24 | ff_hot iload=0 temp=-20 vdd=1.98 | extracted core | met |
+| Loop 3 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 86.92 | 85.39 | ff_hot iload=0 temp=85 vdd=1.98 | extracted core | met |
+| Loop 4 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 71.33 | 70.86 | ff_hot iload=0.001 temp=85 vdd=1.98 | extracted core | met |
+| Loop 1 phase margin, economy mode above its rated load | at least 35 deg | 51.32 | 44.1 | ff_hot iload=0.003 | extracted core | met |
+| Loop 2 phase margin, economy mode above its rated load | at least 35 deg | 89.52 | 89.23 | ff_hot iload=0.003 | extracted core | met |
+| Loop 3 phase margin, economy mode above its rated load | at least 35 deg | 86.51 | 85.8 | ff_hot iload=0.01 | extracted core | met |
+| Loop 4 phase margin, economy mode above its rated load | at least 35 deg | 70.54 | 69.79 | ff_hot iload=0.01 | extracted core | met |
+| ea1 loop phase margin, economy mode above its rated load | at least 35 deg | 70.27 | 68.87 | ff_hot iload=0.01 | extracted core | met |
+| Folded-FVF buffer's local loop phase margin, economy mode above its rated load | at least 35 deg | 43.06 | 43.06 | tt iload=0.003 | extracted core | met |
+| Highest VOUT after 15 mA for 5 us is released in 10 ns, fast mode | at most 1.3 V | 1.648 | 1.648 | tt | extracted core | missed |
+| Highest VOUT after a 1 Ohm short to ground for 5 us is released, fast mode | at most 1.3 V | 1.207 | 1.272 | ff_hot | extracted core | met |
 | Highest current into a 1 Ohm short, from 0.5 us after it starts, once the output capacitor has discharged | at most 30 mA | 25.07 | 27.32 | ff_hot | extracted core | met |
 | Worst terminal difference of any sg13_lv device through the overload, the short and their release | at most 1.32 V | 0 | 0 | tt | extracted core | met |
-| Highest VOUT with EN low while VIN ramps (1 us and 15 us) with VDD_AO at 0, and while VDD_AO ramps at VIN 1.98 V | at most 0.1 V | 0.009812 | 0.01433 | ff_hot | extracted core | met |
+| Highest VOUT with EN low while VIN ramps (1 us and 15 us) with VDD_AO at 0, and while VDD_AO ramps at VIN 1.98 V | at most 0.1 V | 0.01146 | 0.01555 | ff_hot | extracted core | met |
 | Any instant in those ramps, with VIN above 1.5 V, at which EN_H is not low or EN_HB not high (1 if so) | at most 0  | 0 | 0 | tt | extracted core | met |
-| Worst 1 us average of I(VIN) in those runs once VIN is up (from 2 us on, from 16 us for the 15 us ramp) | at most 1 uA | 0.7212 | 0.9942 | ff_hot | extracted core | met |
-| Worst undershoot of six 2 us bursts of 0 to 10 mA (10 ns edges) with gaps of 2, 1, 0.5, 0.2 and 0.1 us, fast mode | at most 120 mV | 483.7 | 681.3 | ss_cold | extracted core | missed |
-| From enable in fast mode, after a disable long enough for every floating node to reach its DC level, to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.444 | 4.552 | ss_cold asleep=1 iload=0.01 vdd=1.62 | extracted core | met |
-| Highest VOUT after enable in fast mode from that long disable, both supply ends, no load and full load | at most 1.3 V | 1.242 | 1.242 | tt asleep=1 iload=0 vdd=1.62 | extracted core | met |
-| From EN rising to the bias core's current within 10% of its final value: the self-biased block's start-up | at most 0.5 us | 0.1685 | 0.3261 | ss_cold iload=0.01 vdd=1.98 | extracted core | met |
+| Worst 1 us average of I(VIN) in those runs once VIN is up (from 2 us on, from 16 us for the 15 us ramp) | at most 1 uA | 0.7435 | 0.9818 | ff_hot | extracted core | met |
+| Worst undershoot of six 2 us bursts of 0 to 10 mA (10 ns edges) with gaps of 2, 1, 0.5, 0.2 and 0.1 us, fast mode | at most 120 mV | 480.7 | 683.3 | ss_cold | extracted core | missed |
+| From enable in fast mode, after a disable long enough for every floating node to reach its DC level, to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.498 | 4.492 | ss_cold asleep=1 iload=0.01 vdd=1.62 | extracted core | met |
+| Highest VOUT after enable in fast mode from that long disable, both supply ends, no load and full load | at most 1.3 V | 1.23 | 1.232 | ss_cold asleep=1 iload=0.01 vdd=1.98 | extracted core | met |
+| From EN rising to the bias core's current within 10% of its final value: the self-biased block's start-up | at most 0.5 us | 0.1679 | 0.3282 | ss_cold iload=0 vdd=1.98 | extracted core | met |
 | The whole regulator's operating point converges by plain Newton from zero, with no gmin or source stepping, no transient fallback and no nodesets, and VOUT lies within 50 mV of 1.20 V (1 if so) | | | | | | no figure in the the CI run named above, so not met |
-| Drawn core alone, extracted, fast-mode bias, 100 pF cap_cmim on VOUT: VOUT undershoot for a 0 to 10 mA load step with a 10 ns edge | at most 120 mV | 129.9 | 239.1 | ss_cold | extracted core | missed |
+| Drawn core alone, extracted, fast-mode bias, 100 pF cap_cmim on VOUT: VOUT undershoot for a 0 to 10 mA load step with a 10 ns edge | at most 120 mV | 123.7 | 224.3 | ss_cold | extracted core | missed |
 <!-- end of rows -->
 
 ## Plots
 
 The plots are made by scripts/plots.py (`make plots`, which needs matplotlib) from `signoff sim`
 runs of step_fast, step_eco, stb_fast, psrr and startup at the typical corner, extracted core, on the
-sources of the commit "Give the controller's level bridges 1 ns edges, and step MODE in 10 mV steps
-in the model's supply deck". The core layout picture is
+sources of the commit "Cap the economy PB leg near its 1 mA level with a cascode from NB, and list
+the accuracy row again". The core layout picture is
 written by scripts/layout_core.py (`make layout`) beside the GDS that it draws.
 
 ![Fast load step](plot_step_fast.png)
 
-The fast 0 to 10 mA step dips 130 mV about 7 ns after the edge, against the specification's
-120 mV, and overshoots to about 1.33 V at 45 ns as the pull-down boost lets go.
+The fast 0 to 10 mA step dips 124.5 mV about 6 ns after the edge, against the specification's
+120 mV, and overshoots to about 1.34 V at 44 ns as the pull-down boost lets go.
 
 When an ordinary 10 mA load is released in 10 ns, VOUT rises to about 1.45 V at tt and the pass
-device turns off until the output has fallen back. The bursts bench of the CI run named under
-Performance, run again at tt with VOUT written out (extracted core), peaks at 1.448 to 1.450 V about
-14 ns after each of its six releases.
+device turns off until the output has fallen back. The step_fast deck of the CI run named under
+Performance, run again at tt with its nodes written out (extracted core), peaks at 1.452 V 14 ns
+after the release, and at 1.513 V at ss_cold.
 
 ![Economy load step](plot_step_eco.png)
 
-The economy 0 to 1 mA step in 100 ns dips 43.1 mV.
+The economy 0 to 1 mA step in 100 ns dips 48.1 mV, and VOUT then rises to about 1.30 V some 180 ns
+after the edge while the load stays on, because M8's current, and with it the set point, rises with
+the load.
 
 ![Loop 1](plot_loop1.png)
 
-Loop 1 crosses at 5.8, 31.5 and 47.8 MHz at 0, 1 and 10 mA, with 72, 44 and 47 degrees of
+Loop 1 crosses at 6.3, 32.2 and 46.4 MHz at 0, 1 and 10 mA, with 66, 42 and 49 degrees of
 margin, every other loop closed.
 
 ![Supply rejection](plot_psrr.png)
 
-Supply rejection is about 49 dB at 1 kHz and 36 to 42 dB at 100 kHz. Between 1 and 100 MHz it
-falls to a few dB, and at 10 mA VIN ripple near 50 MHz reaches VOUT amplified by 4.7 dB.
+Supply rejection is about 49 dB at 1 kHz and 36 to 41 dB at 100 kHz. Between 1 and 100 MHz it
+falls to a few dB, and at 10 mA VIN ripple near 45 MHz reaches VOUT amplified by 4.6 dB.
 
 ![Start-up](plot_startup.png)
 
@@ -199,7 +212,7 @@ device's leakage has charged the output.
 
 ![The drawn core](core_layout.png)
 
-The drawn core (pass device, buffer and RC network) takes 62,948 um2.
+The drawn core (pass device, buffer and RC network) takes 70,506 um2.
 
 ## The model
 
@@ -231,7 +244,7 @@ For another corner, take the model bench's printed `model_*` figures at that cor
 
 The model leaves out loops 2 and 3 (its set point follows VREF at once), supply rejection, the
 current limit and the short, the clamps of the bias and set-point lines, mismatch (VOS is 0), the
-economy-mode cycle after a released load that the transistors show, and temperature. Its soft start
+transistors' excursion while the bias changes to economy mode, and temperature. Its soft start
 takes 3.5 us, where the transistors settle in 1.6 to 2.7 us at the typical corner, so it is
 conservative there. Its economy-mode figures come from the schematic core at the typical corner
 only.
@@ -241,9 +254,9 @@ Performance, extracted core (row model_agreement, 20% or less):
 
 | Corner | Model (mV) | Transistors (mV) | Difference |
 |---|---|---|---|
-| tt | 143.2 | 129.9 | 10.2% |
-| ss_cold | 239.0 | 239.1 | 0.03% |
-| ff_hot | 135.9 | 124.9 | 8.8% |
+| tt | 145.2 | 124.5 | 16.6% |
+| ss_cold | 235.5 | 224.9 | 4.7% |
+| ff_hot | 136.5 | 122.1 | 11.8% |
 
 Records on the model at its default parameters (`make model`, Icarus 13, on the sources of the commit
 "Add the real-number model, its model bench, its long records and the circuit fault that moves its
@@ -266,19 +279,17 @@ notes record the attempts made on each.
 
 | Row | Figure | Limit |
 |---|---|---|
-| Fast 0 to 10 mA step in 10 ns | 129.9 mV at tt, 239.1 mV at ss_cold | 120 mV |
-| The drawn core alone on that step | 129.9 mV at tt, 239.1 mV at ss_cold | 120 mV |
-| Output accuracy with mismatch | 46.3 mV, 14 of 120 samples outside, every one at economy 0 mA after a released 10 mA load | 20 mV |
+| Fast 0 to 10 mA step in 10 ns | 124.5 mV at tt, 224.9 mV at ss_cold | 120 mV |
+| The drawn core alone on that step | 123.7 mV at tt, 224.3 mV at ss_cold | 120 mV |
+| Output accuracy with mismatch | 26.7 mV, 1 of 120 samples outside, at economy 0 mA after a released 10 mA load | 20 mV |
 | Quiescent current, economy mode | 32.3 uA | 20 uA |
-| Step 1 us after MODE rises | 441.5 mV at tt, 684.7 mV at ss_cold | 120 mV |
-| Release after 15 mA for 5 us | 1.643 V | 1.30 V |
-| Bursts of 10 mA | 483.7 mV at tt, 681.3 mV at ss_cold | 120 mV |
+| Step 1 us after MODE rises | 127.7 mV at tt, 261.4 mV at ss_cold | 120 mV |
+| Release after 15 mA for 5 us | 1.648 V | 1.30 V |
+| Bursts of 10 mA | 480.7 mV at tt, 683.3 mV at ss_cold | 120 mV |
 | Operating point by plain Newton | none found | converges |
 
-When economy mode begins within about a microsecond of a 10 mA load's release, the output cycles,
-about every 4 us at tt; in the accuracy samples outside the limit it had not settled 9 to 12 us
-after the release. The accuracy and mode rows meet this cycle; the burst row meets the set-point
-lines still recovering after each release. How long MODE must stay high after a 10 mA load ends,
-for economy mode to begin without the cycle, has not been measured. Two stretch aims are
-also missed: loop 1's 50 degrees (39.57 deg at ff_hot) and 30 dB of supply rejection at 100 kHz
-(28.6 dB at ss_cold, 10 mA). The drawn core takes 62,948 um2, against 22,500 um2 in the plan.
+In the accuracy sample outside the limit, economy mode begins 1.1 us after a 10 mA load's release,
+and VOUT then settles at 1.129 V, held by the set-point amplifier's VMIR clamp against VB's upper
+clamp (a copy of that sample's run deck, run on to 70 us without the 1 mA step); the other 119 samples settle within 14.7 mV. The burst row meets the set-point lines still
+recovering after each release. Two stretch aims are also missed: loop 1's 50 degrees (37.90 deg at
+ff_hot) and 30 dB of supply rejection at 100 kHz (28.6 dB at ss_cold, 10 mA). The drawn core takes 70,506 um2, against 22,500 um2 in the plan.

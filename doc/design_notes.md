@@ -14,10 +14,10 @@ same netlists.
 | Block | Topology | Key sizes |
 |---|---|---|
 | pass_fvf | hv PMOS pass array MP, 1:1000 replica, a second 1:1000 replica cascoded to VOUT's level for the current limit, control device M8 (4 units of 2/0.4 um, body on VOUT), C_B from VOUT to VA, VG pull-up released through an RC | MP 1000/0.4 um in 100 fingers; C_B 0.6 pF; pull-up RC 0.54 MOhm and 0.6 pF |
-| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. A copy of the slope current trips a release pull-up on VG (XMPU2) after a released short. The mode line (port FAST) switches in, in economy mode only, a knee leg that keeps the release pull-up's knee at its fast current and one IREP into PB. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
+| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. A copy of the slope current trips a release pull-up on VG (XMPU2) after a released short. The mode line (port FAST) switches in, in economy mode only, a knee leg that keeps the release pull-up's knee at its fast current and one IREP into PB, the latter through an NMOS switch below it, gated by an inverter on FAST. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
 | rc_net | R_C (rppd) in series with C_C (cap_cmim), from VD to VSS | 26 kOhm, 1.9 pF, zero near 3 MHz |
 | ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output, VMIR clamp to 50 to 80 mV above VOUT that lifts EAO | input units 1/4 um, tail 5 uA fast |
-| vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VSET, VSET bypass to VSS | C_C 0.87 pF, R_Z 16 kOhm, bypass 1.9 pF |
+| vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VMIR, C_SET across M7 from VSET to VMIR, EAO, VSET and VMIR held at VSS while disabled | C_C 0.87 pF, R_Z 16 kOhm, C_SET 0.9 pF |
 | ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower (upper knee at +29 to +44 mV, lower at -155 to -200 mV; a quarter threshold leg switched on in economy mode through port ECO), VB reset to about 0.85 V while disabled, soft start through the tail current into C_R | pair 8/5 um (40 um2), C_R 2.6 pF, ramp 1.3 to 1.9 us |
 | bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling, EN_HB = NAND(ENR_H, good), the core's mode line FAST_CORE = FASTR_H and EN_H (a NOR of FASTR_HB and EN_HB) | core 0.5 uA, start-up 0.14 to 0.33 us |
 | lvl | lv input inverter on VDD_AO, hv pair with cross-coupled latch behind a current limiter, output buffers on VIN | limiter 0.3/48 um |
@@ -241,7 +241,7 @@ Where its parameters come from:
 | VOS, IOFF, SR_FALL_FAST, SR_FALL_ECO, DVDT_BOOST, F_TRIM, T_SOFT, T_BIAS, VDDAO_GOOD, G_BOOST_ECO | chosen, not measured: VOS is 0, IOFF 0.5 uA, and T_SOFT is 3.5 us where the transistors settle in 1.6 to 2.7 us at tt |
 
 What it leaves out: loops 2 and 3 (the set point follows VREF at once), supply rejection, the current
-limit and the short, the clamps on VB and VMIR, mismatch (VOS is 0), the economy cycle after a released load (entry 44), and the temperature. It is a model of
+limit and the short, the clamps on VB and VMIR, mismatch (VOS is 0), the transistors' excursion while the bias changes to economy mode (entry 65), and the temperature. It is a model of
 the fast step and the modes' DC and supply figures, not of the regulator's faults.
 
 Model bench, `signoff sim signoff/sigrail.toml model --corner C` on the working tree that became the
@@ -281,7 +281,7 @@ point down by up to 0.23 V. The next burst then regulates to the wound set point
 recovers at the trim's rate, so the dip grows with the gap. The model has no clamp on its trim; the
 transistors' VB has its clamps, and their burst row misses for the same reason read there (VB and VSET
 still recovering). The step after MODE rises, 152.1 mV, is the model's plain fast step (150.8 mV): the
-model has no economy cycle, so the transistors' 449 mV at tt comes from that cycle (entry 44), not
+model has no economy cycle, so the transistors' 449 mV at tt then came from that cycle (entry 44), not
 from the mode change. The 10 mA release in economy mode is outside economy's 1 mA rating and was not
 run on the transistors. Read from the parameters, not from a waveform: VG rises at 15 mV/ns in economy
 mode against 23 mV/ns in fast mode, so VOUT overshoots further than after a fast release.
@@ -313,8 +313,8 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` of the commit "Give the controller's
-level bridges 1 ns edges, and step MODE in 10 mV steps in the model's supply deck", recorded under CI
+The figures below come from the clean-clone run of `.ci/run` of the commit "Cap the economy PB leg
+near its 1 mA level with a cascode from NB, and list the accuracy row again", recorded under CI
 duration. Every bench, the AC benches included, simulated the extracted core, and the transient
 benches the controller as gates; the drawn core's own step comes from signoff/sigrail_core.toml.
 
@@ -322,55 +322,58 @@ benches the controller as gates; the drawn core's own step comes from signoff/si
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
 | load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
-| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 22.5 (1 outside) | 46.3 (13 outside) | 12.7 | missed |
-| fast undershoot (mV) | 120 | 129.9 | 239.1 | 124.9 | missed |
-| drawn core alone, fast undershoot (mV) | 120 | 129.9 | 239.1 | 124.8 | missed |
-| economy undershoot (mV) | 100 | 43.1 | 38.3 | 57.7 | met |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 4.9 | 26.7 (1 outside) | 14.7 | missed |
+| fast undershoot (mV) | 120 | 124.5 | 224.9 | 122.1 | missed |
+| drawn core alone, fast undershoot (mV) | 120 | 123.7 | 224.3 | 122.9 | missed |
+| economy undershoot (mV) | 100 | 48.1 | 48.7 | 45.6 | met |
+| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 48.0 / 48.1 | 46.2 / 47.9 | 45.5 / 45.6 | met |
 | iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
-| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.71 / 2.44 | 4.75 / 4.55 | 1.81 / 2.03 | met |
-| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.242 / 1.242 | 1.229 / 1.234 | 1.234 / 1.216 | met |
+| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.81 / 2.50 | 4.13 / 4.49 | 1.89 / 1.92 | met |
+| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.235 / 1.230 | 1.226 / 1.232 | 1.226 / 1.212 | met |
 | bias start-up (us) | 0.5 | 0.17 | 0.33 | 0.16 | met |
-| loop 1 margin, fast (deg) | 35 | 43.44 | 47.03 | 39.57 | met |
-| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 36.23 / 40.92 | 39.03 / 49.64 | 46.12 / 36.91 | met |
-| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 39.60 (buffer, fast 1 mA) | 42.18 | 39.81 | met |
-| loop 1 DC return ratio, both modes (dB) | 20 | 38.7 | 35.1 | 39.4 | met |
+| loop 1 margin, fast (deg) | 35 | 41.49 | 46.46 | 37.90 | met |
+| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 44.92 / 51.32 | 49.59 / 56.48 | 40.45 / 44.10 | met |
+| loop 1 margin, economy 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C (deg) | 35 | 41.76 | 42.87 | 40.45 | met |
+| loops 2 to 4 at those supply and temperature points (deg) | 35 | 71.33 | 71.70 | 70.86 | met |
+| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 39.46 (buffer, fast 1 mA) | 42.07 | 39.46 | met |
+| loop 1 DC return ratio, both modes (dB) | 20 | 38.9 | 35.1 | 39.2 | met |
 | loop 4 DC return ratio, both modes (dB) | 40 | 49.5 | 49.9 | 42.6 | met |
-| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.201 | 1.235 | 1.202 | met |
-| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 9.8 / 0 / 0.72 | 9.0 / 0 / 0.88 | 14.3 / 0 / 0.994 | met |
-| overload release peak (V) | 1.30 | 1.643 | 1.609 | 1.610 | missed |
-| short release peak (V) / short current (mA) | 1.30 / 30 | 1.206 / 25.1 | 1.214 / 21.7 | 1.244 / 27.3 | met |
-| mode: step 1 us after MODE rises / excursion after MODE falls (mV) | 120 / 120 | 441.5 / 66.4 | 684.7 / 42.3 | 176.4 / 92.0 | missed / met |
-| burst undershoot (mV) | 120 | 483.7 | 681.3 | 418.5 | missed |
+| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.200 | 1.235 | 1.201 | met |
+| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.74 | 9.4 / 0 / 0.89 | 15.6 / 0 / 0.982 | met |
+| overload release peak (V) | 1.30 | 1.648 | 1.609 | 1.613 | missed |
+| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.212 / 21.7 | 1.272 / 27.3 | met |
+| mode: step 1 us after MODE rises / excursion after MODE falls at 10 mA (mV) | 120 / 120 | 127.7 / 60.3 | 261.4 / 63.6 | 123.7 / 61.2 | missed / met |
+| burst undershoot (mV) | 120 | 480.7 | 683.3 | 394.8 | missed |
 | op converged by plain Newton | 1 | not measured | | | missed |
-| model against transistors, fast step (%) | 20 | 10.21 | 0.03 | 8.84 | met |
+| model against transistors, fast step (%) | 20 | 16.64 | 4.73 | 11.82 | met |
 | controller bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | met |
 | controller setup / hold slack (ns), routing violations | 0 / 0 / 0 | 3.80 / 0.124 / 0 | | | met |
-| loop 1 margin of 50 deg (stretch) | 50 | 43.44 | 47.03 | 39.57 | printed |
-| supply rejection at 100 kHz (dB, stretch) | 30 | 36.0 | 28.6 | 38.2 | printed |
+| loop 1 margin of 50 deg (stretch) | 50 | 41.49 | 46.46 | 37.90 | printed |
+| supply rejection at 100 kHz (dB, stretch) | 30 | 35.7 | 28.6 | 37.9 | printed |
 
 Where a row has several loads or supply ends at a corner, the worst of them is given. The op bench
 prints no figure because ngspice finds no operating point (see Start-up and the operating point).
 The controller's rows have no corner: its benches are RTL in Icarus, and the flow times the kit's
-slow and fast libraries itself and prints the worst. Every accuracy sample outside the limit is at
-economy 0 mA after the released 10 mA load (entry 44). In the run before this one, 25 of 120 samples
-were outside, worst 185.8 mV. Each added device draws the mismatch anew, so the samples of the two
-runs are not the same draws, and the change was not traced further.
+slow and fast libraries itself and prints the worst. The one accuracy sample outside the limit is
+at economy 0 mA after the released 10 mA load (entry 67). The model's agreement at tt moved from
+10.2 to 16.6%: the transistors' step fell from 129.9 to 124.5 mV and the model's rose from 143.2 to
+145.2 mV with its parameters from the redrawn core; the model's change was not traced further.
 
 ## Bench times
 
 | Bench | First cut, tt, two jobs at once | CI run before the controller, tt, eight jobs | Last CI run, tt, eight jobs |
 |---|---|---|---|
-| step_fast | 13 s (211 s before the time-step change) | 42 s | 45 s |
-| step_eco | 12 s | 39 s | 39 s |
-| function | 13 s | 38 s | 40 s |
+| step_fast | 13 s (211 s before the time-step change) | 42 s | 55 s |
+| step_eco | 12 s | 39 s | 46 s (50 s with MODE falling) |
+| function | 13 s | 38 s | 51 s |
 | dc | 18 s for each of its runs | 17 s (the run without mismatch) | not read |
-| iq | 14 s | 35 s | 41 s |
-| vddao_loss | 16 s | 58 s | 60 s |
-| startup | 2 to 4 s for each of its 12 runs | 6 s for each run | 11 s after the ramp, 15 s after a long disable (10 mA, 1.62 V) |
-| mode, overload | 11 s, 13 s | 37 s, 38 s | 47 s, 51 s |
-| supplies, bursts | 25 s each | 83 s, 69 s | 109 s, 100 s |
-| model | | | about 195 s |
-| ctrl, flow | | | about 93 s, about 67 s |
+| iq | 14 s | 35 s | 44 s |
+| vddao_loss | 16 s | 58 s | 54 s |
+| startup | 2 to 4 s for each of its 12 runs | 6 s for each run | 10 s after the ramp, 12 s after a long disable (10 mA, 1.62 V) |
+| mode, overload | 11 s, 13 s | 37 s, 38 s | 44 s, 62 s |
+| supplies, bursts | 25 s each | 83 s, 69 s | 108 s, 103 s |
+| model | | | not read |
+| ctrl, flow | | | not read, about 63 s |
 | stb_fast, stb_eco | 9 s (settle and 18 AC runs) | not read | not read |
 | psrr | 7 s | not read | not read |
 
@@ -538,7 +541,7 @@ Each entry gives what was seen, its cause and the fix.
     starts from this cycle, which is why mode_step_undershoot reads 412 mV at tt. After the
     overshoot VD falls to VSS and C_C must be recharged from the small economy fold current before
     the pull-up lets go. A VD lower clamp shortened the cycle from 10 to about 4.5 us at tt on the
-    schematic but was not taken (see the iq_eco attempts). It is not mended.
+    schematic but was not taken (see the iq_eco attempts). Entry 65 found its cause and mended it.
 45. **Nothing limited the current into a short.** With VOUT shorted, VG fell to VSS and MP delivered
     62.8 mA at ff_hot. A 1:1000 limit replica of one MP finger now drains through a cascode held a
     diode below VOUT, so it copies MP in triode too, and its current drops across R_T (47 kOhm rppd)
@@ -749,6 +752,78 @@ Each entry gives what was seen, its cause and the fix.
     ff_hot, where the mode level shifter's latch flips in the DC sweep of MODE (at 0.42 V, 50 mV steps).
     Fix: 10 mV steps, which reach economy mode (53.8 uA at ff_hot).
 
+65. **Economy mode entered at no load rang for 10 us.** The step_eco bench, started in fast mode with
+    MODE falling at 8 us and no load (bench runs, extracted core, on the sources of the commit "Let the
+    start after a long disable take its operating point by Newton, gmin or source stepping only"),
+    missed the 0 to 1 mA step 8 us after MODE fell: 88.0, 327.3 and 46.1 mV at tt, ss_cold and ff_hot,
+    and 48.0, 133.7 and 57.8 mV 11 us after it; VOUT ran between 1.066 and 1.312 V after MODE fell.
+    Waveforms read at tt and ss_cold (VOUT, VG, VD, VA, VSET, VMIR, EAO, VB and the bias lines, copies
+    of the run decks with more nodes saved): when the economy bias arrived, 1.1 us after MODE fell,
+    M15's and M6's currents fell by six and VMIR dropped 0.17 V, because C_SET held VSET and M7's VSG
+    fell. M8 kept its fast current while the fold's load took the economy current within 10 ns, so VD
+    fell to 0.09 V, VG went to VIN and VOUT fell on M8's current to 1.09 V, until ea1 had raised VSET
+    by the 0.18 V that M8's VSG needs at the economy current. ea1 and loop 4 had wound up by then, and
+    VOUT rose to 1.31 V, which collapsed VD again, two or three times. Fix: C_SET now spans M7, from
+    VSET to VMIR, and the Miller capacitor closes M6's loop on VMIR rather than on VSET, so VSET takes
+    M7's VSG step within about 50 ns while VMIR stays; 0.9 pF for C_SET weighs the step's speed
+    against the excursion after MODE falls at 10 mA, where M8's VSG moves less than M7's (attempts
+    below). VMIR is held at VSS while disabled as EAO and VSET are: without the hold, the start after
+    a long disable found no operating point at ss_cold, VIN 1.98 V, no load, with VMIR floating between
+    C_SET and C_C. Bench runs (extracted core, on the sources of the commit "Hold VSET's set point
+    through a change to economy mode, and step the economy load 8 and 11 us after MODE falls"): the
+    step is 43.2, 35.2 and 57.8 mV 8 us after MODE falls and 43.3, 37.0 and 57.8 mV 11 us after it.
+    Copies of the 8 us run decks with more nodes saved (C_SET at 0.9 pF, before the VMIR hold, which
+    acts only while disabled, was added) show VOUT between 1.164 and 1.238 V, VD's lowest at 0.46 V
+    (ss_cold) to 0.65 V (ff_hot), and VOUT within 10 mV of 1.20 V 1.6 to 3.8 us after the economy bias
+    arrives. Not mended: VG still comes within 50 mV of VIN for 0.25 us (ff_hot) to 0.78 us (ss_cold)
+    as the bias changes, because the fold's load and the class-AB pull-down's bias take the economy
+    level within 10 ns while M8's current follows VSET over about 50 ns; at ss_cold the boost then
+    fires a few times on VOUT's slow fall while VB unwinds, each time lifting VOUT about 10 mV. The
+    accuracy samples,
+    which had met this cycle after a released 10 mA load (entry 44), all met 20 mV in the bench runs
+    of dc on the same sources (10.4 mV worst), and the mode step came down from 441.5, 684.7 and
+    176.4 mV to 135.7, 304.2 and 127.0 mV, still missed.
+66. **Loop 1 in economy mode had 33.5 deg at ff, 85 C, VIN 1.62 V.** stb_eco at both supply ends and
+    both temperature ends, with each corner's process (bench runs, extracted core, on the sources of
+    the commit in entry 65), gave loop 1 at 1 mA 33.5 deg at ff, 85 C, 1.62 V, 34.1 deg at ss, 85 C,
+    1.98 V and 34.8 deg at tt, 85 C, 1.62 V. Against 1.98 V at ff, 85 C the loop had lost a phase lead
+    between 6 and 20 MHz, and its crossover had fallen from 26.5 to 17.8 MHz. The operating points of
+    the two AC decks showed why: the economy leg that adds one IREP to PB (entry 52) went through a
+    PMOS switch at PB with its well at VIN. PB sits 0.78 V above VSS at VIN 1.62 V, the switch's body
+    effect starved the leg, and its drain sat at 15 mV against 0.95 V at 1.98 V, so the class-AB
+    output lost the economy bias that holds loop 1 at 1 mA. Doubling the leg cannot help while the
+    switch sets its current. The schematic core gave 42.9 deg at the same point, so the extracted
+    core's lead between 6 and 20 MHz depends on that bias. Fix: the leg now drains PB through an NMOS
+    switch below it, gated by an inverter on FAST inside the core, and a cascode from NB, six times
+    XMNB, caps it at about 2 uA. Without the cap (the clean-clone CI run of the commit "Switch the
+    economy replica share of PB from below, so that it conducts at VIN 1.62 V, and hold every loop's
+    economy margin at both supply and temperature ends", which ended in SIGNOFF FAIL) the full IREP,
+    10 uA at 10 mA, biased the class-AB output at twice its fast level, and loop 1 had 5.7 deg at tt,
+    10 mA and the buffer 23.4 deg at ff_hot, 10 mA; the bench runs before it had read 0 and 1 mA only.
+    The first placement of the new devices, at the end of the NMOS row beside the boost, failed DRC
+    (Metal4 0.2 um from the BLANK_B trunk, next to a capacitor's exit via, which the trunk search did
+    not see) and added 2.7 fF to VG and 3.4 fF to BOOST, and the fast step rose to 136.4 and 256.4 mV
+    (tt, ss_cold). The layout script now keeps each trunk clear of Metal4 already drawn, and the
+    devices sit at the end of the start-up row, where VG, BOOST and VA_P carry 1.3, 0.4 and 10.3 fF
+    less than before and SENSE 6.6 fF more. That row is the core's widest, so the core grew from
+    62,948 to 70,506 um2; at the end of the last PMOS row the core stays at 63,452 um2, but VA_P
+    carries 2.8 fF more and VG 9.8 fF less, and the fast step read 131.0 and 235.4 mV with loop 1 in
+    fast mode at 35.2 deg (ff_hot, 1 mA), so that placement was not taken. Bench runs (extracted core,
+    on the sources of the commit
+    "Cap the economy PB leg near its 1 mA level with a cascode from NB, and list the accuracy row
+    again"): loop 1 in economy mode has 40.4 deg or more at the 24 supply and temperature points and
+    at 3 and 10 mA, loops 2 to 4 70.9 deg or more, and the fast step is 122.1 and 224.9 mV at tt and
+    ss_cold.
+67. **An accuracy sample sat at 1.129 V in economy mode, held by two clamps.** The CI run of entry 66
+    had one accuracy sample outside (44.7 mV, ss_cold, VIN 1.98 V, sample 8), and a bench run of dc
+    with the capped leg had another (26.7 mV, sample 14); each device added to the core draws the
+    mismatch anew, so the draws differ from run to run. A copy of sample 14's run deck, with the
+    1 mA step left out and run to 70 us, shows that the sample does not ring: 8 us after the 10 mA
+    release VOUT drifts down from 1.20 V and settles at 1.129 V, with VB at 1.253 V on its upper
+    clamp and ea1's VMIR clamp conducting 0.12 uA, while VMIR sits only 31 mV above VOUT. In economy
+    mode ea1 runs on 0.19 uA, so a clamp current that is negligible in fast mode moves EAO's balance.
+    Not mended; the row stays in the pending list.
+
 ## Attempts on rows missed at typical
 
 | Row (typical) | Attempt | Result |
@@ -818,6 +893,14 @@ Each entry gives what was seen, its cause and the fix.
 | startup_asleep_settle, startup_asleep_peak | VSET held at VSS as well (same deck) | 1.365 V, 5.13 us |
 | startup_asleep_settle, startup_asleep_peak | The release trip held off through the start-up window as well (same deck) | 1.234 V, 3.82 us; taken, with the three holds; each hold left out in turn gave 1.365 V (SENSE), 6.21 us (EAO and VSET) and 4.31 us (VSET) |
 | startup_asleep_settle, startup_asleep_peak | A weaker SENSE hold (0.3 by 8 um) against the disabled I(VIN) rise at tt (bench run of supplies, extracted core) | 0.974 uA against 0.968 uA; the rise came from BOOST_REF, not the hold; not taken |
+| undershoot_eco_entry (step 8 and 11 us after MODE falls) | M8 and M7 each split into six equal fingers, five turned off in economy mode through their gates, so that their current density, and VSG, stay with the mode (bench runs of step_eco, schematic core) | 368.8 mV at tt, 8 us: M8 lost its current about 100 ns before the fold's load and VOUT rose 80 mV as MODE fell; the step from economy at reset rose to 67.0, 320.3 and 90.4 mV, as the single finger drains VOUT more weakly; not taken |
+| undershoot_eco_entry | C_SET from VSET to VMIR with 1.9 pF from VMIR to VSS, the Miller capacitor still on VSET (bench runs, extracted core) | 77.3, 333.0 and 44.9 mV at 8 us: VSET stepped 56 of the 184 mV it needs, because EAO followed VSET through C_C and M6 pulled it back; not taken |
+| undershoot_eco_entry | The Miller capacitor closed on VMIR as well (bench runs, extracted core) | 43.3, 34.5 and 57.7 mV at 8 us, VOUT 1.156 to 1.255 V after MODE falls; taken, with C_SET sized below |
+| undershoot_eco_entry, mode_fall_excursion, mode_step_undershoot | C_SET of 0.5, 0.9 and 1.9 pF across M7, without the capacitor to VSS (bench runs of mode and step_eco, extracted core) | excursion after MODE falls at 10 mA 77.2 / 65.3 / 103.5, 67.2 / 62.1 / 90.2 and 60.3 / 56.5 / 80.1 mV (tt / ss_cold / ff_hot), mode step 139.9 / 260.2 / 130.8, 135.7 / 304.2 / 127.0 and 149.8 / 589.4 / 127.8 mV; 0.9 pF taken |
+| undershoot_eco_entry (VG at VIN as the bias changes) | In copies of the run deck (schematic core, tt, no load): mode lines ramped by ideal sources over 0.3, 1 and 3 us; M6's fast share switched through an RC; 0.5 pF on the NB_CORE and PB_CORE lines, or on PB_CORE alone; M15 split with a switched fast share and PB_VSET held at its economy current | lowest VOUT 1.100, 1.107 and 1.126 V with the ramps, as ea1 cannot move VSET 0.18 V in 1 us without a large error; the RC left M6 sinking and VD fell to 0.29 V; the line capacitors let M8's current fall before the fold's and VOUT rose to 1.27 V, or changed nothing; the split changed nothing; none built |
+| undershoot_eco_entry (VG at VIN as the bias changes) | Class-AB pull-up split, a quarter always on and three quarters turned off in economy mode through a switched gate, so that VD need not rise as the pull-down's bias falls (copy of the run deck, schematic core, tt, no load) | VG within 50 mV of VIN for 117 ns instead of 369 ns, VOUT 1.177 to 1.223 V, VD still down to 0.58 V as the fold's load leads M8's current; not built, as it puts a switch on VD and weakens the economy pull-up fourfold |
+| pm_loop1_eco_supply_temp | The economy PB leg's switch moved below the leg as an NMOS gated by an inverter on FAST (bench runs of stb_eco at 24 points, extracted core) | 54.0 deg or more at 0 and 1 mA, from 33.5 deg, but in CI loop 1 had 5.7 deg and the buffer 23.4 deg at 10 mA, where the full IREP went into PB; not taken alone |
+| pm_loop1_eco_supply_temp, pm_loop1_eco_heavy | The same switch with a cascode from NB that caps the leg at about 2 uA (bench runs of stb_eco at 24 points and at 0, 1, 3 and 10 mA, extracted core) | 40.4 deg or more everywhere; taken (entry 66) |
 
 ## CI duration
 
@@ -861,6 +944,17 @@ of the commit after it, "Give the controller's level bridges 1 ns edges, and ste
 in the model's supply deck", with an empty HOME, CI set and 8 cores, took 1237 s and exited 0: 139
 unit tests passed, the core was drawn, sigrail.toml ended in SIGNOFF OPEN (spec 48 of 55 items passed
 in 1049 s, faults 3 of 3 in 104 s) and sigrail_core.toml in SIGNOFF OPEN (DRC 6 s, LVS 1 s,
-extraction 1 s, spec 1 of 2 items in 54 s, faults 3 s). The figures under Results come from it. Every CI
-run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no run
-was made on 2 cores.
+extraction 1 s, spec 1 of 2 items in 54 s, faults 3 s).
+
+The set point held through a change to economy mode and the economy PB leg's switch came next. A run
+on a clean clone of the commit "Switch the economy replica share of PB from below, so that it
+conducts at VIN 1.62 V, and hold every loop's economy margin at both supply and temperature ends"
+took 1201 s and exited 2: sigrail.toml ended in SIGNOFF FAIL, with loop 1 at 5.7 deg and the buffer
+at 23.4 deg in economy mode at 10 mA and one accuracy sample outside (entries 66 and 67). The run on
+a clean clone of the commit after it, "Cap the economy PB leg near its 1 mA level with a cascode from
+NB, and list the accuracy row again", with an empty HOME, CI set and 8 cores, took 1417 s and exited
+0: 139 unit tests passed, the core was drawn, sigrail.toml ended in SIGNOFF OPEN (spec 53 of 60 items
+passed in 1167 s, faults 3 of 3 in 138 s) and sigrail_core.toml in SIGNOFF OPEN (DRC 9 s, LVS 2 s,
+extraction 2 s, spec 1 of 2 items in 77 s, faults 3 s). The figures under Results come from it. Every
+CI run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no
+run was made on 2 cores.
