@@ -40,15 +40,14 @@ XMRP PB IREP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ IREP/2, more drops VD and 
 * economy replica share of the output bias
 * In economy mode PB carries a sixth of its fast current, so at 1 mA the class-AB output sat on a
 * low bias while loop 1 already crossed at 25 MHz, and loop 1 had 28 deg at ff_hot. One more IREP
-* into PB in economy mode moves the VG pole up with the load. The switch is an NMOS with its gate at
-* VIN, because PB lies only about 0.8 V above VSS at VIN 1.62 V and a PMOS switch at PB, its well at
-* VIN, would starve the leg there. It sits at PB, so that in fast mode the leg adds only a junction to
-* PB and the conducting leg below holds its nodes at VSS. A cascode from NB caps the leg near its 1 mA
-* level, because the full IREP at 3 and 10 mA biased the class-AB output above its fast level and
-* loop 1 rang.
-XMRPSW PB FAST_B RP_SW VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ on in economy mode only
-XMRPCAP RP_SW NB RP_CAP VSS sg13_hv_nmos w=6u l=2u ng=1 $ six times XMNB, about 2 uA at the economy NB
-XMRPECO RP_CAP IREP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ one IREP
+* into PB in economy mode moves the VG pole up with the load. The switch sits below the leg with its
+* gate at VIN, because PB lies only about 0.8 V above VSS at VIN 1.62 V and a PMOS switch at PB, its
+* well at VIN, would starve the leg there. A cascode from NB caps the leg near its 1 mA level, because
+* the full IREP at 3 and 10 mA biased the class-AB output above its fast level and loop 1 rang. In fast
+* mode the leg adds only a junction to PB.
+XMRPCAP PB NB RP_CAP VSS sg13_hv_nmos w=6u l=2u ng=1 $ six times XMNB, about 2 uA at the economy NB
+XMRPECO RP_CAP IREP RP_ECO VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ one IREP
+XMRPSW RP_ECO FAST_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ on in economy mode only
 XMFASTBP FAST_B FAST VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMFASTBN FAST_B FAST VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPG GNB PB VIN VIN sg13_hv_pmos w=1u l=1u ng=1
