@@ -240,6 +240,6 @@ and the item stands in signoff/pending.
    * - S4
      - Economy loop 1 had 33.5 deg at ff, 85 C, VIN 1.62 V: the PB leg's PMOS switch starved.
      - medium
-     - NMOS switch below the leg, capped near its 1 mA level by a cascode from NB.
+     - NMOS switch below the leg, gate at VIN; a cascode from NB caps the leg.
      - pm_loopN_eco_supply_temp
      - yes

@@ -14,7 +14,7 @@ same netlists.
 | Block | Topology | Key sizes |
 |---|---|---|
 | pass_fvf | hv PMOS pass array MP, 1:1000 replica, a second 1:1000 replica cascoded to VOUT's level for the current limit, control device M8 (4 units of 2/0.4 um, body on VOUT), C_B from VOUT to VA, VG pull-up released through an RC | MP 1000/0.4 um in 100 fingers; C_B 0.6 pF; pull-up RC 0.54 MOhm and 0.6 pF |
-| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. A copy of the slope current trips a release pull-up on VG (XMPU2) after a released short. The mode line (port FAST) switches in, in economy mode only, a knee leg that keeps the release pull-up's knee at its fast current and one IREP into PB, the latter through an NMOS switch below it, gated by an inverter on FAST. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
+| ffvf_buf | M8's current enters an hv NMOS diode at VA and is mirrored out of the VIN-referred folding node VD, whose PMOS load is set from NB plus 10 IREP. VG is sensed through C_S into a common-gate NMOS whose drain is VD. The class-AB output has its PMOS pull-up gate on VD and its NMOS pull-down coupled to VD through C_AB. A slope detector on VOUT (C_F into a diode-held node, a common-gate NMOS and a PMOS mirror) drives a pull-down boost XMPD2 on VG, whose gate is held off at rest by a knee sink that mirrors M8's current, and which a switch on EN_H removes while disabled. A copy of the slope current trips a release pull-up on VG (XMPU2) after a released short. The mode line (port FAST) switches in, in economy mode only, a knee leg that keeps the release pull-up's knee at its fast current and one IREP into PB, the latter through an NMOS switch below it, gated by an inverter on FAST, and capped near 2 uA by a cascode from NB. | C_S 1.9 pF; C_AB 96 fF; sense share 8 IREP; pull-up 8/0.4 um, pull-down 20/0.45 um; C_F 1.35 pF; boost 16/0.45 um; knee 5/8 of XMA |
 | rc_net | R_C (rppd) in series with C_C (cap_cmim), from VD to VSS | 26 kOhm, 1.9 pF, zero near 3 MHz |
 | ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output, VMIR clamp to 50 to 80 mV above VOUT that lifts EAO | input units 1/4 um, tail 5 uA fast |
 | vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VMIR, C_SET across M7 from VSET to VMIR, EAO, VSET and VMIR held at VSS while disabled | C_C 0.87 pF, R_Z 16 kOhm, C_SET 0.9 pF |
@@ -795,7 +795,12 @@ Each entry gives what was seen, its cause and the fix.
     switch sets its current. The schematic core gave 42.9 deg at the same point, so the extracted
     core's lead between 6 and 20 MHz depends on that bias. Fix: the leg now drains PB through an NMOS
     switch below it, gated by an inverter on FAST inside the core, and a cascode from NB, six times
-    XMNB, caps it at about 2 uA. Without the cap (the clean-clone CI run of the commit "Switch the
+    XMNB, caps it at about 2 uA. Not mended: in fast mode the leg's inner nodes float behind the open
+    switch, and `make blocks` finds no operating point for ffvf_loop's economy 0 mA case, which prints
+    its failure values (ibuf -1, margin -180) where the buffer before the change read 107.7 deg; its
+    economy 1 mA case reads 32.3 deg against 65.2 deg, where the whole regulator's stb_eco gives
+    52.7 deg at tt. With the switch at PB the block bench read 102.1 deg at economy 0 mA, but the
+    model bench's supply deck then found no operating point at ss_cold in CI (attempts below). Without the cap (the clean-clone CI run of the commit "Switch the
     economy replica share of PB from below, so that it conducts at VIN 1.62 V, and hold every loop's
     economy margin at both supply and temperature ends", which ended in SIGNOFF FAIL) the full IREP,
     10 uA at 10 mA, biased the class-AB output at twice its fast level, and loop 1 had 5.7 deg at tt,
@@ -805,15 +810,14 @@ Each entry gives what was seen, its cause and the fix.
     not see) and added 2.7 fF to VG and 3.4 fF to BOOST, and the fast step rose to 136.4 and 256.4 mV
     (tt, ss_cold). The layout script now keeps each trunk clear of Metal4 already drawn, and the
     devices sit at the end of the start-up row, where VG, BOOST and VA_P carry 1.3, 0.4 and 10.3 fF
-    less than before and SENSE 6.6 fF more. That row is the core's widest, so the core grew from
-    62,948 to 70,506 um2; at the end of the last PMOS row the core stays at 63,452 um2, but VA_P
+    less than before and SENSE 6.6 fF more. That row is the core's widest, so the core grew
+    from 62,948 to 70,506 um2; at the end of the last PMOS row the core stays at 63,452 um2, but VA_P
     carries 2.8 fF more and VG 9.8 fF less, and the fast step read 131.0 and 235.4 mV with loop 1 in
-    fast mode at 35.2 deg (ff_hot, 1 mA), so that placement was not taken. Bench runs (extracted core,
-    on the sources of the commit
+    fast mode at 35.2 deg (ff_hot, 1 mA), so that placement was not taken. The CI run of the commit
     "Cap the economy PB leg near its 1 mA level with a cascode from NB, and list the accuracy row
-    again"): loop 1 in economy mode has 40.4 deg or more at the 24 supply and temperature points and
-    at 3 and 10 mA, loops 2 to 4 70.9 deg or more, and the fast step is 122.1 and 224.9 mV at tt and
-    ss_cold.
+    again" (Results) gives loop 1 in economy mode 40.45 deg or more at the 24 supply and temperature
+    points and 44.10 deg or more at 3 and 10 mA, loops 2 to 4 70.86 deg or more, and the fast step
+    124.5, 224.9 and 122.1 mV at tt, ss_cold and ff_hot.
 67. **An accuracy sample sat at 1.129 V in economy mode, held by two clamps.** The CI run of entry 66
     had one accuracy sample outside (44.7 mV, ss_cold, VIN 1.98 V, sample 8), and a bench run of dc
     with the capped leg had another (26.7 mV, sample 14); each device added to the core draws the
@@ -900,7 +904,8 @@ Each entry gives what was seen, its cause and the fix.
 | undershoot_eco_entry (VG at VIN as the bias changes) | In copies of the run deck (schematic core, tt, no load): mode lines ramped by ideal sources over 0.3, 1 and 3 us; M6's fast share switched through an RC; 0.5 pF on the NB_CORE and PB_CORE lines, or on PB_CORE alone; M15 split with a switched fast share and PB_VSET held at its economy current | lowest VOUT 1.100, 1.107 and 1.126 V with the ramps, as ea1 cannot move VSET 0.18 V in 1 us without a large error; the RC left M6 sinking and VD fell to 0.29 V; the line capacitors let M8's current fall before the fold's and VOUT rose to 1.27 V, or changed nothing; the split changed nothing; none built |
 | undershoot_eco_entry (VG at VIN as the bias changes) | Class-AB pull-up split, a quarter always on and three quarters turned off in economy mode through a switched gate, so that VD need not rise as the pull-down's bias falls (copy of the run deck, schematic core, tt, no load) | VG within 50 mV of VIN for 117 ns instead of 369 ns, VOUT 1.177 to 1.223 V, VD still down to 0.58 V as the fold's load leads M8's current; not built, as it puts a switch on VD and weakens the economy pull-up fourfold |
 | pm_loop1_eco_supply_temp | The economy PB leg's switch moved below the leg as an NMOS gated by an inverter on FAST (bench runs of stb_eco at 24 points, extracted core) | 54.0 deg or more at 0 and 1 mA, from 33.5 deg, but in CI loop 1 had 5.7 deg and the buffer 23.4 deg at 10 mA, where the full IREP went into PB; not taken alone |
-| pm_loop1_eco_supply_temp, pm_loop1_eco_heavy | The same switch with a cascode from NB that caps the leg at about 2 uA (bench runs of stb_eco at 24 points and at 0, 1, 3 and 10 mA, extracted core) | 40.4 deg or more everywhere; taken (entry 66) |
+| pm_loop1_eco_supply_temp, pm_loop1_eco_heavy | The same switch with a cascode from NB that caps the leg at about 2 uA (bench runs of stb_eco at 24 points and at 0, 1, 3 and 10 mA, extracted core) | 40.4 deg or more everywhere; taken (entry 66), though the block bench ffvf_loop finds no operating point at economy 0 mA |
+| ffvf_loop at economy 0 mA (block bench, make blocks) | The switch moved to PB, above the cascode, so that the conducting leg holds its nodes at VSS in fast mode (bench runs, redrawn core, then CI) | block bench 102.1 deg; loop 1 39.0 deg or more in economy mode, fast step 124.6 / 225.3 / 124.1 mV; but the CI run ended in SIGNOFF FAIL, as the model bench's supply deck at ss_cold found no transient operating point; reverted |
 
 ## CI duration
 
@@ -955,6 +960,10 @@ a clean clone of the commit after it, "Cap the economy PB leg near its 1 mA leve
 NB, and list the accuracy row again", with an empty HOME, CI set and 8 cores, took 1417 s and exited
 0: 139 unit tests passed, the core was drawn, sigrail.toml ended in SIGNOFF OPEN (spec 53 of 60 items
 passed in 1167 s, faults 3 of 3 in 138 s) and sigrail_core.toml in SIGNOFF OPEN (DRC 9 s, LVS 2 s,
-extraction 2 s, spec 1 of 2 items in 77 s, faults 3 s). The figures under Results come from it. Every
-CI run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no
+extraction 2 s, spec 1 of 2 items in 77 s, faults 3 s). The figures under Results come from it. A
+later run, on a clean clone of the commit "Put the economy PB leg's switch at PB, so that the
+conducting leg holds its nodes at VSS in fast mode", took 1207 s and exited 2: sigrail.toml ended in
+SIGNOFF FAIL because the model bench's supply deck at ss_cold found no transient operating point.
+That commit was reverted, and CI was not run on the revert, whose circuit, layout script, benches and
+sign-off files equal those of the passing run. Every CI run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no
 run was made on 2 cores.
