@@ -964,6 +964,9 @@ extraction 2 s, spec 1 of 2 items in 77 s, faults 3 s). The figures under Result
 later run, on a clean clone of the commit "Put the economy PB leg's switch at PB, so that the
 conducting leg holds its nodes at VSS in fast mode", took 1207 s and exited 2: sigrail.toml ended in
 SIGNOFF FAIL because the model bench's supply deck at ss_cold found no transient operating point.
-That commit was reverted, and CI was not run on the revert, whose circuit, layout script, benches and
-sign-off files equal those of the passing run. Every CI run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no
+That commit was reverted. The run on a clean clone of the commit "Write down the switch placement
+that failed CI and the block bench that still finds no economy operating point", after the revert,
+with an empty HOME, CI set and 8 cores, took 1350 s and exited 0 with the same figures as the passing
+run (sigrail spec 53 of 60 items in 1116 s, faults 3 of 3 in 127 s; sigrail_core spec 1 of 2 items
+in 75 s). Every CI run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no
 run was made on 2 cores.
