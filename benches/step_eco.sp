@@ -16,7 +16,6 @@ rref vref_source vref 10k
 .param tstep={entry > 0 ? tfall + entry : 12u}
 .csparam tfall={tfall}
 .csparam tstep={tstep}
-.csparam entry={entry}
 
 ven en_drive 0 {vdd_ao}
 vmode mode_drive 0 pwl(0 {vdd_ao*(entry > 0)} {tfall} {vdd_ao*(entry > 0)} {tfall+1n} 0)

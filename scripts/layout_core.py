@@ -555,8 +555,7 @@ def route(row_pins, power, ports):
             reach[net] = max(reach.get(net, x), x)
 
     # trunk columns, clear of each other and of the pass array's gate exits
-    # an M4 pin's span reaches past its track by the M3-M4 via's landing pad
-    taken = [(x, min(y, track[net]) - 0.45, max(y, track[net]) + 0.45)
+    taken = [(x, min(y, track[net]), max(y, track[net]))
              for (channel, pins), track in zip(row_pins, tracks) for net, x, y, kind in pins if kind == 'M4']
     limit = power['trunk_vin'] - 0.8
     # M4 already drawn (the capacitors' exit vias pass through it), which a trunk must clear as well
