@@ -231,8 +231,8 @@ and the item stands in signoff/pending.
      - startup_asleep rows
      - yes
    * - S3
-     - MODE falling at no load: VD collapsed, VOUT rang 1.07 to 1.31 V for 10 us; a step 8 us later
-       dipped 327 mV.
+     - MODE falling at no load (part of L5): VD collapsed, VOUT rang 1.07-1.31 V for 10 us; a step
+       8 us later dipped 327 mV.
      - high
      - C_SET across M7, Miller capacitor on VMIR; VG still briefly reaches VIN.
      - undershoot_eco_entry
