@@ -112,13 +112,18 @@ XMRISEECO RISE FAST RISE_ECO VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ on in economy m
 XMBOOSTEN BOOST_SOURCE BLANK_B VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 
 * start-up window
-* BLANK stays high for 0.6 to 1.2 us after enable. The weak NMOS puts the inverter's threshold near
-* VIN - |Vtp|, so the window tracks the VG pull-up's release at both supply ends. EN_H low sets BLANK
-* at once, so that a disable under load does not leave the boost enabled to pull VG down as VOUT falls.
-XRSTART EN_H BLANK_DELAY VSS rhigh w=0.5u l=400u b=0 m=1 $ 1.1 MOhm
+* BLANK stays high until M8 first conducts, and at least until BLANK_DELAY has risen about 0.2 us after
+* enable, which covers the bias lines' overshoot. A window of fixed length can close while a light load
+* has drained VOUT below the rising set point with M8 off, and the pull-downs it releases then
+* overshoot VOUT. The latch keeps BLANK low once it has fallen, so M8 letting go on a load step does not
+* reopen the window. EN_H low sets BLANK at once, so that a disable under load does not leave the boost
+* enabled to pull VG down as VOUT falls.
+XRSTART EN_H BLANK_DELAY VSS rhigh w=0.5u l=100u b=0 m=1 $ 0.28 MOhm
 XCSTART BLANK_DELAY VSS cap_cmim w=20u l=20u m=1 $ 0.6 pF
 XMSTARTP BLANK BLANK_DELAY VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMSTARTN BLANK BLANK_DELAY VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
+XMSTARTN BLANK BLANK_DELAY START_N VSS sg13_hv_nmos w=0.3u l=4u ng=1
+XMSTARTM8 START_N VA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ an eighth of XMA, M8's current
+XMSTARTLATCH START_N BLANK_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMSTARTOFF BLANK EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 $ outpulls the weak NMOS until BLANK_DELAY has fallen
 XMRUNP BLANK_B BLANK VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 $ holds the boost enable stiff while BOOST_SOURCE swings
 XMRUNN BLANK_B BLANK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -130,9 +135,9 @@ XMGNHOLD GN BLANK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * start-up descent of VG
 * A resistor sets the sink because the NB line overshoots at enable. The sink's current through the
-* switched C_M limits VOUT's rise to about 10 V/us, so loop 1 takes hold as M8 turns on.
+* switched C_M limits VOUT's rise to about 15 V/us, so loop 1 takes hold as M8 turns on.
 XMSTARTSINK VG BLANK BLANK_SINK VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XRSTARTSINK BLANK_SINK BLANK_ENABLE VSS rhigh w=0.5u l=30u b=0 m=1 $ 81 kOhm, 20 uA at VG 1.6 V
+XRSTARTSINK BLANK_SINK BLANK_ENABLE VSS rhigh w=0.5u l=20u b=0 m=1 $ 54 kOhm, 30 uA at VG 1.6 V, and enough at VG 0.45 V for 10 mA at ss_cold
 XMSTARTENABLE BLANK_ENABLE EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMMILLER VG MILLER_B BLANK_MILLER VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XCMILLER BLANK_MILLER VOUT cap_cmim w=36u l=36u m=1 $ C_M 1.9 pF, bottom plate on VOUT
