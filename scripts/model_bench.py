@@ -27,6 +27,8 @@ ONSET_DROP = 0.02
 IDLE_LOAD = 0.5e-6
 SUPPLY_NAMES = ["iq_fast_ua", "vout_fast_v", "iq_eco_ua"]
 STEP_NAMES = ["vstart", "undershoot_mv", "load_ma", "load_rise_ns"]
+STEP_COLUMNS = ["time", "v(vout)", "i(vload_sense)", "v(xdut.xanalog.xcore.vg)"]
+LOAD_FROM = 9.5e-6
 
 
 class BenchError(Exception):
@@ -51,18 +53,51 @@ def figures(text, names, source):
     return found
 
 
-def waveform(path):
-    """Time, VOUT and VG columns of a wrdata file written with vector names."""
+def columns(path, names):
+    """The columns of a wrdata file written with vector names, which must be the given ones."""
     rows = [line.split() for line in open(path) if line.strip()]
-    if len(rows) < 3 or rows[0] != ["time", "v(vout)", "v(xcore.vg)"]:
-        raise BenchError(f"{path}: not a time, VOUT, VG table")
+    if len(rows) < 3 or rows[0] != names:
+        raise BenchError(f"{path}: not a table of {', '.join(names)}")
     try:
         table = [[float(word) for word in row] for row in rows[1:]]
     except ValueError:
         raise BenchError(f"{path}: a row that is not numbers")
-    if any(len(row) != 3 for row in table):
-        raise BenchError(f"{path}: a row without three columns")
+    if any(len(row) != len(names) for row in table):
+        raise BenchError(f"{path}: a row without {len(names)} columns")
     return [list(column) for column in zip(*table)]
+
+
+def waveform(path):
+    """Time, VOUT and VG columns of a core slew run."""
+    return columns(path, ["time", "v(vout)", "v(xcore.vg)"])
+
+
+def load_ammeter(circuit):
+    """The circuit lines with the load sink's VOUT pin taken through a zero-volt source."""
+    lines, sinks = [], 0
+    for line in circuit:
+        words = line.split()
+        if len(words) > 2 and words[0][0].lower() == "x" and words[-1].lower() == "load_sink":
+            if words[1].lower() != "vout":
+                raise BenchError(f"the load sink {words[0]} does not draw from VOUT")
+            lines += [" ".join([words[0], "load_drain"] + words[2:]), "vload_sense vout load_drain 0"]
+            sinks += 1
+        else:
+            lines.append(line)
+    if sinks != 1:
+        raise BenchError(f"the step deck has {sinks} load sinks, not one")
+    return lines
+
+
+def recorded_load(time, current, start):
+    """Time and current pairs of the load from start on, each later than the one before."""
+    pairs = []
+    for moment, amps in zip(time, current):
+        if moment >= start and (not pairs or moment > pairs[-1][0]):
+            pairs.append((moment, amps))
+    if len(pairs) < 2:
+        raise BenchError(f"the load record has no points after {start:.3g} s")
+    return pairs
 
 
 def crossing(time, values, level, start):
@@ -200,14 +235,17 @@ def header_params(path):
     return values
 
 
-def deck_text(path, header, netlist, extra_circuit=()):
-    """A deck with the corner's header, the core from the netlist and the given circuit lines added."""
+def deck_text(path, header, netlist, extra_circuit=(), extra_control=(), sense_load=False):
+    """A deck with the corner's header, the core from the netlist and the given lines added."""
     circuit, control = acbench.split_deck(path)
     if netlist:
         circuit = acbench.with_netlist(circuit, netlist)
+    if sense_load:
+        circuit = load_ammeter(circuit)
     params = [line for line in open(header).read().split("\n") if line.lower().startswith(".param")]
     title = f"* {os.path.basename(path)}\n.include \"{os.path.abspath(header)}\"\n"
     body = "\n".join(circuit + params + list(extra_circuit))
+    control = list(control) + list(extra_control)
     return title + body + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
@@ -232,15 +270,15 @@ def run_spice(folder, name, text):
         raise BenchError(str(error))
 
 
-def run_model(folder, parameters, vin, vdd_ao):
-    """The model on the fast step in Icarus; its undershoot in mV."""
+def run_model(folder, parameters, vin, vdd_ao, load):
+    """The model in Icarus on the load current in the named table; its undershoot in mV."""
     image = os.path.join(folder, "model_step.vvp")
     sources = [os.path.join(ROOT, path) for path in MODEL_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
     plusargs = [f"+{name}={value:.6g}" for name, value in parameters.items()]
-    plusargs += [f"+VDD={vin:.6g}", f"+VDD_AO={vdd_ao:.6g}"]
+    plusargs += [f"+VDD={vin:.6g}", f"+VDD_AO={vdd_ao:.6g}", f"+LOAD={load}", "+TRACE=model_trace.txt"]
     done = subprocess.run(["vvp", "-n", image] + plusargs, capture_output=True, text=True, cwd=folder)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, "model_step.log"), "w") as handle:
@@ -300,15 +338,23 @@ def main():
     parameters["IQ_FAST"] = supply["iq_fast_ua"] * 1e-6
     parameters["IQ_ECO"] = supply["iq_eco_ua"] * 1e-6
 
-    # Model and transistors on the same step
-    print("running the model on the fast step", file=sys.stderr)
-    model_mv = run_model(folder, parameters, vin, vdd_ao)
+    # Transistor step, its load current read on the VOUT side of the sink
     print("running the transistor step", file=sys.stderr)
-    log = run_spice(folder, "step_fast", deck_text(STEP_DECK, header, netlist))
+    record = ["set wr_vecnames", "set wr_singlescale", "wrdata step_load.txt " + " ".join(STEP_COLUMNS[1:])]
+    saved = [".save " + " ".join(STEP_COLUMNS[1:])]
+    log = run_spice(folder, "step_fast", deck_text(STEP_DECK, header, netlist, saved, record, sense_load=True))
     step = figures(log, STEP_NAMES, "step_fast.log")
     if not 9 < step["load_ma"] < 11:
         raise BenchError(f"step_fast.log: the load reached {step['load_ma']} mA, not 10 mA")
     transistor_mv = step["undershoot_mv"]
+
+    # Model on the current that the transistor load drew
+    time, _, current, _ = columns(os.path.join(folder, "step_load.txt"), STEP_COLUMNS)
+    with open(os.path.join(folder, "model_load.txt"), "w") as handle:
+        for moment, amps in recorded_load(time, current, LOAD_FROM):
+            handle.write(f"{moment:.9e} {amps:.6e}\n")
+    print("running the model on the recorded load", file=sys.stderr)
+    model_mv = run_model(folder, parameters, vin, vdd_ao, "model_load.txt")
     error_pct = agreement_pct(model_mv, transistor_mv)
 
     for name in CORE_NAMES:
@@ -321,6 +367,7 @@ def main():
         print(f"model_{name.lower()} = {value:.6g}")
     print(f"model_undershoot_mv = {model_mv:.6g}")
     print(f"transistor_undershoot_mv = {transistor_mv:.6g}")
+    print(f"transistor_load_rise_ns = {step['load_rise_ns']:.4g}")
     print(f"undershoot_err_pct = {error_pct:.4g}")
 
 

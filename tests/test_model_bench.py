@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -175,3 +176,77 @@ def test_garbled_waveform_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(model_bench.BenchError):
         model_bench.waveform(str(path))
+
+
+STEP_LOAD = os.path.join(ROOT, "tests", "cases", "model_step_load", "step_load.txt")
+
+
+def test_step_record_columns():
+    print("the transistor step's record around the load edge, as ngspice wrote it")
+    time, vout, current, vg = model_bench.columns(STEP_LOAD, model_bench.STEP_COLUMNS)
+    assert len(time) == len(vout) == len(current) == len(vg) == 33
+    assert time[0] == pytest.approx(9.4977879963e-06)
+    assert min(current) == pytest.approx(-4.3824009913e-05)
+    assert current[-1] == pytest.approx(9.3549743635e-04)
+
+
+def test_step_record_with_other_columns_fails():
+    print("the same record read as a core slew waveform")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.waveform(STEP_LOAD)
+
+
+def test_recorded_load_starts_at_the_window():
+    print("load pairs from 9.5 us on")
+    time, _, current, _ = model_bench.columns(STEP_LOAD, model_bench.STEP_COLUMNS)
+    pairs = model_bench.recorded_load(time, current, model_bench.LOAD_FROM)
+    assert len(pairs) == 31
+    assert pairs[0] == (pytest.approx(9.5017879963e-06), pytest.approx(5.6218110333e-07))
+    assert all(later[0] > earlier[0] for earlier, later in zip(pairs, pairs[1:]))
+
+
+def test_recorded_load_drops_repeated_times():
+    print("a breakpoint written twice at 10 us")
+    pairs = model_bench.recorded_load([9.9e-6, 10e-6, 10e-6, 10.1e-6], [0.5e-6, 0.5e-6, 0.6e-6, 1e-3], 9.5e-6)
+    assert pairs == [(9.9e-6, 0.5e-6), (10e-6, 0.5e-6), (10.1e-6, 1e-3)]
+
+
+def test_recorded_load_without_points_fails():
+    print("a record that ends before the window")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.recorded_load([1e-6, 2e-6], [0.5e-6, 0.5e-6], 9.5e-6)
+
+
+def test_load_ammeter_takes_the_sink_through_a_source():
+    print("step deck lines with the load sink on VOUT")
+    circuit = ["xref gate 0 load_reference", "xload vout gate 0 load_sink", "crdy rdy 0 10f"]
+    assert model_bench.load_ammeter(circuit) == ["xref gate 0 load_reference", "xload load_drain gate 0 load_sink",
+                                                 "vload_sense vout load_drain 0", "crdy rdy 0 10f"]
+
+
+@pytest.mark.parametrize("circuit", [["xref gate 0 load_reference"], ["xload out gate 0 load_sink"],
+                                     ["xload vout gate 0 load_sink", "xload2 vout gate 0 load_sink"]])
+def test_load_ammeter_needs_one_sink_on_vout(circuit):
+    print(f"step deck lines {circuit}")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.load_ammeter(circuit)
+
+
+def step_bench(tmp_path, table):
+    """The model's step bench in Icarus on the given load table, stopped at once if it refuses the table."""
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.skip("Icarus is not installed")
+    image = tmp_path / "step.vvp"
+    sources = [os.path.join(ROOT, path) for path in model_bench.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
+    path = tmp_path / "load.txt"
+    path.write_text(table)
+    return subprocess.run(["vvp", "-n", str(image), f"+LOAD={path}"], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("table", ["time current\n1e-5 0.01\n", "1e-5 0.01\n", "1e-5 0.01\n0.9e-5 0.02\n"])
+def test_step_bench_refuses_a_bad_load_table(tmp_path, table):
+    print(f"load table {table!r}")
+    done = step_bench(tmp_path, table)
+    assert "step_tb:" in done.stdout + done.stderr
+    assert "undershoot_mv" not in done.stdout
