@@ -37,7 +37,7 @@ module sigrail_rnm #(
   real SR_BOOST_FAST  = 16.2e6;   // VG fall rate with the boost at zero VOUT slope, fast mode, V/s
   real G_BOOST_FAST   = 3.59;     // VG fall rate per VOUT fall rate with the boost, fast mode
   real V_BOOST        = 0.0155;   // VOUT dip that arms the slope detector, V
-  real T_BOOST        = 0.83e-9;  // slope detector delay from arming to the boost, s
+  real T_BOOST        = 0.83e-9;  // slope detector delay from VOUT to the boost, s
 
   // Economy mode, from the core block benches at typical on the schematic core
   real FC_ECO         = 17e6;     // loop 1 crossover at I_FC, economy mode, Hz
@@ -83,7 +83,8 @@ module sigrail_rnm #(
   logic active;     // regulator enabled and VDD_AO good
   int vddao_faults = 0;
 
-  real vsg, error_prev, vout_prev, dt, t_enable, ramp, armed_time;
+  real vsg, error_prev, vout_prev, dt, t_enable, ramp, armed_until;
+  real seen_time[$], seen_error[$], seen_rate[$];
   localparam real PI = 3.14159265358979;
   real vout_low, vout_high;
   logic vddao_low, vddao_low_prev, tied, tied_prev;
@@ -161,7 +162,7 @@ module sigrail_rnm #(
     vsg = 0.0;
     vg = 0.0;
     ipass = 0.0;
-    armed_time = 0.0;
+    armed_until = -1.0;
     error_prev = 0.0;
     vout_prev = 0.0;
     vtrim = 0.0;
@@ -224,15 +225,23 @@ module sigrail_rnm #(
       dvsg = gain * (error - error_prev) + gain * wz * error * dt;
       error_prev = error;
 
-      // Slope detector: armed by a falling dip, fires the boost after its delay
+      // Record the dip and the fall rate for the slope detector
       fall_rate = -(VOUT - vout_prev) / dt;
+      seen_time.push_back(t_now);
+      seen_error.push_back(error);
+      seen_rate.push_back(fall_rate);
+      while (seen_time.size() > 1 && seen_time[0] < t_now - T_BOOST) begin
+        void'(seen_time.pop_front());
+        void'(seen_error.pop_front());
+        void'(seen_rate.pop_front());
+      end
       if (error > V_BOOST && fall_rate > DVDT_BOOST)
-        armed_time = armed_time + dt;
-      else
-        armed_time = 0.0;
-      boost = armed_time >= T_BOOST;
+        armed_until = t_now + T_BOOST;
+
+      // The detector drives the boost from VOUT as it was T_BOOST ago, so VG keeps falling after VOUT stops.
+      boost = t_now - t_enable >= T_BOOST && seen_error[0] > V_BOOST && seen_rate[0] > DVDT_BOOST;
       if (boost) begin
-        sr_fall = (mode_a ? SR_BOOST_FAST : SR_BOOST_ECO) + g_boost * fall_rate;
+        sr_fall = (mode_a ? SR_BOOST_FAST : SR_BOOST_ECO) + g_boost * seen_rate[0];
         sr_fall = sr_fall > 0.0 ? sr_fall : 0.0;
         dvsg = dvsg > sr_fall * dt ? dvsg : sr_fall * dt;
       end
@@ -245,7 +254,10 @@ module sigrail_rnm #(
       vsg = 0.0;
       vtrim = 0.0;
       error_prev = 0.0;
-      armed_time = 0.0;
+      armed_until = -1.0;
+      seen_time.delete();
+      seen_error.delete();
+      seen_rate.delete();
       boost = 1'b0;
       iq = IOFF;
     end
@@ -265,7 +277,7 @@ module sigrail_rnm #(
       rate = -rate;
     dt = rate > 0.0 ? DV_STEP / rate : DT_MAX;
     dt = clip(dt, DT_MIN, DT_MAX);
-    if (boost || armed_time > 0.0 || (active && ramp > 0.0 && ramp < 1.0))
+    if (boost || t_now <= armed_until || (active && ramp > 0.0 && ramp < 1.0))
       dt = dt < DT_EVENT ? dt : DT_EVENT;
   endtask
 
