@@ -26,18 +26,20 @@ module sigrail_rnm #(
   );
 
   // Parameters in SI units; each can be set with +NAME=value
-  // Fast mode, printed by the model bench at tt on the extracted core
+  // Printed by the model bench at tt on the extracted core
   real COUT           = 100e-12;  // output capacitance, F
-  real FC_FAST        = 31.4e6;   // loop 1 crossover at I_FC, fast mode, Hz
-  real ZERO_RATIO     = 0.95;     // loop 1 crossover over its integrator zero, fast mode
-  real VT_PASS        = 0.571;    // pass device threshold (VSG), V
-  real K_PASS         = 0.0355;   // pass device square-law factor, A/V^2
-  real SLOPE_PASS     = 0.0672;   // pass device subthreshold slope (2 n kT/q), V
-  real I_FVF          = 17.2e-6;  // FVF branch current through the pass device, fast mode, A
-  real SR_BOOST_FAST  = 16.2e6;   // VG fall rate with the boost at zero VOUT slope, fast mode, V/s
-  real G_BOOST_FAST   = 3.59;     // VG fall rate per VOUT fall rate with the boost, fast mode
-  real V_BOOST        = 0.0155;   // VOUT dip that arms the slope detector, V
-  real T_BOOST        = 0.83e-9;  // slope detector delay from VOUT to the boost, s
+  real FC_FAST        = 33.14e6;  // loop 1 crossover at I_FC, fast mode, Hz
+  real ZERO_RATIO     = 0.9247;   // loop 1 crossover over its integrator zero, fast mode
+  real VT_PASS        = 0.5714;   // pass device threshold (VSG), V
+  real K_PASS         = 0.03547;  // pass device square-law factor, A/V^2
+  real SLOPE_PASS     = 0.06725;  // pass device subthreshold slope (2 n kT/q), V
+  real I_FVF          = 17.20e-6; // FVF branch current through the pass device, fast mode, A
+  real SR_BOOST_FAST  = 10.37e6;  // VG fall rate with the boost at zero VOUT slope, fast mode, V/s
+  real G_BOOST_FAST   = 4.148;    // VG fall rate per VOUT fall rate with the boost, fast mode
+  real V_BOOST        = 0.01541;  // VOUT dip that arms the slope detector, V
+  real T_BOOST        = 0.8177e-9; // slope detector delay from VOUT to the boost, s
+  real IQ_FAST        = 137.1e-6; // quiescent current, fast mode, A
+  real IQ_ECO         = 32.65e-6; // quiescent current, economy mode, A
 
   // Economy mode, from the core block benches at typical on the schematic core
   real FC_ECO         = 17e6;     // loop 1 crossover at I_FC, economy mode, Hz
@@ -54,12 +56,10 @@ module sigrail_rnm #(
   real SR_FALL_ECO    = 5e6;      // VG fall rate without the boost, economy mode (chosen), V/s
   real DVDT_BOOST     = 2e6;      // VOUT fall rate the slope detector needs (chosen), V/s
 
-  // DC, supply current and start-up, from the regulator's figures at tt
+  // DC, disabled supply current and start-up, from the regulator's figures at tt
   real VOS            = 0.0;      // VOUT - VREF at no load, V
   real RREG           = 0.0115;   // DC load regulation, V/A
   real F_TRIM         = 100e3;    // loop 4 trim bandwidth (chosen), Hz
-  real IQ_FAST        = 137.4e-6; // quiescent current, fast mode, A
-  real IQ_ECO         = 32.3e-6;  // quiescent current, economy mode, A
   real IOFF           = 0.5e-6;   // supply current while disabled, A
   real T_BIAS         = 0.3e-6;   // bias start-up before the soft start, s
   real T_SOFT         = 3.5e-6;   // soft-start ramp of the set point, s
