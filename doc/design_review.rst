@@ -243,3 +243,15 @@ and the item stands in signoff/pending.
      - NMOS switch below the leg, gate at VIN; a cascode from NB caps the leg.
      - pm_loopN_eco_supply_temp
      - yes
+   * - S5
+     - Start with 0.05-0.2 mA at ff, -20 C peaked at 1.37 V: the fixed window closed with M8 off.
+     - high
+     - Window ends when M8 first conducts, latched; start-up sink 30 uA.
+     - startup_light and startup_light_cold rows
+     - yes
+   * - S6
+     - Model checked on a linear edge against a mirrored one; defaults of an earlier core.
+     - medium
+     - Model driven by the transistors' own load current; boost acts on VOUT T_BOOST earlier.
+     - model_agreement; defaults from the tt model bench
+     - yes

@@ -377,10 +377,15 @@ def plot_psrr(plt):
 
 def plot_startup(plt):
     bench = "startup"
-    runs = sorted(bench_runs(bench), key=lambda run: (run[0].get("vdd", 0), run[0].get("iload", 0)))
-    fig, panels = plt.subplots(1, 2, figsize=(9.6, 4.4), sharey=True)
     titles = {0: "Start-up after the supply ramp", 1: "Start-up after a long disable"}
     styles = {0: "-", 0.01: "--"}
+
+    # Plot the no-load and full-load starts; the light-load and -20 C runs belong to other rows
+    runs = [run for run in bench_runs(bench) if "temp" not in run[0] and run[0].get("iload") in styles]
+    runs.sort(key=lambda run: (run[0].get("vdd", 0), run[0].get("iload", 0)))
+    if len(runs) != 8:
+        raise PlotError(f"{bench}: {len(runs)} runs at 0 and 10 mA, where both supply ends and both starts make 8")
+    fig, panels = plt.subplots(1, 2, figsize=(9.6, 4.4), sharey=True)
     for asleep, axes in enumerate(panels):
         axes.axhspan(1.2 * 0.98, 1.2 * 1.02, color="C2", alpha=0.15, label="1.20 V ±2 %")
         axes.axhline(1.30, color="C3", linestyle="--", linewidth=1, label="1.30 V limit")

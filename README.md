@@ -89,7 +89,7 @@ level's pins, with VIN, VSS, VREF and VDD_AO as reals and the load current ILOAD
 it contains the controller's RTL, so compile it with rtl/sigrail_ctrl.sv:
 
     iverilog -g2012 -o sim.vvp rtl/sigrail_ctrl.sv model/sigrail_rnm.sv my_tb.sv
-    vvp -n sim.vvp +FC_FAST=3.14e7 +IQ_FAST=137.4e-6
+    vvp -n sim.vvp +FC_FAST=3.302e7 +IQ_FAST=137.1e-6
 
 It models VOUT's DC level with load regulation, loop 1 with its crossover, VG's slew limits and the
 pull-down boost, loop 4's slow trim, each mode's quiescent current, the enable ramp with its soft
@@ -100,8 +100,8 @@ from block benches on the schematic core or chosen. The datasheet lists what the
 
 The `model` bench of signoff/sigrail.toml (scripts/model_bench.py) runs short block simulations of
 the core and the supply current at the corner that sign-off gives, sets the model's parameters from
-them, runs the model and the transistors on the same 0 to 10 mA step in 10 ns and prints the
-difference of their undershoots (row model_agreement, 20% or less). `make model` runs the records
+them, runs the transistors on the 0 to 10 mA step in 10 ns, drives the model with the load current
+that the transistor sink drew, and prints the difference of their undershoots (row model_agreement, 20% or less). `make model` runs the records
 that are too long for the transistor benches: the enable and VDD_AO checks, a MODE sequence and a
 2 ms train of 10 mA bursts (benches/model). Their results, failures too, are in the design notes.
 
@@ -111,26 +111,27 @@ that are too long for the transistor benches: the enable and VDD_AO checks, a MO
 |---|---|---|---|---|
 | VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.19 mV (0.24 mV at tt) | extracted core | met |
 | DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0115 mV/mA | extracted core | met |
-| Output accuracy with mismatch, both modes | 20 mV | 26.7 mV, 1 of 120 samples outside, at economy 0 mA | extracted core | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 224.9 mV (124.5 mV at tt) | extracted core | missed |
-| Undershoot, drawn core alone | 120 mV | 224.3 mV (123.7 mV at tt) | extracted core | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 48.7 mV | extracted core | met |
-| The same, 8 and 11 us after MODE falls at no load | 100 mV | 48.1 mV | extracted core | met |
+| Output accuracy with mismatch, both modes | 20 mV | 263.1 mV, 11 of 120 samples outside, at economy 0 mA | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 227.1 mV (125.8 mV at tt) | extracted core | missed |
+| Undershoot, drawn core alone | 120 mV | 226.6 mV (125.0 mV at tt) | extracted core | missed |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 47.2 mV | extracted core | met |
+| The same, 8 and 11 us after MODE falls at no load | 100 mV | 47.1 mV | extracted core | met |
 | Quiescent current, fast / economy (tt) | 150 / 20 uA | 137.4 / 32.3 uA | extracted core | met / missed |
-| Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 4.13 us / 1.235 V | extracted core | met |
-| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.49 us / 1.232 V | extracted core | met |
+| Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 3.42 us / 1.227 V | extracted core | met |
+| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.58 us / 1.233 V | extracted core | met |
+| The same with 0.05 to 0.2 mA, every corner and ff at -20 C | 5 us / 1.30 V | 2.02 us / 1.242 V | extracted core | met |
 | Bias start-up | 0.5 us | 0.33 us | extracted core | met |
-| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 37.90 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
-| Phase margins in economy mode, 0 to 10 mA | 35 deg | 40.45 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
-| Phase margins of loops 1 to 4 in economy mode, 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C, each corner's process | 35 deg | 40.45 deg (loop 1, ff, 85 C, 1.98 V, 1 mA) | extracted core | met |
+| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 35.87 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
+| Phase margins in economy mode, 0 to 10 mA | 35 deg | 36.58 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
+| Phase margins of loops 1 to 4 in economy mode, 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C, each corner's process | 35 deg | 36.58 deg (loop 1, ff, 85 C, 1.98 V, 1 mA) | extracted core | met |
 | VDD_AO lost at 10 mA, VOUT peak | 1.30 V | 1.235 V | extracted core | met |
-| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.982 uA | extracted core | met |
-| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.648 V / 1.272 V | extracted core | missed / met |
+| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.979 uA | extracted core | met |
+| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.658 V / 1.281 V | extracted core | missed / met |
 | Short current | 30 mA | 27.3 mA | extracted core | met |
-| Step 1 us after MODE rises / excursion after MODE falls at 10 mA | 120 mV | 261.4 mV / 63.6 mV | extracted core | missed / met |
-| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 683.3 mV | extracted core | missed |
+| Step 1 us after MODE rises / excursion after MODE falls at 10 mA | 120 mV | 262.6 mV / 63.6 mV | extracted core | missed / met |
+| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 682.9 mV | extracted core | missed |
 | Operating point by plain Newton | converges | none found | extracted core | missed |
-| Model against transistors, fast step | 20% | 16.6% (tt; 4.7% at ss_cold, 11.8% at ff_hot) | model and extracted core | met |
+| Model against transistors, fast step | 20% | 4.8% (ff_hot; 3.7% at tt, 1.6% at ss_cold) | model and extracted core | met |
 | Controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL in Icarus | met |
 | Controller setup / hold slack, slow and fast libraries, 5% derate | 0 ns | 3.80 / 0.124 ns | routed controller | met |
 | Controller routing and DRC violations | 0 | 0 | routed controller | met |
@@ -151,7 +152,7 @@ datasheet, doc/datasheet.md, has every row with its typical and worst figure.
 reads the core's netlists, places the kit's PCells from its tables and writes build/layout/core.gds
 and doc/core_layout.png. It stops with a message when `$PDK_ROOT` is unset or the PCell library is
 missing, and when its tables and the netlists differ. The GDS is never committed. The core takes
-70,506 um2, over three times the 150 by 150 um of the plan.
+69,764 um2, over three times the 150 by 150 um of the plan.
 
 ## Use
 

@@ -176,9 +176,10 @@ loop 4 reads -14 dB of DC return ratio at ff_hot, 0 mA, where VB sits on a clamp
 
 After enable, VB starts from its reset level and ramps through ea2's tail current into C_R, and VMIR
 is clamped to 50 to 80 mV above VOUT, so VSET cannot run ahead of VOUT. The bias core settles within
-0.14 to 0.33 us (row bias_settle, 0.5 us). Through the start-up window, 0.6 to 1.2 us after enable,
-the boost, the class-AB pull-down and the release trip are held off while a 20 uA sink and C_M bring
-VG down, so VOUT rises at about 10 V/us under loop 1.
+0.14 to 0.33 us (row bias_settle, 0.5 us). Through the start-up window the boost, the class-AB
+pull-down and the release trip are held off while a 30 uA sink and C_M bring VG down, so VOUT rises
+at about 15 V/us under loop 1. The window ends when M8 first conducts, and no earlier than about
+0.2 us after enable (entry 68).
 
 The startup bench starts the regulator in two states. In the first, EN rises 0.5 us after the supply
 ramp, too soon for the 0.1 uA reset feed to charge C_R, so VB starts near 0 V. In the second
@@ -225,8 +226,8 @@ model/sigrail_rnm.sv models the regulator as equations in real numbers, evaluate
 shortens to 20 ps while the boost or the soft start runs: VOUT integrates the pass device's current
 less the load and the quiescent share on C_OUT; the pass device follows a square law on a smoothed
 overdrive; VG moves at loop 1's rate (its crossover at 1 mA, scaled by the pass device's gm, with the
-integrator zero below it) within the slew limits, and the boost adds its fall rate once VOUT has
-dipped V_BOOST for T_BOOST; loop 4 trims the set point at F_TRIM; EN ramps the set point over T_SOFT
+integrator zero below it) within the slew limits, and the boost adds its fall rate while VOUT, as it
+was T_BOOST earlier, lies V_BOOST below the set point and falls faster than DVDT_BOOST; loop 4 trims the set point at F_TRIM; EN ramps the set point over T_SOFT
 after T_BIAS; disabled, VG sits at VIN and only the load draws on VOUT.
 
 Where its parameters come from:
@@ -244,19 +245,18 @@ What it leaves out: loops 2 and 3 (the set point follows VREF at once), supply r
 limit and the short, the clamps on VB and VMIR, mismatch (VOS is 0), the transistors' excursion while the bias changes to economy mode (entry 65), and the temperature. It is a model of
 the fast step and the modes' DC and supply figures, not of the regulator's faults.
 
-Model bench, `signoff sim signoff/sigrail.toml model --corner C` on the working tree that became the
-commit "Add the real-number model, its model bench, its long records and the circuit fault that moves
-its figures", extracted core:
+The model bench runs step_fast with the sink's drain through a zero-volt source, writes the load
+current that the sink drew, and drives the model in Icarus with that table, so both see the same
+edge. Its figures in the sign-off run named in entry 68, extracted core:
 
-| Corner | Model undershoot (mV) | Transistor undershoot (mV) | undershoot_err_pct | Time |
-|---|---|---|---|---|
-| tt | 150.8 | 130.9 | 15.24 | 108 s |
-| ss_cold | 240.17 | 240.15 | 0.01 | about 108 s |
-| ff_hot | 143.0 | 126.8 | 12.83 | about 108 s |
+| Corner | Model undershoot (mV) | Transistor undershoot (mV) | undershoot_err_pct |
+|---|---|---|---|
+| tt | 121.1 | 125.8 | 3.69 |
+| ss_cold | 223.5 | 227.1 | 1.60 |
+| ff_hot | 120.0 | 126.1 | 4.82 |
 
 The model reads the boost from a forced VOUT ramp at two rates (20 and 40 mV/ns) and fits its onset
-and fall rate as lines in the rate. Why it is 12 to 16 mV worse than the transistors at tt and ff_hot
-was not traced.
+and fall rate as lines in the rate (entry 69).
 
 The circuit fault nb_core_fast_leg_doubled (the fast leg of the core's NB line drawn at twice its
 width) run on a patched copy at tt: iq_fast 179.3 uA against 137.4 uA, caught by the iq_fast row; the
@@ -266,13 +266,14 @@ transistors, 12.93%. The fault moves the model's parameters and lowers both unde
 bench alone would not catch it; the quiescent current row does.
 
 Long records, `make model` (Icarus 13, the model's default parameters, which are tt's), run on the
-same working tree, results as printed:
+sources of the commit "Bring the documents in line with the start-up window that ends on M8 and the model driven by the
+transistors' load current", results as printed:
 
 | Record | Figures | Result |
 |---|---|---|
-| enable | settles in 3.73 us at 0, 1 and 10 mA; peaks 1.2049, 1.2009 and 1.2003 V; disabled, VOUT stays at 1.18 V with 0.5 uA of load for 4 us and falls to 0 V under 1 and 10 mA; VDD_AO at 0 V with EN high and VDD_AO tied to VOUT each raised the error (vddao_faults 3) | PASS |
-| mode | MODE_A held 1087.5 ns after MODE falls; excursion 0.27 mV after MODE falls at 10 mA (transistors 66.0 mV at tt); economy 1 mA step 65.4 mV (transistors 41.2 mV); excursion 6.2 mV after MODE rises; step 1 us after MODE rises 152.1 mV; 10 mA released in economy mode peaks at 1.787 V and is back at 1.2000 V within 50 us; iq 137.4 and 32.3 uA | FAIL: the step after MODE rises (limit 120 mV) and the release in economy mode (1.30 V) |
-| bursts | 722 bursts of 2 us at 10 mA over 2 ms, gaps drawn from 2, 1, 0.5, 0.2 and 0.1 us with a fixed seed, in 2 minutes; worst dip 572.4 mV after a 2 us gap, 545.3, 495.7, 452.4 and 435.1 mV after 1, 0.5, 0.2 and 0.1 us; release overshoot 357.5 mV | FAIL: 722 of 722 bursts over 120 mV |
+| enable | settles in 3.73 us at 0, 1 and 10 mA; peaks 1.2044, 1.2009 and 1.2002 V; disabled, VOUT stays at 1.18 V with 0.5 uA of load for 4 us and falls to 0 V under 1 and 10 mA; VDD_AO at 0 V with EN high and VDD_AO tied to VOUT each raised the error (vddao_faults 3) | PASS |
+| mode | MODE_A held 1087.5 ns after MODE falls; excursion 0.27 mV after MODE falls at 10 mA (transistors 60.3 mV at tt); economy 1 mA step 59.0 mV (transistors 47.1 mV); excursion 5.8 mV after MODE rises; step 1 us after MODE rises 124.5 mV; 10 mA released in economy mode peaks at 1.788 V and is back at 1.2000 V within 50 us; iq 137.1 and 32.65 uA | FAIL: the step after MODE rises (limit 120 mV) and the release in economy mode (1.30 V) |
+| bursts | 722 bursts of 2 us at 10 mA over 2 ms, gaps drawn from 2, 1, 0.5, 0.2 and 0.1 us with a fixed seed, in 2 minutes; worst dip 517.4 mV after a 2 us gap, 486.0, 435.9, 392.9 and 375.9 mV after 1, 0.5, 0.2 and 0.1 us; release overshoot 352.7 mV | FAIL: 722 of 722 bursts over 120 mV |
 
 Read from the model's waveforms (VOUT, VG, the set point and the trim printed every 100 ns over three
 bursts): at each release VG is at VIN by the first printed point, 100 ns later, VOUT overshoots to 1.54 V and
@@ -280,7 +281,7 @@ falls at 0.18 V/us (17.7 uA on 100 pF: the FVF branch current and the 0.5 uA loa
 point down by up to 0.23 V. The next burst then regulates to the wound set point near 0.99 V and
 recovers at the trim's rate, so the dip grows with the gap. The model has no clamp on its trim; the
 transistors' VB has its clamps, and their burst row misses for the same reason read there (VB and VSET
-still recovering). The step after MODE rises, 152.1 mV, is the model's plain fast step (150.8 mV): the
+still recovering). The step after MODE rises, 124.5 mV, is the model's plain fast step (123.3 mV on a linear edge): the
 model has no economy cycle, so the transistors' 449 mV at tt then came from that cycle (entry 44), not
 from the mode change. The 10 mA release in economy mode is outside economy's 1 mA rating and was not
 run on the transistors. Read from the parameters, not from a waveform: VG rises at 15 mV/ns in economy
@@ -313,51 +314,52 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` of the commit "Cap the economy PB leg
-near its 1 mA level with a cascode from NB, and list the accuracy row again", recorded under CI
-duration. Every bench, the AC benches included, simulated the extracted core, and the transient
-benches the controller as gates; the drawn core's own step comes from signoff/sigrail_core.toml.
+The figures below come from the clean-clone run of `.ci/run` of the commit "Bring the documents in
+line with the start-up window that ends on M8 and the model driven by the transistors' load
+current", recorded under CI duration. Every bench, the AC benches included, simulated the extracted
+core, and the transient benches the controller as gates; the drawn core's own step comes from
+signoff/sigrail_core.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
 | load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
-| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 4.9 | 26.7 (1 outside) | 14.7 | missed |
-| fast undershoot (mV) | 120 | 124.5 | 224.9 | 122.1 | missed |
-| drawn core alone, fast undershoot (mV) | 120 | 123.7 | 224.3 | 122.9 | missed |
-| economy undershoot (mV) | 100 | 48.1 | 48.7 | 45.6 | met |
-| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 48.0 / 48.1 | 46.2 / 47.9 | 45.5 / 45.6 | met |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 191.2 (3 outside) | 136.0 (5 outside) | 263.1 (3 outside) | missed |
+| fast undershoot (mV) | 120 | 125.8 | 227.1 | 126.1 | missed |
+| drawn core alone, fast undershoot (mV) | 120 | 125.0 | 226.6 | 127.1 | missed |
+| economy undershoot (mV) | 100 | 47.1 | 47.2 | 44.7 | met |
+| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 47.0 / 47.1 | 45.2 / 46.9 | 44.8 / 44.8 | met |
 | iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
-| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.81 / 2.50 | 4.13 / 4.49 | 1.89 / 1.92 | met |
-| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.235 / 1.230 | 1.226 / 1.232 | 1.226 / 1.212 | met |
+| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 1.93 / 2.66 | 3.42 / 4.58 | 1.50 / 1.47 | met |
+| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.221 / 1.227 | 1.227 / 1.230 | 1.213 / 1.233 | met |
+| start-up with 0.05 to 0.2 mA, settling (us) / peak (V), both starts | 5 / 1.30 | 1.27 / 1.223 | 2.02 / 1.222 | 1.50 / 1.212 | met |
+| the same at -20 C (ff only), settling (us) / peak (V) | 5 / 1.30 | | | 1.39 / 1.242 | met |
 | bias start-up (us) | 0.5 | 0.17 | 0.33 | 0.16 | met |
-| loop 1 margin, fast (deg) | 35 | 41.49 | 46.46 | 37.90 | met |
-| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 44.92 / 51.32 | 49.59 / 56.48 | 40.45 / 44.10 | met |
-| loop 1 margin, economy 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C (deg) | 35 | 41.76 | 42.87 | 40.45 | met |
+| loop 1 margin, fast (deg) | 35 | 39.06 | 43.84 | 35.87 | met |
+| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 41.04 / 45.70 | 45.71 / 54.09 | 36.58 / 38.60 | met |
+| loop 1 margin, economy 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C (deg) | 35 | 37.82 | 38.97 | 36.58 | met |
 | loops 2 to 4 at those supply and temperature points (deg) | 35 | 71.33 | 71.70 | 70.86 | met |
-| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 39.46 (buffer, fast 1 mA) | 42.07 | 39.46 | met |
+| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 43.04 (buffer, fast) | 45.72 | 42.88 | met |
 | loop 1 DC return ratio, both modes (dB) | 20 | 38.9 | 35.1 | 39.2 | met |
 | loop 4 DC return ratio, both modes (dB) | 40 | 49.5 | 49.9 | 42.6 | met |
 | VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.200 | 1.235 | 1.201 | met |
-| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.74 | 9.4 / 0 / 0.89 | 15.6 / 0 / 0.982 | met |
-| overload release peak (V) | 1.30 | 1.648 | 1.609 | 1.613 | missed |
-| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.212 / 21.7 | 1.272 / 27.3 | met |
-| mode: step 1 us after MODE rises / excursion after MODE falls at 10 mA (mV) | 120 / 120 | 127.7 / 60.3 | 261.4 / 63.6 | 123.7 / 61.2 | missed / met |
-| burst undershoot (mV) | 120 | 480.7 | 683.3 | 394.8 | missed |
+| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.74 | 9.4 / 0 / 0.90 | 15.6 / 0 / 0.979 | met |
+| overload release peak (V) | 1.30 | 1.658 | 1.610 | 1.618 | missed |
+| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.212 / 21.7 | 1.281 / 27.3 | met |
+| mode: step 1 us after MODE rises / excursion after MODE falls at 10 mA (mV) | 120 / 120 | 128.9 / 60.3 | 262.6 / 63.6 | 127.8 / 61.2 | missed / met |
+| burst undershoot (mV) | 120 | 481.4 | 682.9 | 396.8 | missed |
 | op converged by plain Newton | 1 | not measured | | | missed |
-| model against transistors, fast step (%) | 20 | 16.64 | 4.73 | 11.82 | met |
+| model against transistors, fast step, same load current (%) | 20 | 3.69 | 1.60 | 4.82 | met |
 | controller bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | met |
 | controller setup / hold slack (ns), routing violations | 0 / 0 / 0 | 3.80 / 0.124 / 0 | | | met |
-| loop 1 margin of 50 deg (stretch) | 50 | 41.49 | 46.46 | 37.90 | printed |
+| loop 1 margin of 50 deg (stretch) | 50 | 39.06 | 43.84 | 35.87 | printed |
 | supply rejection at 100 kHz (dB, stretch) | 30 | 35.7 | 28.6 | 37.9 | printed |
 
 Where a row has several loads or supply ends at a corner, the worst of them is given. The op bench
 prints no figure because ngspice finds no operating point (see Start-up and the operating point).
 The controller's rows have no corner: its benches are RTL in Icarus, and the flow times the kit's
-slow and fast libraries itself and prints the worst. The one accuracy sample outside the limit is
-at economy 0 mA after the released 10 mA load (entry 67). The model's agreement at tt moved from
-10.2 to 16.6%: the transistors' step fell from 129.9 to 124.5 mV and the model's rose from 143.2 to
-145.2 mV with its parameters from the redrawn core; the model's change was not traced further.
+slow and fast libraries itself and prints the worst. The accuracy samples outside the limit are at
+economy 0 mA after the released 10 mA load (entries 67 and 68).
 
 ## Bench times
 
@@ -827,6 +829,70 @@ Each entry gives what was seen, its cause and the fix.
     clamp and ea1's VMIR clamp conducting 0.12 uA, while VMIR sits only 31 mV above VOUT. In economy
     mode ea1 runs on 0.19 uA, so a clamp current that is negligible in fast mode moves EAO's balance.
     Not mended; the row stays in the pending list.
+68. **A start with a light load peaked at 1.37 V.** The startup bench at ff with -20 C and loads of
+    0.05 to 0.2 mA (bench runs, extracted core, on the sources of the commit "Name review finding L5
+    in row S3, which covers the part of it that the economy-mode entry mends") peaked at 1.243 to
+    1.367 V after the supply ramp and 1.226 to 1.366 V after a long disable, and at 0.1 mA, VIN
+    1.98 V, tt reached 1.318 V and ss_cold 1.335 V. Waveforms (copies of the run decks with the core's
+    nodes saved, ff, -20 C, 1.98 V, 0.05 mA) show the cause. The start-up sink brought VOUT to 1.0 V
+    0.4 us after enable while VSET, held down by ea1's VMIR clamp, was still at 0.02 V, so M8 was
+    overdriven and loop 1 returned VG to VIN. The load then drained VOUT while the set point ramped up
+    at about 1 V/us, and M8 let go at VOUT 0.82 V. Inside the window loop 1 can lower VG only through
+    the 20 uA sink, so VD rose to VIN and the slope detector charged BOOST to 0.85 V. When the window
+    closed at a fixed 0.68 us, the class-AB pull-down and the armed boost were released together, VG
+    fell from 1.65 to 0.98 V in 10 ns, and VOUT jumped from 0.72 to 1.36 V. With no load VOUT does
+    not drain, and above about 0.5 mA it drains while the window is still open, so the rows at 0 and
+    10 mA never showed it. Fix: the window now ends when M8 first conducts, and no earlier than
+    BLANK_DELAY's rise about 0.2 us after enable, which still covers the bias lines' overshoot. A
+    device on VA in series with the timer's weak NMOS pulls BLANK down, and a device on BLANK_B
+    latches it, so that M8 letting go on a later load step cannot reopen the window. Once the window
+    ends on M8's current, the knee holds BOOST low as the boost is enabled. The start-up sink is
+    raised from 20 to 30 uA, because with the window ending on M8 the slowest start (ss_cold,
+    1.62 V, 10 mA, where the sink holds VG near 0.45 V) otherwise ended later and its settling
+    failed. The device on VA sits beside XMKNEE, which VA also drives, and the latch beside the
+    timer's NMOS. A hold on BOOST inside the window, tried with the rest, changed no start-up figure
+    by more than 1 mV and cost the fast step 0.4 mV at tt and 1.0 mV at ss_cold, with more on the
+    drawn core, where BLANK had to reach the boost's row, so it was left out.
+    The sign-off run of the specification rows on the commit "End the start-up window when M8 first
+    conducts, so that a light load cannot leave loop 1 open as it closes" (extracted core, 8 cores)
+    gives 1.242 V or less at ff, -20 C with 0.05 to 0.2 mA, 1.233 V or less at every start of the
+    startup rows, and settling within 3.42 us after the supply ramp and 4.58 us after a long
+    disable (ss_cold, 1.62 V, 10 mA), where these were 4.13 and 4.49 us before. The drawn core takes
+    69,764 um2. The placement costs the fast step 1.3, 2.2 and 4.0 mV (125.8, 227.1 and 126.1 mV at
+    tt, ss_cold and ff_hot), where the circuit change alone on the earlier extracted core gives
+    124.5, 224.9 and 122.1 mV. The extra coupling of START_N and of re-routed nets to SENSE, PB and
+    GN lowers loop 1's economy margin at ff_hot from 40.45 to 36.58 deg and its fast margin from
+    37.90 to 35.87 deg, both still above 35 deg; two other placements gave a worse fast step (126.6
+    and 230.6 mV, and 132.9 and 242.8 mV at tt and ss_cold). Because the new devices draw the
+    mismatch anew, the accuracy samples changed: 11 of 120 now drift down at economy 0 mA after the
+    10 mA release, worst 263.1 mV at ff_hot, 1.98 V, sample 12. A copy of that sample's deck read
+    with its nodes written out (tt, 1.98 V) shows the clamp of entry 67 at work: VMIR stays about
+    50 mV above VOUT and VSET follows, so VOUT falls at about 24 mV/us with VG at VIN. On the
+    earlier core's draws with the new devices added at the end of the netlist, sample 12 meets
+    10.0 mV (ff_hot) and 5.6 mV (tt). Not mended here; the accuracy row stays listed. The startup
+    bench's run at ff, -20 C, VIN 1.62 V, no load, after a long disable finds no operating point
+    with EN low, before and after the change; no row runs that point.
+69. **The model was checked on a load edge that the transistors did not see.** The model bench
+    drove the model with a linear 0.5 uA to 10 mA ramp in 10 ns (10 to 90% in 8.0 ns), while
+    step_fast's mirrored load rises 10 to 90% in 7.7 ns, and it passed the parameters that it had
+    just measured, so the defaults in the source, which still held an earlier core's figures
+    (FC_FAST 31.4 MHz, SR_BOOST_FAST 16.2e6), were never checked; at those defaults the model dipped
+    155.2 mV on the tt step. Fix: the bench's copy of step_fast now takes the sink's drain through a
+    zero-volt source and writes the load current, and the model in Icarus is driven by that table,
+    so both sides see the same current. With equal edges the model read 148.5 against 124.5 mV at
+    tt (19.29%), 5.68% at ss_cold and 15.06% at ff_hot (bench runs on the sources of the commit
+    "Drive the model with the load current that the transistor step drew, read on the VOUT side of
+    the sink"), inside the limit but 0.7 points from it. Compared over the step, the model's VG
+    fall with the boost followed VOUT's present fall rate and faded as VOUT stopped, while the
+    transistors' VG kept falling at 185 to 63 mV/ns for about 1 ns after VOUT turned, because the
+    slope detector answers about 1 ns late; a block run of core_slew with VOUT forced down 60 mV and
+    then held shows VG's fall rate peaking about 1 ns after VOUT stops. The model's slope detector
+    now acts on VOUT's dip and fall rate as they were T_BOOST earlier. On a constant ramp, where the
+    bench reads SR_BOOST_FAST, G_BOOST_FAST, V_BOOST and T_BOOST, the delayed rate equals the
+    present one, so their derivation is unchanged and nothing is fitted to the step. The defaults
+    are now the model bench's figures at tt on the present core (the sign-off run named in entry
+    68), and the model at its defaults dips 121.1 mV on that run's recorded tt load (transistors
+    125.8 mV) and 123.3 mV on a linear edge.
 
 ## Attempts on rows missed at typical
 
@@ -906,6 +972,14 @@ Each entry gives what was seen, its cause and the fix.
 | pm_loop1_eco_supply_temp | The economy PB leg's switch moved below the leg as an NMOS gated by an inverter on FAST (bench runs of stb_eco at 24 points, extracted core) | 54.0 deg or more at 0 and 1 mA, from 33.5 deg, but in CI loop 1 had 5.7 deg and the buffer 23.4 deg at 10 mA, where the full IREP went into PB; not taken alone |
 | pm_loop1_eco_supply_temp, pm_loop1_eco_heavy | The same switch with a cascode from NB that caps the leg at about 2 uA (bench runs of stb_eco at 24 points and at 0, 1, 3 and 10 mA, extracted core) | 40.4 deg or more everywhere; taken (entry 66), though the block bench ffvf_loop finds no operating point at economy 0 mA |
 | ffvf_loop at economy 0 mA (block bench, make blocks) | The switch moved to PB, above the cascode, so that the conducting leg holds its nodes at VSS in fast mode (bench runs, redrawn core, then CI) | block bench 102.1 deg; loop 1 39.0 deg or more in economy mode, fast step 124.6 / 225.3 / 124.1 mV; but the CI run ended in SIGNOFF FAIL, as the model bench's supply deck at ss_cold found no transient operating point; reverted |
+| startup_light_cold_peak (ff, -20 C, 0.05 to 0.2 mA) | BOOST held low through the start-up window (copies of the run decks, extracted core with the device added) | 1.430 V at 0.05 mA, 1.98 V: the slope detector charged BOOST again within 10 ns of the window's end, and with the boost off altogether the class-AB pull-down's release alone gave 1.390 V; not taken alone |
+| startup_light_cold_peak | Window's end held until M8 first conducts, latched, with the fixed 0.6 to 1.2 us timer kept (same decks) | 1.299 V or less with light loads, but 1.311 to 1.339 V with no load, as the sink then lifted VOUT at 10 V/us into a set point near its final level with M8 off; not taken |
+| startup_light_cold_peak, startup_asleep_settle | The same with the timer shortened to 0.15 to 0.6 us, then with a second path that ends the window on MP's replica current, then with the sink doubled (same decks, all corners) | 1.249 V or less, but ss_cold 1.62 V 10 mA failed to settle (EAO wound to 1.57 V); the replica path let 10 mA starts at 1.98 V reach 1.40 to 1.54 V; the doubled sink gave 1.428 V at 0.2 mA with the longer timer and 1.274 V with the shorter; not taken |
+| startup_light_cold_peak | Shortest timer, the M8 latch, BOOST held, sink at 30 uA (same decks, then the redrawn core) | 1.261 V or less everywhere, settling within 3.80 us, but the redrawn core's fast step rose to 128.2 and 235.9 mV (tt, ss_cold), as VA_B and BOOST reached the start-up row; taken without the BOOST hold and with the device on VA beside XMKNEE (entry 68) |
+| model_agreement (equal load edges) | The boost's fall rate passed through a first-order lag of 0.3 or 1 ns (model in Icarus on the recorded load tables of the bench runs) | 20.9 and 25.6% at tt: the lag slows the boost's start as much as it extends its end; not taken |
+| model_agreement (equal load edges) | The boost's onset and rate read from the 10 to 90% tangent of VG in core_slew (same tables) | 17.3% at tt; the rate still follows the present slope; not taken |
+| model_agreement (equal load edges) | Loop 1's rate and the boost's rate added, in place of the larger of the two (same tables) | 1.3% at tt but 20.0% at ss_cold, and core_slew's figures already hold loop 1's share, so loop 1 was counted twice; not taken |
+| model_agreement (equal load edges) | Slope detector acting on VOUT as it was T_BOOST earlier (bench runs, then the sign-off run of entry 68) | 1.19, 0.17 and 2.23% on the earlier core; 3.69, 1.60 and 4.82% on the present one; taken (entry 69) |
 
 ## CI duration
 
