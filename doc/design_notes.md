@@ -1042,5 +1042,15 @@ That commit was reverted. The run on a clean clone of the commit "Write down the
 that failed CI and the block bench that still finds no economy operating point", after the revert,
 with an empty HOME, CI set and 8 cores, took 1350 s and exited 0 with the same figures as the passing
 run (sigrail spec 53 of 60 items in 1116 s, faults 3 of 3 in 127 s; sigrail_core spec 1 of 2 items
-in 75 s). Every CI run prints its own duration on its last line. The 30 minutes that CI aims at hold on 8 cores; no
-run was made on 2 cores.
+in 75 s). Every CI run prints its own duration on its last line. No run was made on 2 cores.
+
+The start-up window that ends on M8 and the model driven by the transistors' load current came next.
+The run on a clean clone of the commit "Bring the documents in line with the start-up window that
+ends on M8 and the model driven by the transistors' load current", with an empty HOME, CI set and 8
+cores, took 2378 s and exited 0: 151 unit tests passed, the core was drawn, sigrail.toml ended in
+SIGNOFF OPEN (spec 61 of 68 items passed in 2010 s, faults 3 of 3 in 184 s) and sigrail_core.toml in
+SIGNOFF OPEN (DRC 14 s, LVS 3 s, extraction 2 s, spec 1 of 2 items in 121 s, faults 5 s). The figures
+under Results come from it; its values were equal to those of the sign-off run named in entry 68.
+The specification's runs took 2010 s, against 1167 s in the passing run before, and the eight new
+start-up rows add 48 runs of the startup bench. CI now runs past the 30 minutes that it aims at on 8
+cores.
