@@ -6,16 +6,21 @@
 * circuit does not converge reliably while enabled.
 * asleep=1: the run starts from the operating point with EN low and the supplies up, the state that a
 * long disable leaves, in which every node that floats has leaked to its DC level.
-.param iload=0 asleep=0
+* en_delay: time from the end of the supply ramp to EN rising. Some tens of microseconds let the
+* nodes that float while disabled drift part of the way to their DC levels.
+.param iload=0 asleep=0 en_delay=0.5u
 .csparam asleep={asleep}
+.csparam en_delay={en_delay}
+.param t_en={0.5u + en_delay}
+.csparam t_en={t_en}
 vin vin 0 dc {vdd} pwl(0 {asleep*vdd} 0.5u {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
 vrefs vref_source 0 1.2
 rref vref_source vref 10k
 
-* enable at 1 us with the load already on
-ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd_ao})
+* enable with the load already on
+ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd_ao})
 vmode mode_drive 0 {vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
@@ -50,7 +55,9 @@ if asleep
   set initial = ' '
   optran 1 1 1 0 1u 0
 end
-tran 10n 6.5u 0 20n $initial
+let t_stop = t_en + 5.5u
+let t_end = t_en + 5u
+tran 10n $&t_stop 0 20n $initial
 
 * fail values, kept where a measure finds no event
 let t_enable = 99
@@ -66,18 +73,18 @@ let bias_settle_us = 99
 meas tran t_enable when v(en)=v(half_ao) rise=1
 meas tran t_low when v(vout)=1.176 cross=last
 meas tran t_high when v(vout)=1.224 cross=last
-meas tran vpeak_v max v(vout) from=1u to=6.5u
-meas tran vend_max max v(vout) from=6u to=6.5u
-meas tran vend_min min v(vout) from=6u to=6.5u
+meas tran vpeak_v max v(vout) from=$&t_en to=$&t_stop
+meas tran vend_max max v(vout) from=$&t_end to=$&t_stop
+meas tran vend_min min v(vout) from=$&t_end to=$&t_stop
 let settle_us = 1e6*(max(t_low, t_high) - t_enable)
 if vend_max gt 1.224 or vend_min lt 1.176
   let settle_us = 99
 end
-meas tran lv_stress_v max v(lv_stress) from=0 to=6.5u
+meas tran lv_stress_v max v(lv_stress) from=0 to=$&t_stop
 
 * bias core within 10 % of its final current
 let bias_current = @n.xdut.xanalog.xbias.xm2.nsg13_hv_nmos[ids]
-meas tran bias_final avg bias_current from=6u to=6.5u
+meas tran bias_final avg bias_current from=$&t_end to=$&t_stop
 if bias_final gt 10n and t_enable lt 99
   let outside = (abs(bias_current/bias_final - 1) gt 0.1) * (time gt t_enable)
   let bias_settle_us = 1e6*(vecmax(outside*time) - t_enable)
