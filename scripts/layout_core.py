@@ -38,7 +38,7 @@ PASS = [('XPASS.XMP', 20, 0), ('XPASS.XMP', 30, 0), ('XPASS.XMP', 50, 1)]
 # devices in the order of its pattern, where each letter is one unit of the device at that
 # place in the alphabet and d is a dummy tied to the bulk.
 ROWS = [
-    ['XBUF.XMNB', 'XBUF.XMRD', 'XBUF.XMNF', 'XBUF.XMRF', 'XBUF.XMSR', 'XBUF.XMSN', 'XBUF.XMBC',
+    ['XBUF.XMSENSECLAMP', 'XBUF.XMSENSECLAMPEN', 'XBUF.XMNB', 'XBUF.XMRD', 'XBUF.XMNF', 'XBUF.XMRF', 'XBUF.XMSR', 'XBUF.XMSN', 'XBUF.XMBC',
      'XBUF.XMRP', 'XBUF.XMGB', 'XBUF.XMPD', 'XBUF.XMS', (('XBUF.XMA', 'XBUF.XMF'), 'dABBAd'),
      'XBUF.XMSTARTM8', 'XBUF.XMKNEE', 'XBUF.XMBOOSTD', 'XBUF.XMPD2', 'XBUF.XMBOOSTEN'],
     ['XBUF.XMREFN', 'XBUF.XMGATE', 'XBUF.XMBASE', 'XBUF.XMCG', 'XBUF.XMSLOPE'],

@@ -30,6 +30,17 @@ XCS VG SENSE cap_cmim w=36u l=36u m=1 $ 1.9 pF, holds loop 1 above 35 deg on the
 * next enable would then pull SENSE below VSS and overshoot VOUT.
 XMSENSEOFF SENSE EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 
+* sense node brought down at enable
+* VG descends from VIN by only 0.7 to 0.8 V to carry a light load, so SENSE, held at VIN while
+* disabled, would stay that far above its level, with MS off and VD at VIN, when the start-up window
+* ends. A load near 1 mA draining VOUT after the window then meets the pull-down and the boost with
+* the pull-up off, and VOUT overshoots. Once enabled, the clamp holds SENSE below NB plus a
+* threshold, which it reaches as the bias lines come up. In regulation SENSE sits at 0.3 to 0.55 V,
+* some 0.8 V below that, and the clamp is off. Its gate is on NB and not on VBC, whose capacitance
+* sets loop 1's margin. Its body is its source, so its threshold carries no body effect.
+XMSENSECLAMP SENSE_CLAMP NB SENSE SENSE sg13_hv_pmos w=1u l=1u ng=1 $ stronger slows VG's descent at 10 mA, ss_cold; weaker leaves the 1 mA start at 1.25 V
+XMSENSECLAMPEN SENSE_CLAMP EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ off while disabled, where SENSE sits at VIN
+
 * sense gate bias
 XMPC VBC PB VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1
 XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1
