@@ -255,3 +255,9 @@ and the item stands in signoff/pending.
      - Model driven by the transistors' own load current; boost acts on VOUT T_BOOST earlier.
      - model_agreement; defaults from the tt model bench
      - yes
+   * - S7
+     - Start with 0.8-1.2 mA at ff, -20 C, 1.98 V peaked at 1.31 V: SENSE left at VIN kept the pull-up off.
+     - low
+     - PMOS clamp from NB holds SENSE down once enabled.
+     - startup_late_cold and startup_asleep_mid_cold rows
+     - yes

@@ -28,16 +28,16 @@ module sigrail_rnm #(
   // Parameters in SI units; each can be set with +NAME=value
   // Printed by the model bench at tt on the extracted core
   real COUT           = 100e-12;  // output capacitance, F
-  real FC_FAST        = 33.02e6;  // loop 1 crossover at I_FC, fast mode, Hz
-  real ZERO_RATIO     = 0.8519;   // loop 1 crossover over its integrator zero, fast mode
+  real FC_FAST        = 32.42e6;  // loop 1 crossover at I_FC, fast mode, Hz
+  real ZERO_RATIO     = 0.8878;   // loop 1 crossover over its integrator zero, fast mode
   real VT_PASS        = 0.5714;   // pass device threshold (VSG), V
   real K_PASS         = 0.03547;  // pass device square-law factor, A/V^2
   real SLOPE_PASS     = 0.06725;  // pass device subthreshold slope (2 n kT/q), V
   real I_FVF          = 17.20e-6; // FVF branch current through the pass device, fast mode, A
-  real SR_BOOST_FAST  = 11.15e6;  // VG fall rate with the boost at zero VOUT slope, fast mode, V/s
-  real G_BOOST_FAST   = 4.195;    // VG fall rate per VOUT fall rate with the boost, fast mode
-  real V_BOOST        = 0.01556;  // VOUT dip that arms the slope detector, V
-  real T_BOOST        = 0.8279e-9; // slope detector delay from VOUT to the boost, s
+  real SR_BOOST_FAST  = 10.20e6;  // VG fall rate with the boost at zero VOUT slope, fast mode, V/s
+  real G_BOOST_FAST   = 4.218;    // VG fall rate per VOUT fall rate with the boost, fast mode
+  real V_BOOST        = 0.01557;  // VOUT dip that arms the slope detector, V
+  real T_BOOST        = 0.8346e-9; // slope detector delay from VOUT to the boost, s
   real IQ_FAST        = 137.1e-6; // quiescent current, fast mode, A
   real IQ_ECO         = 32.65e-6; // quiescent current, economy mode, A
 

@@ -15,7 +15,7 @@ network) is drawn from the kit's PCells, is DRC and LVS clean, and is simulated 
 layout in every bench, the AC benches included. The regulator meets its DC, function, start-up,
 stability (both modes), economy load step, VDD_AO-loss, short and supply-ramp rows at every corner,
 and starts within 5 us both right after the supplies come up and after a long disable. The fast load
-step (122 to 225 mV against 120 mV), accuracy under mismatch, economy quiescent
+step (126 to 228 mV against 120 mV), accuracy under mismatch, economy quiescent
 current, the release after an overload, the step after a mode change, bursts and the plain operating
 point are not met (see signoff/pending). A real-number SystemVerilog model of the whole IP, for SoC
 simulations, takes its parameters from block runs at each corner and meets the model-agreement row.
@@ -89,7 +89,7 @@ level's pins, with VIN, VSS, VREF and VDD_AO as reals and the load current ILOAD
 it contains the controller's RTL, so compile it with rtl/sigrail_ctrl.sv:
 
     iverilog -g2012 -o sim.vvp rtl/sigrail_ctrl.sv model/sigrail_rnm.sv my_tb.sv
-    vvp -n sim.vvp +FC_FAST=3.302e7 +IQ_FAST=137.1e-6
+    vvp -n sim.vvp +FC_FAST=3.242e7 +IQ_FAST=137.1e-6
 
 It models VOUT's DC level with load regulation, loop 1 with its crossover, VG's slew limits and the
 pull-down boost, loop 4's slow trim, each mode's quiescent current, the enable ramp with its soft
@@ -111,34 +111,35 @@ that are too long for the transistor benches: the enable and VDD_AO checks, a MO
 |---|---|---|---|---|
 | VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.19 mV (0.24 mV at tt) | extracted core | met |
 | DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0115 mV/mA | extracted core | met |
-| Output accuracy with mismatch, both modes | 20 mV | 263.1 mV, 11 of 120 samples outside, at economy 0 mA | extracted core | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 227.1 mV (125.8 mV at tt) | extracted core | missed |
-| Undershoot, drawn core alone | 120 mV | 226.6 mV (125.0 mV at tt) | extracted core | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 47.2 mV | extracted core | met |
-| The same, 8 and 11 us after MODE falls at no load | 100 mV | 47.1 mV | extracted core | met |
+| Output accuracy with mismatch, both modes | 20 mV | 178.7 mV, 4 of 120 samples outside, at economy 0 mA | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 227.7 mV (126.1 mV at tt) | extracted core | missed |
+| Undershoot, drawn core alone | 120 mV | 227.1 mV (125.4 mV at tt) | extracted core | missed |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 48.0 mV | extracted core | met |
+| The same, 8 and 11 us after MODE falls at no load | 100 mV | 47.7 mV | extracted core | met |
 | Quiescent current, fast / economy (tt) | 150 / 20 uA | 137.4 / 32.3 uA | extracted core | met / missed |
-| Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 3.42 us / 1.227 V | extracted core | met |
-| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.58 us / 1.233 V | extracted core | met |
+| Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 3.53 us / 1.223 V | extracted core | met |
+| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.80 us / 1.234 V | extracted core | met |
 | The same with 0.05 to 0.2 mA, every corner and ff at -20 C | 5 us / 1.30 V | 2.02 us / 1.242 V | extracted core | met |
-| Bias start-up | 0.5 us | 0.33 us | extracted core | met |
-| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 35.87 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
-| Phase margins in economy mode, 0 to 10 mA | 35 deg | 36.58 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
-| Phase margins of loops 1 to 4 in economy mode, 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C, each corner's process | 35 deg | 36.58 deg (loop 1, ff, 85 C, 1.98 V, 1 mA) | extracted core | met |
+| The same with 0.8 to 1.2 mA at ff, -20 C, VIN 1.98 V, EN 38 us after the supply ramp or after a long disable | 5 us / 1.30 V | 1.20 us / 1.219 V | extracted core | met |
+| Bias start-up | 0.5 us | 0.32 us | extracted core | met |
+| Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 37.02 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
+| Phase margins in economy mode, 0 to 10 mA | 35 deg | 36.84 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
+| Phase margins of loops 1 to 4 in economy mode, 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C, each corner's process | 35 deg | 36.84 deg (loop 1, ff, 85 C, 1.98 V, 1 mA) | extracted core | met |
 | VDD_AO lost at 10 mA, VOUT peak | 1.30 V | 1.235 V | extracted core | met |
-| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.979 uA | extracted core | met |
-| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.658 V / 1.281 V | extracted core | missed / met |
+| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.983 uA | extracted core | met |
+| Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.659 V / 1.280 V | extracted core | missed / met |
 | Short current | 30 mA | 27.3 mA | extracted core | met |
-| Step 1 us after MODE rises / excursion after MODE falls at 10 mA | 120 mV | 262.6 mV / 63.6 mV | extracted core | missed / met |
-| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 682.9 mV | extracted core | missed |
+| Step 1 us after MODE rises / excursion after MODE falls at 10 mA | 120 mV | 258.1 mV / 63.5 mV | extracted core | missed / met |
+| Bursts of 10 mA with gaps of 2 to 0.1 us | 120 mV | 682.4 mV | extracted core | missed |
 | Operating point by plain Newton | converges | none found | extracted core | missed |
-| Model against transistors, fast step | 20% | 4.8% (ff_hot; 3.7% at tt, 1.6% at ss_cold) | model and extracted core | met |
+| Model against transistors, fast step | 20% | 6.2% (ff_hot; 3.0% at tt, 2.0% at ss_cold) | model and extracted core | met |
 | Controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL in Icarus | met |
 | Controller setup / hold slack, slow and fast libraries, 5% derate | 0 ns | 3.80 / 0.124 ns | routed controller | met |
 | Controller routing and DRC violations | 0 | 0 | routed controller | met |
-| Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 37.90 deg / 28.6 dB | extracted core | printed |
+| Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 37.02 deg / 28.6 dB | extracted core | printed |
 
-Every figure comes from the clean-clone CI run of the commit "Cap the economy PB leg near its 1 mA
-level with a cascode from NB, and list the accuracy row again", named under Results in
+Every figure comes from the clean-clone CI run of the commit "Bring the documents in line with the
+sense clamp, and take the model's defaults again from the tt model bench", named under Results in
 doc/design_notes.md, which holds every row at each corner, the
 block-bench figures and the corner crossings. Every transistor bench simulates the extracted core
 through the core cell's layout key; the drawn core alone runs in signoff/sigrail_core.toml. The
@@ -152,7 +153,7 @@ datasheet, doc/datasheet.md, has every row with its typical and worst figure.
 reads the core's netlists, places the kit's PCells from its tables and writes build/layout/core.gds
 and doc/core_layout.png. It stops with a message when `$PDK_ROOT` is unset or the PCell library is
 missing, and when its tables and the netlists differ. The GDS is never committed. The core takes
-69,764 um2, over three times the 150 by 150 um of the plan.
+70,131 um2, over three times the 150 by 150 um of the plan.
 
 ## Use
 

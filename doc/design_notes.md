@@ -203,21 +203,22 @@ operating point from a settled transient through scripts/acbench.py.
 
 scripts/layout_core.py reads the core's four netlists and places the kit's PCells from three tables:
 MP in two rows mirrored about a 6 um VOUT strap with 5 um VIN straps (3.9 mV of IR drop at 10 mA by its
-strap arithmetic), an NMOS row with XMA and XMF common-centroid as dABBAd, a PMOS row with XMPF and
-XMPL as dBBABBd, a row of the boost's small devices, a row of resistors and MIMs with the start-up window's devices at its left, and a row for the current limit and the release pull-up. Each pin drops on
+strap arithmetic), an NMOS row that begins with the sense clamp (a PMOS in its own well) and its
+enable and holds XMA and XMF common-centroid as dABBAd, a PMOS row with XMPF and XMPL as dBBABBd, a row of the boost's small devices, a row of resistors and MIMs with the start-up window's devices at its left, and a row for the current limit and the release pull-up. Each pin drops on
 Metal2 to a Metal3 track in the channel under its row, and nets that span channels get Metal4 trunks
 beside their pins. The script stops when the tables and the netlist differ.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 62,948 um2, over twice the 150 by 150 um (22,500 um2) of the plan | `signoff run signoff/sigrail_core.toml --only drc,lvs` |
+| area | 70,131 um2, over three times the 150 by 150 um (22,500 um2) of the plan | `signoff run signoff/sigrail_core.toml --only drc,lvs` on the sources of the commit "Bring SENSE down at enable, so that a load near 1 mA cannot meet the start-up window's end with the pull-up off" |
 | DRC, LVS | clean | same |
 | VA_P / VA_B wiring capacitance | 15.7 / 6.0 fF | extracted before the boost was added |
 | VD wiring capacitance | 20.4 fF | same |
 | VG wiring capacitance | 177 fF (102 fF of it to VIN) | same |
 
 VD's wiring alone exceeds the 15 fF that the plan gives C_D. The area grew from 26,612 um2 with the
-start-up window's row, C_M and the current limit, and the rows were not packed again. The layout
+start-up window's row, C_M, the current limit, the economy legs, the disable holds and the sense
+clamp, and the rows were not packed again. The layout
 picture is doc/core_layout.png.
 
 ## Real-number model
@@ -266,14 +267,14 @@ transistors, 12.93%. The fault moves the model's parameters and lowers both unde
 bench alone would not catch it; the quiescent current row does.
 
 Long records, `make model` (Icarus 13, the model's default parameters, which are tt's), run on the
-sources of the commit "Bring the documents in line with the start-up window that ends on M8 and the model driven by the
-transistors' load current", results as printed:
+sources of the commit "Bring the documents in line with the sense clamp, and take the model's defaults again from the
+tt model bench", results as printed:
 
 | Record | Figures | Result |
 |---|---|---|
-| enable | settles in 3.73 us at 0, 1 and 10 mA; peaks 1.2044, 1.2009 and 1.2002 V; disabled, VOUT stays at 1.18 V with 0.5 uA of load for 4 us and falls to 0 V under 1 and 10 mA; VDD_AO at 0 V with EN high and VDD_AO tied to VOUT each raised the error (vddao_faults 3) | PASS |
-| mode | MODE_A held 1087.5 ns after MODE falls; excursion 0.27 mV after MODE falls at 10 mA (transistors 60.3 mV at tt); economy 1 mA step 59.0 mV (transistors 47.1 mV); excursion 5.8 mV after MODE rises; step 1 us after MODE rises 124.5 mV; 10 mA released in economy mode peaks at 1.788 V and is back at 1.2000 V within 50 us; iq 137.1 and 32.65 uA | FAIL: the step after MODE rises (limit 120 mV) and the release in economy mode (1.30 V) |
-| bursts | 722 bursts of 2 us at 10 mA over 2 ms, gaps drawn from 2, 1, 0.5, 0.2 and 0.1 us with a fixed seed, in 2 minutes; worst dip 517.4 mV after a 2 us gap, 486.0, 435.9, 392.9 and 375.9 mV after 1, 0.5, 0.2 and 0.1 us; release overshoot 352.7 mV | FAIL: 722 of 722 bursts over 120 mV |
+| enable | settles in 3.73 us at 0, 1 and 10 mA; peaks 1.2046, 1.2009 and 1.2002 V; disabled, VOUT stays at 1.18 V with 0.5 uA of load for 4 us and falls to 0 V under 1 and 10 mA; VDD_AO at 0 V with EN high and VDD_AO tied to VOUT each raised the error (vddao_faults 3) | PASS |
+| mode | MODE_A held 1087.5 ns after MODE falls; excursion 0.27 mV after MODE falls at 10 mA (transistors 60.2 mV at tt); economy 1 mA step 59.0 mV (transistors 47.8 mV); excursion 5.9 mV after MODE rises; step 1 us after MODE rises 126.1 mV; 10 mA released in economy mode peaks at 1.788 V and is back at 1.2000 V within 50 us; iq 137.1 and 32.65 uA | FAIL: the step after MODE rises (limit 120 mV) and the release in economy mode (1.30 V) |
+| bursts | 722 bursts of 2 us at 10 mA over 2 ms, gaps drawn from 2, 1, 0.5, 0.2 and 0.1 us with a fixed seed, in 2 minutes; worst dip 520.8 mV after a 2 us gap, 486.9, 436.5, 392.7 and 376.3 mV after 1, 0.5, 0.2 and 0.1 us; release overshoot 356.3 mV | FAIL: 722 of 722 bursts over 120 mV |
 
 Read from the model's waveforms (VOUT, VG, the set point and the trim printed every 100 ns over three
 bursts): at each release VG is at VIN by the first printed point, 100 ns later, VOUT overshoots to 1.54 V and
@@ -281,7 +282,7 @@ falls at 0.18 V/us (17.7 uA on 100 pF: the FVF branch current and the 0.5 uA loa
 point down by up to 0.23 V. The next burst then regulates to the wound set point near 0.99 V and
 recovers at the trim's rate, so the dip grows with the gap. The model has no clamp on its trim; the
 transistors' VB has its clamps, and their burst row misses for the same reason read there (VB and VSET
-still recovering). The step after MODE rises, 124.5 mV, is the model's plain fast step (123.3 mV on a linear edge): the
+still recovering). The step after MODE rises, 126.1 mV, is the model's plain fast step (124.6 mV on a linear edge): the
 model has no economy cycle, so the transistors' 449 mV at tt then came from that cycle (entry 44), not
 from the mode change. The 10 mA release in economy mode is outside economy's 1 mA rating and was not
 run on the transistors. Read from the parameters, not from a waveform: VG rises at 15 mV/ns in economy
@@ -315,8 +316,8 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` of the commit "Bring the documents in
-line with the start-up window that ends on M8 and the model driven by the transistors' load
-current", recorded under CI duration. Every bench, the AC benches included, simulated the extracted
+line with the sense clamp, and take the model's defaults again from the tt model bench", recorded
+under CI duration. Every bench, the AC benches included, simulated the extracted
 core, and the transient benches the controller as gates; the drawn core's own step comes from
 signoff/sigrail_core.toml.
 
@@ -324,42 +325,43 @@ signoff/sigrail_core.toml.
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
 | load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
-| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 191.2 (3 outside) | 136.0 (5 outside) | 263.1 (3 outside) | missed |
-| fast undershoot (mV) | 120 | 125.8 | 227.1 | 126.1 | missed |
-| drawn core alone, fast undershoot (mV) | 120 | 125.0 | 226.6 | 127.1 | missed |
-| economy undershoot (mV) | 100 | 47.1 | 47.2 | 44.7 | met |
-| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 47.0 / 47.1 | 45.2 / 46.9 | 44.8 / 44.8 | met |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 178.7 (2 outside) | 132.2 (1 outside) | 97.6 (1 outside) | missed |
+| fast undershoot (mV) | 120 | 126.1 | 227.7 | 130.4 | missed |
+| drawn core alone, fast undershoot (mV) | 120 | 125.4 | 227.1 | 131.3 | missed |
+| economy undershoot (mV) | 100 | 47.8 | 48.0 | 45.3 | met |
+| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 47.7 / 47.7 | 46.3 / 47.6 | 45.1 / 45.1 | met |
 | iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
-| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 1.93 / 2.66 | 3.42 / 4.58 | 1.50 / 1.47 | met |
-| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.221 / 1.227 | 1.227 / 1.230 | 1.213 / 1.233 | met |
-| start-up with 0.05 to 0.2 mA, settling (us) / peak (V), both starts | 5 / 1.30 | 1.27 / 1.223 | 2.02 / 1.222 | 1.50 / 1.212 | met |
+| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.00 / 2.47 | 3.53 / 4.80 | 1.49 / 1.95 | met |
+| start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.222 / 1.234 | 1.223 / 1.229 | 1.210 / 1.215 | met |
+| start-up with 0.05 to 0.2 mA, settling (us) / peak (V), both starts | 5 / 1.30 | 1.28 / 1.224 | 2.02 / 1.223 | 1.49 / 1.212 | met |
 | the same at -20 C (ff only), settling (us) / peak (V) | 5 / 1.30 | | | 1.39 / 1.242 | met |
-| bias start-up (us) | 0.5 | 0.17 | 0.33 | 0.16 | met |
-| loop 1 margin, fast (deg) | 35 | 39.06 | 43.84 | 35.87 | met |
-| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 41.04 / 45.70 | 45.71 / 54.09 | 36.58 / 38.60 | met |
-| loop 1 margin, economy 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C (deg) | 35 | 37.82 | 38.97 | 36.58 | met |
+| start-up with 0.8 to 1.2 mA at -20 C, VIN 1.98 V (ff only), EN 38 us after the supply ramp / after a long disable, settling (us) / peak (V) | 5 / 1.30 | | | 1.20 / 1.205, 0.81 / 1.219 | met |
+| bias start-up (us) | 0.5 | 0.17 | 0.32 | 0.16 | met |
+| loop 1 margin, fast (deg) | 35 | 40.15 | 45.14 | 37.02 | met |
+| loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 41.23 / 45.22 | 45.86 / 53.51 | 36.84 / 38.23 | met |
+| loop 1 margin, economy 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C (deg) | 35 | 38.06 | 39.32 | 36.84 | met |
 | loops 2 to 4 at those supply and temperature points (deg) | 35 | 71.33 | 71.70 | 70.86 | met |
-| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 43.04 (buffer, fast) | 45.72 | 42.88 | met |
+| loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 41.27 (buffer, fast) | 43.83 | 41.20 | met |
 | loop 1 DC return ratio, both modes (dB) | 20 | 38.9 | 35.1 | 39.2 | met |
 | loop 4 DC return ratio, both modes (dB) | 40 | 49.5 | 49.9 | 42.6 | met |
 | VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.200 | 1.235 | 1.201 | met |
-| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.74 | 9.4 / 0 / 0.90 | 15.6 / 0 / 0.979 | met |
-| overload release peak (V) | 1.30 | 1.658 | 1.610 | 1.618 | missed |
-| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.212 / 21.7 | 1.281 / 27.3 | met |
-| mode: step 1 us after MODE rises / excursion after MODE falls at 10 mA (mV) | 120 / 120 | 128.9 / 60.3 | 262.6 / 63.6 | 127.8 / 61.2 | missed / met |
-| burst undershoot (mV) | 120 | 481.4 | 682.9 | 396.8 | missed |
+| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.75 | 9.4 / 0 / 0.90 | 15.6 / 0 / 0.983 | met |
+| overload release peak (V) | 1.30 | 1.659 | 1.610 | 1.619 | missed |
+| short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.212 / 21.7 | 1.280 / 27.3 | met |
+| mode: step 1 us after MODE rises / excursion after MODE falls at 10 mA (mV) | 120 / 120 | 129.2 / 60.2 | 258.1 / 63.5 | 132.3 / 61.1 | missed / met |
+| burst undershoot (mV) | 120 | 482.1 | 682.4 | 397.8 | missed |
 | op converged by plain Newton | 1 | not measured | | | missed |
-| model against transistors, fast step, same load current (%) | 20 | 3.69 | 1.60 | 4.82 | met |
+| model against transistors, fast step, same load current (%) | 20 | 2.99 | 2.04 | 6.19 | met |
 | controller bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | met |
 | controller setup / hold slack (ns), routing violations | 0 / 0 / 0 | 3.80 / 0.124 / 0 | | | met |
-| loop 1 margin of 50 deg (stretch) | 50 | 39.06 | 43.84 | 35.87 | printed |
+| loop 1 margin of 50 deg (stretch) | 50 | 40.15 | 45.14 | 37.02 | printed |
 | supply rejection at 100 kHz (dB, stretch) | 30 | 35.7 | 28.6 | 37.9 | printed |
 
 Where a row has several loads or supply ends at a corner, the worst of them is given. The op bench
 prints no figure because ngspice finds no operating point (see Start-up and the operating point).
 The controller's rows have no corner: its benches are RTL in Icarus, and the flow times the kit's
 slow and fast libraries itself and prints the worst. The accuracy samples outside the limit are at
-economy 0 mA after the released 10 mA load (entries 67 and 68).
+economy 0 mA after the released 10 mA load (entries 67, 68 and 70).
 
 ## Bench times
 
@@ -893,6 +895,44 @@ Each entry gives what was seen, its cause and the fix.
     are now the model bench's figures at tt on the present core (the sign-off run named in entry
     68), and the model at its defaults dips 121.1 mV on that run's recorded tt load (transistors
     125.8 mV) and 123.3 mV on a linear edge.
+70. **A start with about 1 mA at ff, -20 C, VIN 1.98 V peaked at 1.31 V.** The startup bench with EN
+    raised 38 us after the supply ramp (bench runs, extracted core, on the sources of the commit
+    "Record the clean-clone CI run of the start-up window and model changes in the design notes")
+    peaked at 1.309, 1.309, 1.302, 1.293 and 1.281 V with 0.8, 0.9, 1.0, 1.1 and 1.2 mA, and at
+    1.279 to 1.299 V after a long disable; with EN 10 us after the ramp, 0.7 mA gave 1.305 V.
+    Settling stayed within 1.2 us. Waveforms (copy of the 0.8 mA run deck with the core's nodes
+    written out, times from EN) show the cause. SENSE sits at VIN while disabled, and VG's descent of
+    only 0.78 V to carry the light load left it at 0.68 to 0.89 V through the window, against 0.40 V
+    in regulation, so MS was off and VD stayed at VIN. When the window ended on M8's first conduction
+    at 0.345 us, VOUT was at 1.03 V and still rising to 1.09 V, 0.16 V above VMIR (0.93 V), the level
+    that loop 1 then holds with VSET at 0.11 V. Loop 1 drove VG to 1.67 V, which pushed SENSE up to
+    1.1 V, and the load drained VOUT at 8 V/us. As VOUT fell through VMIR, VD rose at 30 V/us with the
+    pull-up off, GN followed it to 0.49 V, and the slope detector fired BOOST to 0.85 V: VG fell from
+    1.67 to 0.97 V in 4 ns and VOUT rose from 0.91 to 1.30 V in 6 ns. With the boost's gate tied off
+    in a copy, the class-AB pull-down alone gave 1.317 V. A 0 to 1 mA step in fast mode at the same
+    corner, read in a copy of the step_fast deck, takes VG only from 1.48 to 1.29 V and VOUT from 1.165
+    to 1.225 V, because VD sits near 1.0 V there and the pull-up holds VG. Fix: a PMOS clamp, enabled
+    by an NMOS on EN_H, holds SENSE below NB plus a threshold once enabled, so SENSE starts the window
+    near 1.1 to 1.4 V and reaches its level as VG descends. In regulation SENSE sits 0.3 to 0.55 V,
+    some 0.8 V below the clamp. The clamp's body is its source. Its gate was first on VBC: that drawn
+    core lost loop 1 margin at ff_hot to 34.54 deg in fast mode and 32.27 deg in economy mode, since
+    the clamp's gate capacitance from VBC to SENSE loads the sense bias (the pending shortfall
+    extracted-margin); on NB the margins are 37.02 and 36.85 deg. Of six placements, the start of the
+    first row gave the best fast step. The sign-off run of the specification rows on the commit
+    "Bring SENSE down at enable, so that a load near 1 mA cannot meet the start-up window's end with
+    the pull-up off" (extracted core, 8 cores) gives 1.205 V or less with 0.8 to 1.2 mA after a 38 us
+    wait and 1.219 V or less after a long disable, settling within 1.20 us, and every other start-up
+    row holds: 1.242 V or less and settling within 3.53 us after the supply ramp, but 4.80 us after a
+    long disable at ss_cold, 1.62 V, 10 mA, where it was 4.58 us, because SENSE reaches its level
+    sooner and C_S then loads VG's descent. The fast step is 126.1, 227.7 and 130.4 mV (tt, ss_cold,
+    ff_hot), against 125.8, 227.1 and 126.1 mV, the core alone 125.4, 227.1 and 131.3 mV, the mode
+    step 129.2, 258.1 and 132.3 mV, the overload release 1.659 V and the bursts 682.4 mV at worst,
+    each within 4% of its figure before. The mismatch draws changed with the two devices: 4 of 120
+    accuracy samples now read above 20 mV, all sample 10 at economy 0 mA after the released load,
+    worst 178.7 mV (tt, 1.98 V); a copy of that sample's deck read with its nodes written out shows
+    the mechanism of entry 67, VMIR about 50 mV above VOUT and VG at VIN while VOUT falls at about
+    26 mV/us. I(VIN) with EN low at ff_hot rose from 0.979 to 0.983 uA, the clamp
+    switch's leakage. The drawn core takes 70,131 um2.
 
 ## Attempts on rows missed at typical
 
@@ -980,6 +1020,13 @@ Each entry gives what was seen, its cause and the fix.
 | model_agreement (equal load edges) | The boost's onset and rate read from the 10 to 90% tangent of VG in core_slew (same tables) | 17.3% at tt; the rate still follows the present slope; not taken |
 | model_agreement (equal load edges) | Loop 1's rate and the boost's rate added, in place of the larger of the two (same tables) | 1.3% at tt but 20.0% at ss_cold, and core_slew's figures already hold loop 1's share, so loop 1 was counted twice; not taken |
 | model_agreement (equal load edges) | Slope detector acting on VOUT as it was T_BOOST earlier (bench runs, then the sign-off run of entry 68) | 1.19, 0.17 and 2.23% on the earlier core; 3.69, 1.60 and 4.82% on the present one; taken (entry 69) |
+| startup_late_cold_peak (ff, -20 C, 1.98 V, 0.8 to 1.2 mA) | Window ended sooner on M8's current: XMSTARTM8 at 1, 2 and 4 um (copies of the 0.8 mA run deck, extracted core edited) | 1.259, 1.320 and 1.396 V, with no trend; not taken |
+| startup_late_cold_peak | 0.3, 0.6 and 1.2 pF (ideal) on BLANK, so that it falls only while M8 conducts (copies of all 126 startup decks) | 1.202 V at 0.8 mA with 0.6 pF, but at ss_cold, 1.62 V, 0.1 mA BLANK stalled halfway with the sink part on, VSET fell to its floor and VOUT did not settle; not taken |
+| startup_late_cold_peak | Window's end delayed a fixed 0.1 to 0.4 us after M8's first conduction (ideal RC, switch and comparator, same decks) | 1.202 V at 0.8 mA, but 17 of 126 runs missed, up to 1.565 V with 0.05 to 0.2 mA; not taken |
+| startup_late_cold_peak | C_M from 1.9 to 2.9 and 3.9 pF, slowing VOUT's ramp in the window (same decks) | 1.205 and 1.216 V at 0.8 mA, but the 10 mA starts at ss_cold no longer settled: VG's slower descent let EAO wind to 1.57 V and VSET sat at its floor; not taken |
+| startup_late_cold_peak | VD held below VIN - 0.5, 0.6 or 0.7 V through the window (ideal clamp, one deck) | 1.325, 1.287 and 1.216 V; the level would have to track the pull-up's threshold; not built |
+| startup_late_cold_peak | SENSE clamp with its gate on VBC: body at VIN (1 by 0.4 um, 1 by 1 um), body on SENSE (1 by 1 um) (same decks, then drawn) | every start met, ss_cold 10 mA after a long disable 4.85, 4.67 and 4.71 us; drawn, loop 1 at ff_hot fell to 34.54 deg fast and 32.27 deg economy; not taken |
+| startup_late_cold_peak | The same clamp with its gate on NB, drawn at six places in the rows (bench runs, extracted core) | taken (entry 70); fast step 126.1, 227.7 and 130.4 mV at the start of the first row, up to 142.3 and 149.5 mV (tt, ff_hot) elsewhere |
 
 ## CI duration
 
