@@ -1101,3 +1101,14 @@ under Results come from it; its values were equal to those of the sign-off run n
 The specification's runs took 2010 s, against 1167 s in the passing run before, and the eight new
 start-up rows add 48 runs of the startup bench. CI now runs past the 30 minutes that it aims at on 8
 cores.
+
+The sense clamp and the start rows with about 1 mA came next. The run on a clean clone of the commit
+"Bring the documents in line with the sense clamp, and take the model's defaults again from the tt
+model bench", with an empty HOME, CI set and 8 cores, took 1833 s and exited 0: 151 unit tests
+passed, the core was drawn, sigrail.toml ended in SIGNOFF OPEN (spec 65 of 72 items passed in
+1621 s, faults 3 of 3 in 112 s) and sigrail_core.toml in SIGNOFF OPEN (DRC 6 s, LVS 1 s, extraction
+1 s, spec 1 of 2 items in 53 s, faults 2 s). The figures under Results come from it; its values were
+equal to those of the sign-off runs named in entry 70. The run took 545 s less than the one before,
+though it holds ten more start-up runs, five of which wait 38 us before EN rises, so its time depends
+on the machine's load as much as on the benches; it is still past the 30 minutes that CI aims at on
+8 cores.
