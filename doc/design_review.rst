@@ -176,8 +176,9 @@ and the item stands in signoff/pending.
      - high
      - VB is reset to about 0.85 V and ramps through ea2's tail into C_R, the VB upper clamp sits 29 to
        44 mV above VREF, and VMIR is clamped to VOUT. A start-up window holds the boost and the
-       class-AB pull-down off and lowers VG through C_M. The replica share of the pull-down bias
-       stays, because removing it cost loop 1 its margin.
+       class-AB pull-down off and lowers VG through C_M, and a clamp brings SENSE down from VIN at
+       enable (S7). The replica share of the pull-down bias stays, because removing it cost loop 1
+       its margin.
      - startup rows at both supply ends and loads, with bias_settle
      - yes
    * - F4

@@ -35,9 +35,10 @@ XMSENSEOFF SENSE EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1
 * disabled, would stay that far above its level, with MS off and VD at VIN, when the start-up window
 * ends. A load near 1 mA draining VOUT after the window then meets the pull-down and the boost with
 * the pull-up off, and VOUT overshoots. Once enabled, the clamp holds SENSE below NB plus a
-* threshold, which it reaches as the bias lines come up. In regulation SENSE sits at 0.3 to 0.55 V,
-* some 0.8 V below that, and the clamp is off. Its gate is on NB and not on VBC, whose capacitance
-* sets loop 1's margin. Its body is its source, so its threshold carries no body effect.
+* threshold, which it reaches as the bias lines come up. In regulation SENSE sits 0.25 to 0.6 V
+* below NB in either mode, so the clamp, which needs a threshold more, is off. Its gate is on NB and
+* not on VBC, whose capacitance sets loop 1's margin. Its body is its source, so its threshold
+* carries no body effect.
 XMSENSECLAMP SENSE_CLAMP NB SENSE SENSE sg13_hv_pmos w=1u l=1u ng=1 $ stronger slows VG's descent at 10 mA, ss_cold; weaker leaves the 1 mA start at 1.25 V
 XMSENSECLAMPEN SENSE_CLAMP EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ off while disabled, where SENSE sits at VIN
 

@@ -912,9 +912,13 @@ Each entry gives what was seen, its cause and the fix.
     in a copy, the class-AB pull-down alone gave 1.317 V. A 0 to 1 mA step in fast mode at the same
     corner, read in a copy of the step_fast deck, takes VG only from 1.48 to 1.29 V and VOUT from 1.165
     to 1.225 V, because VD sits near 1.0 V there and the pull-up holds VG. Fix: a PMOS clamp, enabled
-    by an NMOS on EN_H, holds SENSE below NB plus a threshold once enabled, so SENSE starts the window
-    near 1.1 to 1.4 V and reaches its level as VG descends. In regulation SENSE sits 0.3 to 0.55 V,
-    some 0.8 V below the clamp. The clamp's body is its source. Its gate was first on VBC: that drawn
+    by an NMOS on EN_H, holds SENSE below NB plus a threshold once enabled: SENSE falls from VIN to about
+    NB plus 0.55 V, 1.4 V, within 0.2 us of enable, reaches its level as VG descends, and stands at
+    0.53 V at the window's end, where it stood at 0.68 V before (copies of the final core's run decks
+    at ff, -20 C, 0.8 mA and at tt, no load). In regulation SENSE sits 0.25 to 0.6 V
+    below NB in either mode (copies of the step_fast and step_eco run decks at three corners), so
+    the clamp, which needs a threshold more, is off; through a mode change and an economy step SENSE
+    rises at most 0.21 to 0.27 V above NB. The clamp's body is its source. Its gate was first on VBC: that drawn
     core lost loop 1 margin at ff_hot to 34.54 deg in fast mode and 32.27 deg in economy mode, since
     the clamp's gate capacitance from VBC to SENSE loads the sense bias (the pending shortfall
     extracted-margin); on NB the margins are 37.02 and 36.85 deg. Of six placements, the start of the
