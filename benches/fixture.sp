@@ -22,3 +22,24 @@ xn GATE GATE VSS VSS sg13_hv_nmos w=400u l=1u ng=40
 * keeps the gate defined at zero current
 rleak GATE VSS 100meg
 .ends load_reference
+
+* fixed-bias load sink and its reference
+* A sink whose gate sits through 50 Ohm at a DC voltage, as a load biased from elsewhere. Its current
+* follows VOUT through its output conductance at L 0.45 um, where the mirrored sink's hardly does.
+.subckt fixed_sink OUT GATE VSS
+rg GATE g 50
+xn OUT g VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+.ends fixed_sink
+
+* The bench drives a current into GATE. A copy of the sink with its drain held at 1.20 V returns its
+* drain current against it, so GATE settles at the gate voltage that draws that current at 1.20 V,
+* and HELD gives that voltage from a stiff source.
+.subckt fixed_sink_reference GATE HELD VSS
+vdrain drain VSS 1.2
+xn drain GATE VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+fcopy GATE VSS vdrain -1
+cgate GATE VSS 1p
+* keeps the gate defined at zero current
+rleak GATE VSS 100meg
+egate HELD VSS GATE VSS 1
+.ends fixed_sink_reference

@@ -8,14 +8,32 @@
 * long disable leaves, in which every node that floats has leaked to its DC level.
 * en_delay: time from the end of the supply ramp to EN rising. Some tens of microseconds let the
 * nodes that float while disabled drift part of the way to their DC levels.
-.param iload=0 asleep=0 en_delay=0.5u
+* t_ramp: the supply ramp's length.
+* ao_ramp=1: VDD_AO, and the drivers of EN, MODE and RST_N with it, ramp from zero together with VIN,
+* VIN through 0.2 Ohm and VDD_AO through 10 Ohm as from a board's supplies, and RST_N is released
+* 0.5 us before EN. ao_ramp=0: VDD_AO is up from the start, as after a supply that stays on.
+* sink=0: the load is the mirrored sink, whose gate follows a reference diode. sink=1: a sink whose
+* gate is held through 50 Ohm at the DC voltage that draws iload at 1.20 V, so its current follows
+* VOUT as a fixed-bias load's does.
+.param iload=0 asleep=0 en_delay=0.5u t_ramp=0.5u ao_ramp=0 sink=0
 .csparam asleep={asleep}
 .csparam en_delay={en_delay}
-.param t_en={0.5u + en_delay}
+.csparam ao_ramp={ao_ramp}
+.csparam sink={sink}
+.param t_en={t_ramp + en_delay}
+.param t_rst={ao_ramp > 0.5 ? t_en - 0.5u : 0.1u}
 .csparam t_en={t_en}
-vin vin 0 dc {vdd} pwl(0 {asleep*vdd} 0.5u {vdd})
+.if (ao_ramp > 0.5)
+vin vin_source 0 pwl(0 0 {t_ramp} {vdd})
+rvin vin_source vin 0.2
+vao vdd_ao_source 0 pwl(0 0 {t_ramp} {vdd_ao})
+rao vdd_ao_source vdd_ao 10
+vdrv vdd_drive 0 pwl(0 0 {t_ramp} {vdd_ao})
+.else
+vin vin 0 dc {vdd} pwl(0 {asleep*vdd} {t_ramp} {vdd})
 vao vdd_ao 0 {vdd_ao}
 vdrv vdd_drive 0 {vdd_ao}
+.endif
 vrefs vref_source 0 1.2
 rref vref_source vref 10k
 
@@ -25,20 +43,25 @@ vmode mode_drive 0 {vdd_ao}
 xen en_drive en vdd_drive 0 logic_driver
 xmode mode_drive mode vdd_drive 0 logic_driver
 
-* controller: 16 MHz clock, reset released at 0.1 us
+* controller: 16 MHz clock from the start, reset released at t_rst
 vclock_control clock_control 0 0
 a_clock clock_control clk clock_16mhz
 .model clock_16mhz d_osc(cntl_array=[0 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0)
-vrst rst_drive 0 pwl(0 0 0.1u 0 0.101u {vdd_ao})
+vrst rst_drive 0 pwl(0 0 {t_rst} 0 {t_rst+1n} {vdd_ao})
 xrst rst_drive rst_n vdd_drive 0 logic_driver
 
 xdut vin vout 0 vref vdd_ao en mode clk rst_n rdy sigrail
 crdy rdy 0 10f
 vhalf half_ao 0 {vdd_ao/2}
 
-iset 0 gate {iload}
+iset 0 gate {iload*(1 - sink)}
 xref gate 0 load_reference
 xload vout gate 0 load_sink
+.if (sink > 0.5)
+iset_fixed 0 gate_fixed {iload}
+xref_fixed gate_fixed gate_fixed_held 0 fixed_sink_reference
+xload_fixed vout gate_fixed_held 0 fixed_sink
+.endif
 
 .include "lv_stress.inc"
 .control
