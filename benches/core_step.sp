@@ -12,7 +12,7 @@ vmode mode 0 {vdd_ao}
 * fast-mode bias from the regulator's own bias block
 xlvl_en vin vdd_ao en enr_h enr_hb 0 lvl
 xlvl_mode vin vdd_ao mode fastr_h fastr_hb 0 lvl
-xbias vin vdd_ao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
+xbias vin vdd_ao enr_h enr_hb fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
 
 * VSET held through 1 kOhm, at the level found below
 vset vset_source 0 0.6

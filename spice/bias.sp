@@ -1,5 +1,5 @@
 * sigrail bias generator
-.subckt bias VIN VDD_AO ENR_H FASTR_H FASTR_HB EN_H EN_HB NB_CORE PB_CORE NB_EA1 PB_VSET NB_EA2 FAST_CORE VSS
+.subckt bias VIN VDD_AO ENR_H ENR_HB FASTR_H FASTR_HB EN_H EN_HB NB_CORE PB_CORE NB_EA1 PB_VSET NB_EA2 FAST_CORE VSS
 
 * beta multiplier
 * M1 and M2 run in weak inversion, so the core current is close to n*Vt*ln(8)/R and tracks
@@ -49,6 +49,13 @@ Cw_good good VSS 2f  $ estimated wire load
 * The 30 nA pull-up is far too weak to follow a VIN ramp, so detect is also coupled to VIN.
 * The coupling must outweigh the pull-up's own channel, which holds detect toward VSS as VIN ramps.
 XCG1 detect VIN cap_cmim w=8u l=8u m=1  $ 96 fF, bottom plate on VIN
+
+* EN rising steps detect down by about 0.3 VIN through ENR_HB. After VIN and VDD_AO ramp together,
+* the charge that XCG1 coupled in would otherwise take up to 2.5 us to drain at ss. From VIN, as
+* with VDD_AO at 0.7 V, the step leaves detect above the inverter's threshold.
+* The top plate is on ENR_HB because the other way round the disabled operating point failed to
+* converge in one start-up run.
+XCG2 ENR_HB detect cap_cmim w=6.8u l=6.8u m=1  $ 69 fF
 
 * enable gating
 XME1 enable_n ENR_H VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1

@@ -27,7 +27,7 @@ xlvl_en VIN VDD_AO EN enr_h enr_hb VSS lvl
 xlvl_mode VIN VDD_AO MODE fastr_h fastr_hb VSS lvl
 
 * bias with start-up and VDD_AO-good gating
-xbias VIN VDD_AO enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core VSS bias
+xbias VIN VDD_AO enr_h enr_hb fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core VSS bias
 
 * drawn core, VA joined here
 xcore VIN VOUT vset va va nb_core pb_core en_h fast_core VSS core

@@ -28,7 +28,7 @@ XDM4 mode mode_b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 * level shifters and bias
 XLEN vin_shift vddao en enr_h enr_hb 0 lvl
 XLMODE vin_shift vddao mode fastr_h fastr_hb 0 lvl
-XDUT vin_bias vddao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
+XDUT vin_bias vddao enr_h enr_hb fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
 
 * consumer diodes with ammeters
 VANC nb_core nb_core_d 0

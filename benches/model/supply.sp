@@ -21,7 +21,7 @@ vref vref 0 1.2
 * The held VSET opens the ea1 loop, which the whole circuit's operating point does not survive.
 xlvl_en vin vdd_ao en enr_h enr_hb 0 lvl
 xlvl_mode vin vdd_ao mode fastr_h fastr_hb 0 lvl
-xbias vin vdd_ao enr_h fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
+xbias vin vdd_ao enr_h enr_hb fastr_h fastr_hb en_h en_hb nb_core pb_core nb_ea1 pb_vset nb_ea2 fast_core 0 bias
 vset vset 0 {vset_level}
 xcore vin vout vset va va nb_core pb_core en_h fast_core 0 core
 xea1 vin vb vmir vout eao nb_ea1 0 ea1
