@@ -380,8 +380,9 @@ def plot_startup(plt):
     titles = {0: "Start-up after the supply ramp", 1: "Start-up after a long disable"}
     styles = {0: "-", 0.01: "--"}
 
-    # Plot the no-load and full-load starts; the light-load and -20 C runs belong to other rows
-    runs = [run for run in bench_runs(bench) if "temp" not in run[0] and run[0].get("iload") in styles]
+    # Plot the no-load and full-load starts; the light-load, -20 C and joint supply ramp runs belong to other rows
+    runs = [run for run in bench_runs(bench)
+            if "temp" not in run[0] and "ao_ramp" not in run[0] and run[0].get("iload") in styles]
     runs.sort(key=lambda run: (run[0].get("vdd", 0), run[0].get("iload", 0)))
     if len(runs) != 8:
         raise PlotError(f"{bench}: {len(runs)} runs at 0 and 10 mA, where both supply ends and both starts make 8")
