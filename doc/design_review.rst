@@ -262,3 +262,9 @@ and the item stands in signoff/pending.
      - PMOS clamp from NB holds SENSE down once enabled.
      - startup_late_cold and startup_asleep_mid_cold rows
      - yes
+   * - S8
+     - EN as VIN and VDD_AO finish ramping, ss_cold, 1.62 V, 10 mA: settled in 5.26 us, bias delayed up to 2.5 us.
+     - low
+     - 69 fF from ENR_HB steps the detector node down at EN.
+     - startup_supplies rows; bias_vddao
+     - yes

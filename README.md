@@ -14,8 +14,8 @@ Every analog block is a hand-written SPICE subcircuit. The core (pass device, fo
 network) is drawn from the kit's PCells, is DRC and LVS clean, and is simulated as its extracted
 layout in every bench, the AC benches included. The regulator meets its DC, function, start-up,
 stability (both modes), economy load step, VDD_AO-loss, short and supply-ramp rows at every corner,
-and starts within 5 us both right after the supplies come up and after a long disable. The fast load
-step (126 to 228 mV against 120 mV), accuracy under mismatch, economy quiescent
+and starts within 5 us right after the supplies come up, also with EN raised as VIN and VDD_AO reach
+their levels together, and after a long disable. The fast load step (126 to 228 mV against 120 mV), accuracy under mismatch, economy quiescent
 current, the release after an overload, the step after a mode change, bursts and the plain operating
 point are not met (see signoff/pending). A real-number SystemVerilog model of the whole IP, for SoC
 simulations, takes its parameters from block runs at each corner and meets the model-agreement row.
@@ -110,23 +110,24 @@ that are too long for the transistor benches: the enable and VDD_AO checks, a MO
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Source | Status |
 |---|---|---|---|---|
 | VOUT error from enable, fast mode, 0/1/10 mA | 20 mV | 1.19 mV (0.24 mV at tt) | extracted core | met |
-| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0115 mV/mA | extracted core | met |
-| Output accuracy with mismatch, both modes | 20 mV | 178.7 mV, 4 of 120 samples outside, at economy 0 mA | extracted core | missed |
-| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 227.7 mV (126.1 mV at tt) | extracted core | missed |
+| DC load regulation, 0 to 10 mA | 0.3 mV/mA | 0.0116 mV/mA | extracted core | met |
+| Output accuracy with mismatch, both modes | 20 mV | 59.7 mV, 3 of 120 samples outside, at economy 0 mA | extracted core | missed |
+| Undershoot, 0 to 10 mA, 10 ns, fast | 120 mV | 227.6 mV (126.2 mV at tt) | extracted core | missed |
 | Undershoot, drawn core alone | 120 mV | 227.1 mV (125.4 mV at tt) | extracted core | missed |
-| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 48.0 mV | extracted core | met |
-| The same, 8 and 11 us after MODE falls at no load | 100 mV | 47.7 mV | extracted core | met |
+| Undershoot, 0 to 1 mA, 100 ns, economy | 100 mV | 48.7 mV | extracted core | met |
+| The same, 8 and 11 us after MODE falls at no load | 100 mV | 47.8 mV | extracted core | met |
 | Quiescent current, fast / economy (tt) | 150 / 20 uA | 137.4 / 32.3 uA | extracted core | met / missed |
 | Start-up settling / peak, right after the supply ramp | 5 us / 1.30 V | 3.53 us / 1.223 V | extracted core | met |
-| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.80 us / 1.234 V | extracted core | met |
-| The same with 0.05 to 0.2 mA, every corner and ff at -20 C | 5 us / 1.30 V | 2.02 us / 1.242 V | extracted core | met |
+| Start-up settling / peak, after a long disable | 5 us / 1.30 V | 4.81 us / 1.234 V | extracted core | met |
+| The same with 0.05 to 0.2 mA, every corner and ff at -20 C | 5 us / 1.30 V | 2.03 us / 1.242 V | extracted core | met |
 | The same with 0.8 to 1.2 mA at ff, -20 C, VIN 1.98 V, EN 38 us after the supply ramp or after a long disable | 5 us / 1.30 V | 1.20 us / 1.219 V | extracted core | met |
-| Bias start-up | 0.5 us | 0.32 us | extracted core | met |
+| The same with 10 mA, EN raised as VIN and VDD_AO reach their levels after ramping together in 1 or 2 us | 5 us / 1.30 V | 4.38 us / 1.225 V | extracted core | met |
+| Bias start-up | 0.5 us | 0.18 us, also with VIN and VDD_AO ramped together | extracted core | met |
 | Phase margins in fast mode (loops 1 to 4, buffer, ea1 loop) | 35 deg | 37.02 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
 | Phase margins in economy mode, 0 to 10 mA | 35 deg | 36.84 deg (loop 1, ff_hot, 1 mA) | extracted core | met |
 | Phase margins of loops 1 to 4 in economy mode, 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C, each corner's process | 35 deg | 36.84 deg (loop 1, ff, 85 C, 1.98 V, 1 mA) | extracted core | met |
 | VDD_AO lost at 10 mA, VOUT peak | 1.30 V | 1.235 V | extracted core | met |
-| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.983 uA | extracted core | met |
+| Supply ramps with EN low: VOUT / I(VIN) | 0.1 V / 1 uA | 15.6 mV / 0.889 uA | extracted core | met |
 | Release after 15 mA for 5 us / after a 1 Ohm short | 1.30 V | 1.659 V / 1.280 V | extracted core | missed / met |
 | Short current | 30 mA | 27.3 mA | extracted core | met |
 | Step 1 us after MODE rises / excursion after MODE falls at 10 mA | 120 mV | 258.1 mV / 63.5 mV | extracted core | missed / met |
@@ -139,7 +140,7 @@ that are too long for the transistor benches: the enable and VDD_AO checks, a MO
 | Loop 1 margin (stretch) / supply rejection at 100 kHz (stretch) | 50 deg / 30 dB | 37.02 deg / 28.6 dB | extracted core | printed |
 
 Every figure comes from the clean-clone CI run of the commit "Bring the documents in line with the
-sense clamp, and take the model's defaults again from the tt model bench", named under Results in
+enable step on the VDD_AO detector", named under Results in
 doc/design_notes.md, which holds every row at each corner, the
 block-bench figures and the corner crossings. Every transistor bench simulates the extracted core
 through the core cell's layout key; the drawn core alone runs in signoff/sigrail_core.toml. The

@@ -50,19 +50,24 @@ the regulator at once, and fast mode is held for N_HOLD + 2 clock cycles after M
 end of a burst never meets economy bias.
 
 While EN is low every block is off, the pass device's gate is held at VIN and the output falls with
-its load. To start the regulator:
+its load. In the first microsecond after EN falls the bias block draws up to 1.4 uA from VIN on
+average while its VDD_AO detector settles. To start the regulator:
 
 1. Bring up VIN and VDD_AO in any order. While VIN and VDD_AO ramp with EN low, VOUT stays below
    0.1 V and VIN draws under 1 uA. With EN low and no load, leakage through the pass device then
    charges VOUT well above 0.1 V.
 2. Release RST_N with CLK running, or keep the controller running from an earlier start.
 3. Raise EN with MODE high. The start-up figures hold in fast mode only, and a start with MODE low
-   overshoots above 1.30 V. The bias starts within 0.5 us, and VOUT ramps under soft start and
-   settles within 2% of 1.20 V within 5 us, without rising above 1.30 V.
+   overshoots above 1.30 V. The bias starts within 0.5 us, also when EN rises just as VIN and
+   VDD_AO reach their levels after ramping up together (0.18 us at most in that case). VOUT then
+   ramps under soft start and settles within 2% of 1.20 V within 5 us, without rising above 1.30 V.
 4. Wait for RDY, which rises N_RDY + 2 cycles after EN, before the output is relied on. The
    start-up figures hold with a load of 0, 0.05 to 0.2 or 10 mA already present, both right after
    the supplies come up and after any time spent disabled, and at ff with -20 C and VIN 1.98 V with
    0.8 to 1.2 mA present, with EN raised 38 us after the supplies come up or after a long disable.
+   They also hold with 10 mA present when EN rises as VIN and VDD_AO reach their levels after
+   ramping up together in 1 or 2 us, whether the load's gate follows a current mirror or sits at a
+   fixed voltage.
 
 Economy mode needs CLK running, because the controller leaves fast mode only through its clocked
 hold. During reset the controller selects fast mode.
@@ -71,7 +76,7 @@ When the hold ends the bias takes the economy level. At no load VOUT then stays 
 1.236 V and is back within 10 mV of 1.20 V 1.7 us (ff_hot) to 3.4 us (ss_cold) later, while the pass
 device's gate comes within 50 mV of VIN for 0.26 to 0.48 us (copies of the CI run's step_eco decks
 with MODE falling, extracted core, nodes written out). A 0 to 1 mA step 8 or 11 us after MODE falls
-dips 47.7 mV or less, as from settled economy mode.
+dips 47.8 mV or less, as from settled economy mode.
 
 ## Controller timing
 
@@ -94,7 +99,7 @@ the worst figure at the typical corner, and worst the worst over the typical cor
 (-20 C, VIN 1.62 V, VDD_AO 1.08 V) and ff_hot (85 C, VIN 1.98 V, VDD_AO 1.32 V), with mismatch
 and both supply ends where a row asks for them. Where names the case of the worst figure.
 
-The figures come from the clean-clone CI run of the commit "Bring the documents in line with the sense clamp, and take the model's defaults again from the tt model bench", on 8 cores; the CI run named
+The figures come from the clean-clone CI run of the commit "Bring the documents in line with the enable step on the VDD_AO detector", on 8 cores; the CI run named
 above in the table. Every transistor figure simulates the whole
 regulator with the drawn core as its extracted layout, except the last row, which is the drawn core
 alone. The model row compares the model with those transistors; the controller rows come from its
@@ -106,10 +111,10 @@ finds no operating point by plain Newton at any corner; it is counted as missed.
 |---|---|---|---|---|---|---|
 | Whole regulator from enable, fast mode, loads 0/1/10 mA: worst \|VOUT - 1.20 V\| (typical) | at most 20 mV | 0.242 | 0.242 | tt | extracted core | met |
 | Whole regulator from enable, fast mode, loads 0/1/10 mA: worst \|VOUT - 1.20 V\| | at most 20 mV | 0.242 | 1.185 | ss_cold | extracted core | met |
-| Fast mode, 0 to 10 mA transistor load step, 10 ns edge: undershoot (on the extracted core once drawn) | at most 120 mV | 126.1 | 227.7 | ss_cold | extracted core | missed |
-| Economy mode, 0 to 1 mA transistor load step, 100 ns edge: undershoot | at most 100 mV | 47.76 | 47.97 | ss_cold | extracted core | met |
-| DC load regulation, fast mode, 0 to 10 mA | at most 0.3 mV/mA | 0.0072 | 0.0115 | ff_hot | extracted core | met |
-| Worst \|VOUT - 1.20 V\| over line, load (fast 0/1/10 mA, economy 0/1 mA), corners and mismatch, no trim | at most 20 mV | 178.7 | 178.7 | tt vdd=1.98 sample 10 | extracted core | missed |
+| Fast mode, 0 to 10 mA transistor load step, 10 ns edge: undershoot (on the extracted core once drawn) | at most 120 mV | 126.2 | 227.6 | ss_cold | extracted core | missed |
+| Economy mode, 0 to 1 mA transistor load step, 100 ns edge: undershoot | at most 100 mV | 48.52 | 48.68 | ss_cold | extracted core | met |
+| DC load regulation, fast mode, 0 to 10 mA | at most 0.3 mV/mA | 0.0078 | 0.0116 | ff_hot | extracted core | met |
+| Worst \|VOUT - 1.20 V\| over line, load (fast 0/1/10 mA, economy 0/1 mA), corners and mismatch, no trim | at most 20 mV | 37.7 | 59.68 | ss_cold vdd=1.98 sample 11 | extracted core | missed |
 | Loop 1 (FVF fast loop) phase margin, fast mode, Tian injection at VA | at least 35 deg | 40.15 | 37.02 | ff_hot iload=0.001 | extracted core | met |
 | Loop 2 (VSET generation) phase margin, fast mode, injection at VMIR | at least 35 deg | 89.21 | 89.03 | ff_hot iload=0 | extracted core | met |
 | Loop 3 (VOUT into the triple-input amplifier) phase margin, fast mode, injection at its VOUT sense | at least 35 deg | 98.91 | 97.99 | ff_hot iload=0 | extracted core | met |
@@ -122,9 +127,9 @@ finds no operating point by plain Newton at any corner; it is counted as missed.
 | Folded-FVF buffer's local loop phase margin, economy mode | at least 35 deg | 56.2 | 56.2 | tt iload=0.001 | extracted core | met |
 | Quiescent current at zero load, fast mode, all supplies, from a transient | at most 150 uA | 137.4 | 137.4 | tt | extracted core | met |
 | Quiescent current at zero load, economy mode, all supplies, from a transient | at most 20 uA | 32.27 | 32.27 | tt | extracted core | missed |
-| From enable in fast mode to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 1.999 | 3.528 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
+| From enable in fast mode to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.001 | 3.532 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
 | Highest VOUT after enable in fast mode, both supply ends, no load and full load | at most 1.3 V | 1.222 | 1.223 | ss_cold iload=0 vdd=1.62 | extracted core | met |
-| Real-number model's fast-mode undershoot against the transistors, parameters from block simulations at the same corner | at most 20 % | 2.992 | 6.186 | ff_hot | model and extracted core | met |
+| Real-number model's fast-mode undershoot against the transistors, parameters from block simulations at the same corner | at most 20 % | 2.992 | 6.237 | ff_hot | model and extracted core | met |
 | Self-checking bench of the control logic: failed checks | at most 0  | 0 | 0 | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0  | 0 | 0 | tt | RTL in Icarus | met |
 | Worst setup slack of the routed control logic at the kit's slow and fast libraries, 5% derate | at least 0 ns | 3.8 | 3.8 | tt | routed controller | met |
@@ -139,11 +144,11 @@ finds no operating point by plain Newton at any corner; it is counted as missed.
 | Loop 4 DC return ratio, economy mode | at least 40 dB | 52.52 | 46.53 | ff_hot iload=0 | extracted core | met |
 | ea1 loop (loops 2, 3 and 4 at once) phase margin, fast mode, Tian injection on the EAO wire | at least 35 deg | 70.85 | 66.73 | ff_hot iload=0 | extracted core | met |
 | ea1 loop phase margin, economy mode, Tian injection on the EAO wire | at least 35 deg | 61.42 | 60.26 | ff_hot iload=0 | extracted core | met |
-| Highest VOUT after VDD_AO is lost at 10 mA in fast mode and the load then stops | at most 1.3 V | 1.2 | 1.235 | ss_cold | extracted core | met |
-| VIN - VG once VDD_AO is lost: the disabled state holds VG at VIN | at most 0.1 V | 0 | 0 | tt | extracted core | met |
+| Highest VOUT after VDD_AO is lost at 10 mA in fast mode and the load then stops | at most 1.3 V | 1.222 | 1.235 | ss_cold | extracted core | met |
+| VIN - VG once VDD_AO is lost: the disabled state holds VG at VIN | at most 0.1 V | 1e-06 | 1e-06 | ss_cold | extracted core | met |
 | 0 to 10 mA step in 10 ns, 1 us after MODE rises from economy mode at no load: undershoot | at most 120 mV | 129.2 | 258.1 | ss_cold | extracted core | missed |
 | Largest VOUT excursion in the 8 us after MODE falls at 10 mA, held to the fast-mode undershoot limit | at most 120 mV | 60.16 | 63.52 | ss_cold | extracted core | met |
-| Economy mode, 0 to 1 mA step in 100 ns, 8 us and 11 us after MODE falls from fast mode settled at no load: undershoot (the bench prints VOUT's lowest and highest between MODE falling and the step) | at most 100 mV | 47.72 | 47.72 | tt entry=1.1e-05 | extracted core | met |
+| Economy mode, 0 to 1 mA step in 100 ns, 8 us and 11 us after MODE falls from fast mode settled at no load: undershoot (the bench prints VOUT's lowest and highest between MODE falling and the step) | at most 100 mV | 47.76 | 47.76 | tt entry=1.1e-05 | extracted core | met |
 | Loop 1 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 38.06 | 36.84 | ff_hot iload=0.001 temp=85 vdd=1.98 | extracted core | met |
 | Loop 2 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 87.58 | 87.24 | ff_hot iload=0 temp=-20 vdd=1.98 | extracted core | met |
 | Loop 3 phase margin, economy mode, at both supply ends and both temperature ends with each corner's process | at least 35 deg | 86.94 | 85.4 | ff_hot iload=0 temp=85 vdd=1.98 | extracted core | met |
@@ -160,23 +165,25 @@ finds no operating point by plain Newton at any corner; it is counted as missed.
 | Worst terminal difference of any sg13_lv device through the overload, the short and their release | at most 1.32 V | 0 | 0 | tt | extracted core | met |
 | Highest VOUT with EN low while VIN ramps (1 us and 15 us) with VDD_AO at 0, and while VDD_AO ramps at VIN 1.98 V | at most 0.1 V | 0.0115 | 0.0156 | ff_hot | extracted core | met |
 | Any instant in those ramps, with VIN above 1.5 V, at which EN_H is not low or EN_HB not high (1 if so) | at most 0  | 0 | 0 | tt | extracted core | met |
-| Worst 1 us average of I(VIN) in those runs once VIN is up (from 2 us on, from 16 us for the 15 us ramp) | at most 1 uA | 0.7454 | 0.9833 | ff_hot | extracted core | met |
+| Worst 1 us average of I(VIN) in those runs once VIN is up (from 2 us on, from 16 us for the 15 us ramp) | at most 1 uA | 0.7911 | 0.8892 | ff_hot | extracted core | met |
 | Worst undershoot of six 2 us bursts of 0 to 10 mA (10 ns edges) with gaps of 2, 1, 0.5, 0.2 and 0.1 us, fast mode | at most 120 mV | 482.1 | 682.4 | ss_cold | extracted core | missed |
-| From enable in fast mode, after a disable long enough for every floating node to reach its DC level, to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.471 | 4.804 | ss_cold asleep=1 iload=0.01 vdd=1.62 | extracted core | met |
+| From enable in fast mode, after a disable long enough for every floating node to reach its DC level, to VOUT within 2% of 1.20 V, both supply ends, no load and full load | at most 5 us | 2.472 | 4.806 | ss_cold asleep=1 iload=0.01 vdd=1.62 | extracted core | met |
 | Highest VOUT after enable in fast mode from that long disable, both supply ends, no load and full load | at most 1.3 V | 1.233 | 1.233 | tt asleep=1 iload=0.01 vdd=1.98 | extracted core | met |
-| From enable in fast mode after the supply ramp to VOUT within 2% of 1.20 V, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us | 1.276 | 2.023 | ss_cold iload=5e-05 vdd=1.62 | extracted core | met |
+| From enable in fast mode after the supply ramp to VOUT within 2% of 1.20 V, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us | 1.277 | 2.027 | ss_cold iload=5e-05 vdd=1.62 | extracted core | met |
 | Highest VOUT after enable in fast mode after the supply ramp, both supply ends, light loads of 0.05 to 0.2 mA | at most 1.3 V | 1.223 | 1.223 | tt iload=0.0001 vdd=1.98 | extracted core | met |
-| From enable in fast mode after a long disable to VOUT within 2% of 1.20 V, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us | 1.252 | 1.945 | ss_cold asleep=1 iload=5e-05 vdd=1.62 | extracted core | met |
+| From enable in fast mode after a long disable to VOUT within 2% of 1.20 V, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us | 1.254 | 1.947 | ss_cold asleep=1 iload=5e-05 vdd=1.62 | extracted core | met |
 | Highest VOUT after enable in fast mode after a long disable, both supply ends, light loads of 0.05 to 0.2 mA | at most 1.3 V | 1.224 | 1.224 | tt asleep=1 iload=5e-05 vdd=1.62 | extracted core | met |
-| From enable in fast mode after the supply ramp to VOUT within 2% of 1.20 V, fast transistors at -20 C, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us |  | 1.387 | ff_hot iload=0.0002 temp=-20 vdd=1.62 | extracted core | met |
+| From enable in fast mode after the supply ramp to VOUT within 2% of 1.20 V, fast transistors at -20 C, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us |  | 1.388 | ff_hot iload=0.0002 temp=-20 vdd=1.62 | extracted core | met |
 | Highest VOUT after enable in fast mode after the supply ramp, fast transistors at -20 C, both supply ends, light loads of 0.05 to 0.2 mA | at most 1.3 V |  | 1.242 | ff_hot iload=0.0002 temp=-20 vdd=1.62 | extracted core | met |
-| From enable in fast mode after a long disable to VOUT within 2% of 1.20 V, fast transistors at -20 C, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us |  | 1.075 | ff_hot asleep=1 iload=5e-05 temp=-20 vdd=1.62 | extracted core | met |
+| From enable in fast mode after a long disable to VOUT within 2% of 1.20 V, fast transistors at -20 C, both supply ends, light loads of 0.05 to 0.2 mA | at most 5 us |  | 1.076 | ff_hot asleep=1 iload=5e-05 temp=-20 vdd=1.62 | extracted core | met |
 | Highest VOUT after enable in fast mode after a long disable, fast transistors at -20 C, both supply ends, light loads of 0.05 to 0.2 mA | at most 1.3 V |  | 1.22 | ff_hot asleep=1 iload=0.0002 temp=-20 vdd=1.98 | extracted core | met |
-| From enable in fast mode, 38 us after the supply ramp, to VOUT within 2% of 1.20 V, fast transistors at -20 C, VIN 1.98 V, loads of 0.8 to 1.2 mA | at most 5 us |  | 1.2 | ff_hot en_delay=3.8e-05 iload=0.0012 temp=-20 vdd=1.98 | extracted core | met |
+| From enable in fast mode, 38 us after the supply ramp, to VOUT within 2% of 1.20 V, fast transistors at -20 C, VIN 1.98 V, loads of 0.8 to 1.2 mA | at most 5 us |  | 1.201 | ff_hot en_delay=3.8e-05 iload=0.0012 temp=-20 vdd=1.98 | extracted core | met |
 | Highest VOUT after enable in fast mode, 38 us after the supply ramp, fast transistors at -20 C, VIN 1.98 V, loads of 0.8 to 1.2 mA | at most 1.3 V |  | 1.205 | ff_hot en_delay=3.8e-05 iload=0.0008 temp=-20 vdd=1.98 | extracted core | met |
-| From enable in fast mode after a long disable to VOUT within 2% of 1.20 V, fast transistors at -20 C, VIN 1.98 V, loads of 0.8 to 1.2 mA | at most 5 us |  | 0.8114 | ff_hot asleep=1 iload=0.0008 temp=-20 vdd=1.98 | extracted core | met |
+| From enable in fast mode after a long disable to VOUT within 2% of 1.20 V, fast transistors at -20 C, VIN 1.98 V, loads of 0.8 to 1.2 mA | at most 5 us |  | 0.8122 | ff_hot asleep=1 iload=0.0008 temp=-20 vdd=1.98 | extracted core | met |
 | Highest VOUT after enable in fast mode after a long disable, fast transistors at -20 C, VIN 1.98 V, loads of 0.8 to 1.2 mA | at most 1.3 V |  | 1.219 | ff_hot asleep=1 iload=0.0008 temp=-20 vdd=1.98 | extracted core | met |
-| From EN rising to the bias core's current within 10% of its final value: the self-biased block's start-up | at most 0.5 us | 0.1677 | 0.3243 | ss_cold iload=0.01 vdd=1.98 | extracted core | met |
+| From enable in fast mode, raised as VIN and VDD_AO reach their levels after ramping together from zero in 1 or 2 us, to VOUT within 2% of 1.20 V, both supply ends, 10 mA by the mirrored sink and by a sink with its gate at a fixed voltage | at most 5 us | 2.033 | 4.377 | ss_cold ao_ramp=1 en_delay=0 iload=0.01 sink=1 t_ramp=2e-06 vdd=1.62 | extracted core | met |
+| Highest VOUT after enable in fast mode, raised as VIN and VDD_AO reach their levels after ramping together from zero in 1 or 2 us, both supply ends, 10 mA by the mirrored sink and by a sink with its gate at a fixed voltage | at most 1.3 V | 1.211 | 1.225 | ss_cold ao_ramp=1 en_delay=0 iload=0.01 sink=1 t_ramp=2e-06 vdd=1.62 | extracted core | met |
+| From EN rising to the bias core's current within 10% of its final value: the self-biased block's start-up | at most 0.5 us | 0.1695 | 0.1818 | ss_cold iload=0.01 vdd=1.62 | extracted core | met |
 | The whole regulator's operating point converges by plain Newton from zero, with no gmin or source stepping, no transient fallback and no nodesets, and VOUT lies within 50 mV of 1.20 V (1 if so) | | | | | | no figure in the CI run named above, so not met |
 | Drawn core alone, extracted, fast-mode bias, 100 pF cap_cmim on VOUT: VOUT undershoot for a 0 to 10 mA load step with a 10 ns edge | at most 120 mV | 125.4 | 227.1 | ss_cold | extracted core | missed |
 <!-- end of rows -->
@@ -190,17 +197,17 @@ written by scripts/layout_core.py (`make layout`) beside the GDS that it draws.
 
 ![Fast load step](plot_step_fast.png)
 
-The fast 0 to 10 mA step dips 126.1 mV about 6 ns after the edge, against the specification's
+The fast 0 to 10 mA step dips 126.2 mV about 6 ns after the edge, against the specification's
 120 mV, and overshoots to about 1.34 V at 45 ns as the pull-down boost lets go.
 
 When an ordinary 10 mA load is released in 10 ns, VOUT rises to about 1.45 V at tt and the pass
 device turns off until the output has fallen back. The step_fast deck of the CI run named under
-Performance, run again at tt with its nodes written out (extracted core), peaks at 1.456 V 14 ns
+Performance, run again at tt with its nodes written out (extracted core), peaks at 1.455 V 14 ns
 after the release, and at 1.514 V at ss_cold.
 
 ![Economy load step](plot_step_eco.png)
 
-The economy 0 to 1 mA step in 100 ns dips 47.1 mV, and VOUT then rises to about 1.30 V some 180 ns
+The economy 0 to 1 mA step in 100 ns dips 48.3 mV, and VOUT then rises to about 1.30 V some 180 ns
 after the edge while the load stays on, because M8's current, and with it the set point, rises with
 the load.
 
@@ -218,10 +225,14 @@ falls to a few dB, and at 10 mA VIN ripple near 50 MHz reaches VOUT amplified by
 
 Right after the supply ramp, the output settles within 2% in 1.2 to 2.0 us from EN at both supply
 ends, with and without a 10 mA load, and peaks at 1.222 V. After a long disable it settles in 1.2
-to 2.5 us and peaks at 1.234 V. The start-up window ends when the FVF control device first
+to 2.5 us and peaks at 1.233 V. The start-up window ends when the FVF control device first
 conducts, so a light load that drains the output early in the start cannot leave the loop open as
 the pull-downs are released. With no load it then starts from about 0.24 V, to which the pass
 device's leakage has charged the output.
+
+When EN rises as VIN and VDD_AO reach their levels after ramping up together, a 10 mA start at
+ss_cold and VIN 1.62 V enters the 2% band 3.6 us after EN. With a fixed-gate load, loop 4's trim
+then carries the output 0.7 mV above the band from 4.2 to 4.4 us, so that start settles in 4.4 us.
 
 ![The drawn core](core_layout.png)
 
@@ -295,9 +306,9 @@ notes record the attempts made on each.
 
 | Row | Figure | Limit |
 |---|---|---|
-| Fast 0 to 10 mA step in 10 ns | 126.1 mV at tt, 227.7 mV at ss_cold | 120 mV |
+| Fast 0 to 10 mA step in 10 ns | 126.2 mV at tt, 227.6 mV at ss_cold | 120 mV |
 | The drawn core alone on that step | 125.4 mV at tt, 227.1 mV at ss_cold | 120 mV |
-| Output accuracy with mismatch | 178.7 mV, 4 of 120 samples outside, at economy 0 mA after a released 10 mA load | 20 mV |
+| Output accuracy with mismatch | 59.7 mV, 3 of 120 samples outside, at economy 0 mA after a released 10 mA load | 20 mV |
 | Quiescent current, economy mode | 32.3 uA | 20 uA |
 | Step 1 us after MODE rises | 129.2 mV at tt, 258.1 mV at ss_cold | 120 mV |
 | Release after 15 mA for 5 us | 1.659 V | 1.30 V |
@@ -306,8 +317,8 @@ notes record the attempts made on each.
 
 In the accuracy samples outside the limit, economy mode begins 1.1 us after a 10 mA load's release,
 and the set-point amplifier's VMIR clamp then drags VMIR and VSET down with VOUT, which drifts down
-at about 26 mV/us (a copy of the worst sample's run deck at tt, 1.98 V, read with its nodes written
-out). The samples outside are all sample 10: at tt at both supply ends, and at ss_cold and ff_hot at
-1.98 V; the other 116 settle within 10.4 mV. The burst row meets the set-point lines still
+at about 17 mV/us with the pass device's gate near VIN (a copy of the worst sample's run deck at
+ss_cold, 1.98 V, read with its nodes written out). The samples outside are sample 11 at tt and
+ss_cold and sample 17 at ss_cold, all at 1.98 V; the other 117 settle within 14.8 mV. The burst row meets the set-point lines still
 recovering after each release. Two stretch aims are also missed: loop 1's 50 degrees (37.02 deg at
 ff_hot) and 30 dB of supply rejection at 100 kHz (28.6 dB at ss_cold, 10 mA). The drawn core takes 70,131 um2, against 22,500 um2 in the plan.

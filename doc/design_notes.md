@@ -19,7 +19,7 @@ same netlists.
 | ea1 | hv NMOS triple-input pair, M1 : M2 : M3 = 4 : 1 : 3 units (1 : 1/4 : 3/4), PMOS diode loads with 1:4 copies into a symmetric output, VMIR clamp to 50 to 80 mV above VOUT that lifts EAO | input units 1/4 um, tail 5 uA fast |
 | vset | M15 (6:1 from PB), M7 (one M8 unit), M6 in weak inversion, Miller R_Z and C_C from EAO to VMIR, C_SET across M7 from VSET to VMIR, EAO, VSET and VMIR held at VSS while disabled | C_C 0.87 pF, R_Z 16 kOhm, C_SET 0.9 pF |
 | ea2 | single-stage OTA into C_R on VB, VB clamp window around a VREF follower (upper knee at +29 to +44 mV, lower at -155 to -200 mV; a quarter threshold leg switched on in economy mode through port ECO), VB reset to about 0.85 V while disabled, soft start through the tail current into C_R | pair 8/5 um (40 um2), C_R 2.6 pF, ramp 1.3 to 1.9 us |
-| bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling, EN_HB = NAND(ENR_H, good), the core's mode line FAST_CORE = FASTR_H and EN_H (a NOR of FASTR_HB and EN_HB) | core 0.5 uA, start-up 0.14 to 0.33 us |
+| bias | hv beta multiplier with rppd, kick start-up and 30 nA restart pull-up (one 0.3/200 um device), economy legs always on and fast legs switched, VDD_AO-good detector with 96 fF of VIN coupling and 69 fF from ENR_HB that steps its node down as EN rises, EN_HB = NAND(ENR_H, good), the core's mode line FAST_CORE = FASTR_H and EN_H (a NOR of FASTR_HB and EN_HB) | core 0.5 uA, start-up 0.14 to 0.19 us |
 | lvl | lv input inverter on VDD_AO, hv pair with cross-coupled latch behind a current limiter, output buffers on VIN | limiter 0.3/48 um |
 | cout | 16 cap_cmim units of 64.5 by 64.5 um | 100.0 pF at typical |
 
@@ -176,13 +176,16 @@ loop 4 reads -14 dB of DC return ratio at ff_hot, 0 mA, where VB sits on a clamp
 
 After enable, VB starts from its reset level and ramps through ea2's tail current into C_R, and VMIR
 is clamped to 50 to 80 mV above VOUT, so VSET cannot run ahead of VOUT. The bias core settles within
-0.14 to 0.33 us (row bias_settle, 0.5 us). Through the start-up window the boost, the class-AB
+0.14 to 0.19 us (row bias_settle, 0.5 us), also when EN rises as VIN and VDD_AO reach their levels
+after ramping together (entry 71). Through the start-up window the boost, the class-AB
 pull-down and the release trip are held off while a 30 uA sink and C_M bring VG down, so VOUT rises
 at about 15 V/us under loop 1. The window ends when M8 first conducts, and no earlier than about
 0.2 us after enable (entry 68).
 
 The startup bench starts the regulator in two states. In the first, EN rises 0.5 us after the supply
-ramp, too soon for the 0.1 uA reset feed to charge C_R, so VB starts near 0 V. In the second
+ramp, too soon for the 0.1 uA reset feed to charge C_R, so VB starts near 0 V. Its rows also raise
+EN 38 us after the ramp, and right at the top of a 1 or 2 us ramp of VIN and VDD_AO together with
+10 mA by the mirrored sink or by a sink whose gate sits at a fixed voltage (entry 71). In the second
 (asleep=1), the run starts from the operating point with EN low and the supplies up, which is what a
 long disable leaves: VB sits at its reset level of 0.99 V, the replica diode IREP at 0 V, and VOUT at
 up to 0.24 V from the pass device's leakage with no load (tt, 1.62 V). Every node that the start
@@ -316,27 +319,27 @@ holds VSET and the bias lines from ideal sources, and the difference between the
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` of the commit "Bring the documents in
-line with the sense clamp, and take the model's defaults again from the tt model bench", recorded
-under CI duration. Every bench, the AC benches included, simulated the extracted
+line with the enable step on the VDD_AO detector", recorded under CI duration. Every bench, the AC benches included, simulated the extracted
 core, and the transient benches the controller as gates; the drawn core's own step comes from
 signoff/sigrail_core.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function, worst VOUT error (mV) | 20 | 0.24 | 1.19 | 0.79 | met |
-| load regulation (mV/mA) | 0.3 | 0.0072 | 0.0054 | 0.0115 | met |
-| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 178.7 (2 outside) | 132.2 (1 outside) | 97.6 (1 outside) | missed |
-| fast undershoot (mV) | 120 | 126.1 | 227.7 | 130.4 | missed |
+| load regulation (mV/mA) | 0.3 | 0.0078 | 0.0058 | 0.0116 | met |
+| accuracy over line, load, corners and mismatch (mV), worst of 40 samples a corner | 20 | 37.7 (1 outside) | 59.7 (2 outside) | 14.7 | missed |
+| fast undershoot (mV) | 120 | 126.2 | 227.6 | 130.4 | missed |
 | drawn core alone, fast undershoot (mV) | 120 | 125.4 | 227.1 | 131.3 | missed |
-| economy undershoot (mV) | 100 | 47.8 | 48.0 | 45.3 | met |
-| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 47.7 / 47.7 | 46.3 / 47.6 | 45.1 / 45.1 | met |
+| economy undershoot (mV) | 100 | 48.5 | 48.7 | 45.3 | met |
+| economy undershoot 8 / 11 us after MODE falls at no load (mV) | 100 | 47.7 / 47.8 | 46.2 / 47.6 | 45.1 / 45.2 | met |
 | iq fast / economy (uA) | 150 / 20 | 137.4 / 32.3 | | | met / missed |
-| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.00 / 2.47 | 3.53 / 4.80 | 1.49 / 1.95 | met |
+| start-up settling, right after the supply ramp / after a long disable (us) | 5 | 2.00 / 2.47 | 3.53 / 4.81 | 1.49 / 1.95 | met |
 | start-up peak, right after the supply ramp / after a long disable (V) | 1.30 | 1.222 / 1.234 | 1.223 / 1.229 | 1.210 / 1.215 | met |
-| start-up with 0.05 to 0.2 mA, settling (us) / peak (V), both starts | 5 / 1.30 | 1.28 / 1.224 | 2.02 / 1.223 | 1.49 / 1.212 | met |
+| start-up with 0.05 to 0.2 mA, settling (us) / peak (V), both starts | 5 / 1.30 | 1.28 / 1.224 | 2.03 / 1.223 | 1.49 / 1.212 | met |
 | the same at -20 C (ff only), settling (us) / peak (V) | 5 / 1.30 | | | 1.39 / 1.242 | met |
 | start-up with 0.8 to 1.2 mA at -20 C, VIN 1.98 V (ff only), EN 38 us after the supply ramp / after a long disable, settling (us) / peak (V) | 5 / 1.30 | | | 1.20 / 1.205, 0.81 / 1.219 | met |
-| bias start-up (us) | 0.5 | 0.17 | 0.32 | 0.16 | met |
+| start-up with 10 mA, EN at the top of a 1 or 2 us ramp of VIN and VDD_AO together, mirrored or fixed-gate sink, settling (us) / peak (V) | 5 / 1.30 | 2.03 / 1.211 | 4.38 / 1.225 | 1.45 / 1.208 | met |
+| bias start-up (us) | 0.5 | 0.17 | 0.18 | 0.16 | met |
 | loop 1 margin, fast (deg) | 35 | 40.15 | 45.14 | 37.02 | met |
 | loop 1 margin, economy 0 and 1 mA / 3 and 10 mA (deg) | 35 | 41.23 / 45.22 | 45.86 / 53.51 | 36.84 / 38.23 | met |
 | loop 1 margin, economy 0 and 1 mA, VIN 1.62 and 1.98 V, -20 and 85 C (deg) | 35 | 38.06 | 39.32 | 36.84 | met |
@@ -344,14 +347,14 @@ signoff/sigrail_core.toml.
 | loops 2 to 4, ea1 loop and buffer, both modes (deg) | 35 | 41.27 (buffer, fast) | 43.83 | 41.20 | met |
 | loop 1 DC return ratio, both modes (dB) | 20 | 38.9 | 35.1 | 39.2 | met |
 | loop 4 DC return ratio, both modes (dB) | 40 | 49.5 | 49.9 | 42.6 | met |
-| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.200 | 1.235 | 1.201 | met |
-| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.75 | 9.4 / 0 / 0.90 | 15.6 / 0 / 0.983 | met |
+| VDD_AO lost at 10 mA, VOUT peak (V) | 1.30 | 1.222 | 1.235 | 1.201 | met |
+| supplies: VOUT (mV) / enable faults / I(VIN) (uA) | 100 / 0 / 1 | 11.5 / 0 / 0.79 | 9.4 / 0 / 0.42 | 15.6 / 0 / 0.889 | met |
 | overload release peak (V) | 1.30 | 1.659 | 1.610 | 1.619 | missed |
 | short release peak (V) / short current (mA) | 1.30 / 30 | 1.207 / 25.1 | 1.212 / 21.7 | 1.280 / 27.3 | met |
 | mode: step 1 us after MODE rises / excursion after MODE falls at 10 mA (mV) | 120 / 120 | 129.2 / 60.2 | 258.1 / 63.5 | 132.3 / 61.1 | missed / met |
 | burst undershoot (mV) | 120 | 482.1 | 682.4 | 397.8 | missed |
 | op converged by plain Newton | 1 | not measured | | | missed |
-| model against transistors, fast step, same load current (%) | 20 | 2.99 | 2.04 | 6.19 | met |
+| model against transistors, fast step, same load current (%) | 20 | 2.99 | 2.04 | 6.24 | met |
 | controller bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | met |
 | controller setup / hold slack (ns), routing violations | 0 / 0 / 0 | 3.80 / 0.124 / 0 | | | met |
 | loop 1 margin of 50 deg (stretch) | 50 | 40.15 | 45.14 | 37.02 | printed |
@@ -361,7 +364,7 @@ Where a row has several loads or supply ends at a corner, the worst of them is g
 prints no figure because ngspice finds no operating point (see Start-up and the operating point).
 The controller's rows have no corner: its benches are RTL in Icarus, and the flow times the kit's
 slow and fast libraries itself and prints the worst. The accuracy samples outside the limit are at
-economy 0 mA after the released 10 mA load (entries 67, 68 and 70).
+economy 0 mA after the released 10 mA load (entries 67, 68, 70 and 71).
 
 ## Bench times
 
@@ -938,6 +941,54 @@ Each entry gives what was seen, its cause and the fix.
     26 mV/us. I(VIN) with EN low at ff_hot rose from 0.979 to 0.983 uA, the clamp
     switch's leakage. The drawn core takes 70,131 um2.
 
+71. **A start as VIN and VDD_AO reached their levels together left the 2% band until 5.26 us.** The
+    startup bench with VIN and VDD_AO ramped from zero together in 1 or 2 us and EN raised at the top
+    (bench runs, extracted core, on the sources of the commit "Start the startup bench with VIN and
+    VDD_AO ramped together and EN raised at the top, with a fixed-gate 10 mA sink beside the mirrored
+    one; a start at ss_cold, 1.62 V then leaves the 2% band until 5.26 us") started the bias 0.99 to
+    1.09 us after EN at ss_cold, 1.62 V and 2.41 to 2.51 us at 1.98 V. With 10 mA by the fixed-gate
+    sink at 1.62 V, VOUT entered the band near 4.4 us, rose to 1.2252 V (1 us ramp) and 1.2254 V
+    (2 us ramp), and came back inside 5.26 and 5.17 us after EN; the mirrored sink peaked at
+    1.2237 V and settled in 4.42 and 4.32 us, and 1.98 V settled within 4.46 us. Every run at tt and
+    ff_hot settled within 2.08 us. Cause: during a joint ramp XCG1 couples detect up with VIN while
+    the long NMOS on VDD_AO is still off, which left detect at 1.04 V (VIN 1.62 V) and 1.19 V (1.98 V)
+    at the top. At ss, -20 C and VDD_AO 1.08 V that NMOS draws 58 nA against the pull-up's 22 nA
+    (1.62 V) and 42 nA (1.98 V) in a DC sweep of the two devices, so detect fell at 0.32 and
+    0.14 V/us to the inverter's threshold of 0.75 and 0.89 V (copies of the run decks with detect
+    written out). The start itself then waits near 1.05 V while EAO unwinds, and ea2 winds VB to
+    1.25 to 1.29 V, because its upper clamp answers only once EXCESS has charged; as VOUT arrives,
+    loop 4's trim carries it above the band. On the core before the sense clamp of entry 70 the
+    same 1 us start peaked at 1.2217 V and settled in 4.36 us (bench run on that commit's sources
+    with the present bench). Fix: 69 fF from ENR_HB, now a bias port, to detect. EN rising steps
+    detect down by 0.27 to 0.36 VIN (bias_vddao at tt and ff, and the ss_cold run), to 0.57 V in
+    the ss_cold 1.62 V run, and EN_H follows within nanoseconds. The detector's DC threshold is
+    unchanged, and with VDD_AO held at 0.7 V, below its falling threshold at every corner, EN rising
+    leaves detect at 0.46 VIN or more and EN_H low (bias_vddao block bench, schematic, tt, ss and
+    ff). With the top plate on detect, the disabled operating point of the start after a long
+    disable at ff, -20 C, 1.62 V, 0.1 mA did not converge (review finding F5); with it on ENR_HB
+    every start-up run converges. The sign-off run of the specification rows on the commit "Step
+    the VDD_AO detector's node down through ENR_HB as EN rises, so that a start right after VIN and
+    VDD_AO ramp together does not wait for the detector" (extracted core, 8 cores) starts the bias
+    within 0.18 us in every joint-ramp run and settles them within 4.38 us, peaking at 1.225 V; at
+    ss_cold, 1.62 V with the fixed-gate sink, VOUT enters the band 3.63 us after EN and still rises
+    0.7 mV above it from 4.17 to 4.38 us. bias_settle reads 0.18 us at worst (0.32 us before) and
+    supplies_ivin 0.889 uA (0.983 uA). Every other row holds, and the listed misses are within 0.1%
+    of their figures before, accuracy aside. The capacitor's mismatch draw moves every later draw: 3 of 120 accuracy
+    samples now lie outside, worst 59.7 mV (ss_cold, 1.98 V, sample 11), each at economy 0 mA as in
+    entry 67 (the dc run logs give 1.140 to 1.162 V there; in a copy of the worst deck read with its
+    nodes written out, VG sits near 1.9 V and VOUT drifts down at about 17 mV/us with VMIR about
+    40 mV above it). Costs: detect carries 69 fF more, so
+    after VDD_AO is lost EN_H falls 2.8, 3.7 and 5.5 us after VDD_AO reaches 0 (ff_hot, tt, ss_cold)
+    against 1.5, 2.0 and 3.0 us (copies of the vddao_loss decks); at tt the load then stops while the
+    regulator is still enabled, and vddao_loss_peak there reads 1.222 V against 1.200 V, the worst
+    staying 1.235 V. EN falling steps detect up by the same amount, near the inverter's threshold,
+    and the bias block's worst 1 us average of VIN current after EN falls is 1.29 to 1.43 uA against
+    0.65 to 0.70 uA (bias_vddao at three corners). At ff, 85 C, EN raised with VDD_AO held at 0.75 or
+    0.80 V, inside that corner's 0.75 to 0.90 V band, now enables the bias, where the detector alone
+    waited for 0.88 V; a falling VDD_AO already kept it enabled down to 0.75 V there. On bias_vddao's slow
+    VDD_AO ramp with EN high the rising threshold moved from 1.081 to 1.097 V at ss and from 0.989 to
+    1.005 V at tt, with no EN edge to step detect.
+
 ## Attempts on rows missed at typical
 
 | Row (typical) | Attempt | Result |
@@ -1031,6 +1082,9 @@ Each entry gives what was seen, its cause and the fix.
 | startup_late_cold_peak | VD held below VIN - 0.5, 0.6 or 0.7 V through the window (ideal clamp, one deck) | 1.325, 1.287 and 1.216 V; the level would have to track the pull-up's threshold; not built |
 | startup_late_cold_peak | SENSE clamp with its gate on VBC: body at VIN (1 by 0.4 um, 1 by 1 um), body on SENSE (1 by 1 um) (same decks, then drawn) | every start met, ss_cold 10 mA after a long disable 4.85, 4.67 and 4.71 us; drawn, loop 1 at ff_hot fell to 34.54 deg fast and 32.27 deg economy; not taken |
 | startup_late_cold_peak | The same clamp with its gate on NB, drawn at six places in the rows (bench runs, extracted core) | taken (entry 70); fast step 126.1, 227.7 and 130.4 mV at the start of the first row, up to 142.3 and 149.5 mV (tt, ff_hot) elsewhere |
+| startup_supplies_settle (ss_cold, 1.62 V, fixed-gate sink) | XCG1 at 48 and 24 fF in place of 96 fF (copies of the run decks, then of the supplies decks at three corners) | bias 0.18 us and settling 4.29 and 3.63 us, but in the 1 us VIN ramp with VDD_AO at 0 at ff_hot good rose to 1.98 V and I(VIN) read 1.29 and 1.01 uA; not taken |
+| startup_supplies_settle | ea2's clamp sink and its diode at L 0.5 um, so that the upper clamp holds VB through the wait (one deck) | VB held near 1.235 V, but VOUT followed it to 1.2297 V and was still above the band at 5 us; not taken |
+| startup_supplies_settle | 48, 69 and 96 fF from ENR_HB to detect (copies of the ss_cold run decks) | bias within 0.19 us in each; with 48 fF detect landed at 0.80 V against the inverter's 0.89 V at 1.98 V; 69 fF taken (entry 71) |
 
 ## CI duration
 
