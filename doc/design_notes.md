@@ -1170,3 +1170,11 @@ equal to those of the sign-off runs named in entry 70. The run took 545 s less t
 though it holds ten more start-up runs, five of which wait 38 us before EN rises, so its time depends
 on the machine's load as much as on the benches; it is still past the 30 minutes that CI aims at on
 8 cores.
+
+The joint supply ramp rows and the enable step on the VDD_AO detector came next. The run on a clean
+clone of the commit "Bring the documents in line with the enable step on the VDD_AO detector", with
+an empty HOME, CI set and 8 cores, took 1635 s and exited 0: 151 unit tests passed, the core was
+drawn, sigrail.toml ended in SIGNOFF OPEN (spec 67 of 74 items passed in 1381 s, faults 3 of 3 in
+136 s) and sigrail_core.toml in SIGNOFF OPEN (DRC 8 s, LVS 2 s, extraction 2 s, spec 1 of 2 items in
+77 s, faults 3 s). The figures under Results come from it; its values were equal to those of the
+sign-off runs named in entry 71.
