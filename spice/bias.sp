@@ -50,9 +50,9 @@ Cw_good good VSS 2f  $ estimated wire load
 * The coupling must outweigh the pull-up's own channel, which holds detect toward VSS as VIN ramps.
 XCG1 detect VIN cap_cmim w=8u l=8u m=1  $ 96 fF, bottom plate on VIN
 
-* EN rising steps detect down by about 0.3 VIN through ENR_HB. After VIN and VDD_AO ramp together,
-* the charge that XCG1 coupled in would otherwise take up to 2.5 us to drain at ss. From VIN, as
-* with VDD_AO at 0.7 V, the step leaves detect above the inverter's threshold.
+* EN rising steps detect down by 0.27 to 0.36 VIN through ENR_HB. After VIN and VDD_AO ramp
+* together, the charge that XCG1 coupled in would otherwise take up to 2.5 us to drain at ss. With
+* VDD_AO held at 0.7 V the step leaves detect above the inverter's threshold at every corner.
 * The top plate is on ENR_HB because the other way round the disabled operating point failed to
 * converge in one start-up run.
 XCG2 ENR_HB detect cap_cmim w=6.8u l=6.8u m=1  $ 69 fF
